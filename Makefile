@@ -1,0 +1,50 @@
+# ---------------------------------------------------------------------------
+# Makefile   build, own checks, sign-off and tests
+# ---------------------------------------------------------------------------
+
+VENV          := .venv
+PYTHON        := $(VENV)/bin/python
+BASE_PYTHON   ?= python3.11
+SIGNOFF       ?= signoff
+CONFIG        := signoff/thermal_frontend.toml
+
+MATCHING_GDS  := build/gds/npn_array_m2.gds build/gds/npn_array_m4.gds \
+                 build/gds/guard_ring.gds build/gds/guard_ring_pair.gds
+
+.PHONY: all venv gds check-matching signoff test clean
+
+all: gds check-matching signoff
+
+# ---------------------------------------------------------------------------
+# Environment
+# ---------------------------------------------------------------------------
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Views
+# ---------------------------------------------------------------------------
+
+gds: venv
+	$(PYTHON) -m wimtherm.build --out build
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+check-matching: gds
+	$(PYTHON) -m wimtherm.checks.matching $(MATCHING_GDS)
+
+signoff: gds
+	$(SIGNOFF) run $(CONFIG)
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+# ---------------------------------------------------------------------------
+# layouts.py   altered npn_array and guard_ring layouts for tests
+# ---------------------------------------------------------------------------
+
+import klayout.db as db
+
+from wimtherm import kit
+from wimtherm.cells import guard_ring, npn_array
+from wimtherm.cells import geometry as g
+
+
+def array(m=2):
+    return npn_array.layout(m)
+
+
+def ring():
+    return guard_ring.layout()
+
+
+def write(layout, path):
+    layout.write(str(path))
+    return path
+
+
+def device_instance(cell, column, row):
+    x, y = npn_array.origin(column, row)
+    for instance in cell.each_inst():
+        if instance.cell.name.startswith("npn13G2") and instance.trans.disp == db.Vector(x, y):
+            return instance
+    raise LookupError(f"no device at column {column}, row {row}")
+
+
+def move_device(cell, column, row, dx, dy):
+    instance = device_instance(cell, column, row)
+    instance.transform(db.Trans(dx, dy))
+
+
+def remove_device(cell, column, row):
+    device_instance(cell, column, row).delete()
+
+
+def cut(cell, layer_name, slit):
+    """Cut the slit box out of the top cell's own shapes on one layer."""
+    shapes = g.shapes(cell, layer_name)
+    kept = db.Region(shapes) - db.Region(slit)
+    shapes.clear()
+    shapes.insert(kept)
+
+
+def left_ring_slit(bottom, height=1):
+    """A slit across the left side of an npn_array guard ring, in the gap above active row 1."""
+    left = npn_array.RING_INNER.left - guard_ring.WIDTH - 100
+    right = npn_array.RING_INNER.left + 100
+    return g.box(left, bottom, right, bottom + height)
+
+
+def relabel(cell, metal, old, new):
+    shapes = g.shapes(cell, f"{metal}.text")
+    for shape in list(shapes.each()):
+        if shape.is_text() and shape.text.string == old:
+            shape.text_string = new

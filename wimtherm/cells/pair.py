@@ -1,0 +1,65 @@
+# ---------------------------------------------------------------------------
+# pair.py   two abutted copies of a primitive
+# ---------------------------------------------------------------------------
+
+import klayout.db as db
+
+from wimtherm import kit
+from wimtherm.cells import geometry as g
+from wimtherm.cells import guard_ring, npn_array
+
+SHARED_PORTS = {"VSS"}
+
+
+def name(cell_name):
+    return f"{cell_name}_pair"
+
+
+def abut(cell_name, draw):
+    """Two unlabelled copies whose guard rings share one side; ports get suffixes _0 and _1."""
+    layout = kit.new_layout()
+    top = layout.create_cell(name(cell_name))
+    copy = layout.create_cell(cell_name)
+    extent, ports = draw(copy)
+    offset = guard_ring.shared_side_offset(extent)
+    top.insert(db.CellInstArray(copy.cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(copy.cell_index(), db.Trans(offset, 0)))
+
+    for index, shift in enumerate((0, offset)):
+        moved = {port: (metal, pin_box.moved(shift, 0)) for port, (metal, pin_box) in ports.items()
+                 if port not in SHARED_PORTS}
+        g.label_ports(top, moved, suffix=f"_{index}")
+    g.label_ports(top, {port: ports[port] for port in SHARED_PORTS if port in ports})
+    return layout, top
+
+
+def pair_netlist(cell_name, ports, inner_netlist):
+    own = [port for port in ports if port not in SHARED_PORTS]
+    pins = [f"{port}_{index}" for index in (0, 1) for port in own] + [p for p in ports if p in SHARED_PORTS]
+    lines = [inner_netlist.rstrip(), f".subckt {name(cell_name)} " + " ".join(pins)]
+    for index in (0, 1):
+        nets = [f"{port}_{index}" if port not in SHARED_PORTS else port for port in ports]
+        lines.append(f"X{index} " + " ".join(nets) + f" {cell_name}")
+    lines += [f".ends {name(cell_name)}", ""]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Pairs of the primitives
+# ---------------------------------------------------------------------------
+
+def guard_ring_pair_layout():
+    inner = g.box(0, 0, *guard_ring.DEFAULT_INNER)
+    return abut(guard_ring.NAME, lambda cell: guard_ring.draw(cell, inner, with_label=False))
+
+
+def guard_ring_pair_netlist():
+    return pair_netlist(guard_ring.NAME, ["VSS"], guard_ring.netlist())
+
+
+def npn_array_pair_layout(m):
+    return abut(npn_array.name(m), lambda cell: npn_array.draw(cell, m, with_labels=False))
+
+
+def npn_array_pair_netlist(m):
+    return pair_netlist(npn_array.name(m), npn_array.PORTS, npn_array.netlist(m))

@@ -1,0 +1,78 @@
+# wimtherm-cells
+
+wimtherm-cells is a Python library of ihp-sg13g2 layout primitives and of the bipolar
+temperature-sensor front end of an implant tag that is built from them. Every layout is
+drawn with klayout.db and the kit's SG13_dev PCells, and every cell has a SPICE schematic
+written apart from its layout. The front end follows An Implantable RFID Sensor Tag
+toward Continuous Glucose Monitoring, Section III.G.
+
+## 1 Cells
+
+The cells built so far are listed below. m is the number of npn13G2 devices in each of
+the two groups Q1 and Q2. Only 2 and 4 are drawn, because a common centroid needs an even
+number of devices per group.
+
+| cell              | content                                                                                      | ports             |
+|-------------------|----------------------------------------------------------------------------------------------|-------------------|
+| npn_array_m2      | common-centroid npn13G2 array with m = 2, one ring of dummies, inside a substrate guard ring | C1 B1 C2 B2 E VSS |
+| npn_array_m4      | the same array with m = 4                                                                    | C1 B1 C2 B2 E VSS |
+| guard_ring        | closed substrate ring of Activ, pSD, Cont and Metal1 on VSS                                  | VSS               |
+| npn_array_m2_pair | two npn_array_m2 abutted with one shared guard-ring side                                     | see below         |
+| npn_array_m4_pair | two npn_array_m4 abutted with one shared guard-ring side                                     | see below         |
+| guard_ring_pair   | two guard_ring abutted with one shared side                                                  | VSS               |
+
+The ports of the arrays are described in the table below. In a pair every port except VSS
+is repeated for each copy with the suffix _0 or _1 (C1_0 .. E_0, C1_1 .. E_1), and VSS is
+shared.
+
+| port   | description                                                              |
+|--------|--------------------------------------------------------------------------|
+| C1, B1 | collector and base of Q1                                                 |
+| C2, B2 | collector and base of Q2                                                 |
+| E      | emitter of Q1 and Q2                                                     |
+| VSS    | guard ring, substrate of every device, and every terminal of the dummies |
+
+## 2 Tools
+
+The project needs the tools below.
+
+| tool                          | use                                             |
+|-------------------------------|-------------------------------------------------|
+| ihp-sg13g2 under $PDK_ROOT    | PCells, layer map, device models and rule decks |
+| ngspice 45                    | simulation                                      |
+| Magic and Netgen              | layout tools called by the sign-off             |
+| klayout (Python module, PyPI) | drawing and the matching check                  |
+| Python 3.11                   | library and tests                               |
+| GNU make                      | build, checks and tests                         |
+| signoff                       | sign-off command                                |
+
+The sign-off is `signoff run signoff/thermal_frontend.toml`, and a run is signed off only
+when its last line is SIGNOFF PASS. The configuration includes the locked limits file
+signoff/thermal_frontend.limits.toml, which is an unchanged copy of the specification's
+lock. Open items are listed in signoff/pending, which CI prints after every run.
+
+## 3 Set-up
+
+With the kit, ngspice, Magic, Netgen and signoff installed and PDK_ROOT set, a fresh
+machine needs one command for the main job and one for the tests.
+
+| job      | command                                                                 |
+|----------|-------------------------------------------------------------------------|
+| main job | `sudo apt-get install -y python3.11 python3.11-venv make rsync && make` |
+| tests    | `sudo apt-get install -y python3.11 python3.11-venv make && make test`  |
+
+`make` creates the virtual environment .venv from requirements.txt and writes every GDS
+and schematic under build/. It then runs `make check-matching` and after that the
+sign-off.
+
+## 4 Own checks and CI
+
+`make check-matching` is the project's own layout rule. It reads the GDS of npn_array_m2,
+npn_array_m4, guard_ring and guard_ring_pair with klayout.db and fails unless the
+centroids of Q1 and Q2 lie within one database unit of each other, every dummy position
+holds a device, and the guard ring is closed and on VSS. It also stands in for lvs of
+guard_ring and guard_ring_pair, which signoff cannot compare because their schematics
+hold no device.
+
+`.ci/run` is the CI job. It installs the Debian and PyPI packages that it uses, runs the
+tests and the whole sign-off, and prints signoff/pending.
