@@ -11,7 +11,7 @@ from wimtherm.cells import guard_ring
 PORTS = ["C1", "B1", "C2", "B2", "E", "VSS"]
 
 # kit PCell npn13G2 at its defaults (one 0.07 um x 0.9 um emitter)
-DEVICE = {"le": "0.9u", "we": "0.07u", "Nx": 1}
+DEVICE       = {"le": "0.9u", "we": "0.07u", "Nx": 1}
 DEVICE_SPICE = "le=0.9u we=0.07u Nx=1"
 
 # Neighbouring PCells share their substrate ring, so the pitch is the ring's inner size plus one ring width.
@@ -31,10 +31,13 @@ EMITTER_METAL1 = g.box(-350, -785, 350, 770)
 # Routing plan
 # ---------------------------------------------------------------------------
 
-WIRE          = 300
-COLUMN        = 400
+WIRE           = 300
+COLUMN         = 400
 STUB_COLLECTOR = -550
 STUB_BASE      = 550
+JOINER_X       = {"C": -600, "B": 600}
+EMITTER_VIAS   = (-410, 0, 410)
+
 # track centres above a device row (collectors) and below the next row (bases)
 TRACK_Y = {
     ("C", 1): 1700,
@@ -42,8 +45,6 @@ TRACK_Y = {
     ("B", 1): PITCH_Y - 2300,
     ("B", 2): PITCH_Y - 1700,
 }
-JOINER_X = {"C": -600, "B": 600}
-EMITTER_VIAS = (-410, 0, 410)
 
 # One row of the pattern per active row; 1 is Q1 and 2 is Q2.
 PATTERNS = {
