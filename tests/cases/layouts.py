@@ -4,7 +4,6 @@
 
 import klayout.db as db
 
-from wimtherm import kit
 from wimtherm.cells import guard_ring, npn_array
 from wimtherm.cells import geometry as g
 

@@ -76,6 +76,11 @@ def origin(column, row):
     return column * PITCH_X, row * PITCH_Y
 
 
+def joiner_x(terminal, group, columns):
+    """Joiners of Q1 lie over the left dummy column, those of Q2 over the right one."""
+    return JOINER_X[terminal] + (0 if group == 1 else (columns - 1) * PITCH_X)
+
+
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
@@ -138,21 +143,22 @@ def draw(cell, m, with_labels=True):
             track_y = draw_terminal_stub(cell, x, y, terminal, role)
             tracks.setdefault((terminal, role, track_y), []).append(x)
 
-    # joiners: Q1 over the left dummy column, Q2 over the right one
+    # tracks to the joiners
     joiner_span = {}
     for (terminal, group, track_y), xs in tracks.items():
-        joiner_x = JOINER_X[terminal] + (0 if group == 1 else (columns - 1) * PITCH_X)
+        joiner = joiner_x(terminal, group, columns)
         stub = STUB_COLLECTOR if terminal == "C" else STUB_BASE
-        ends = [x + stub for x in xs] + [joiner_x]
+        ends = [x + stub for x in xs] + [joiner]
         metal2.insert(g.box(min(ends) - WIRE // 2, track_y - WIRE // 2, max(ends) + WIRE // 2, track_y + WIRE // 2))
-        g.via(cell, "Via2", joiner_x, track_y)
+        g.via(cell, "Via2", joiner, track_y)
         low, high = joiner_span.get((terminal, group), (track_y, track_y))
         joiner_span[(terminal, group)] = (min(low, track_y), max(high, track_y))
 
+    # joiners
     joiner_boxes = {}
     for (terminal, group), (low, high) in joiner_span.items():
-        joiner_x = JOINER_X[terminal] + (0 if group == 1 else (columns - 1) * PITCH_X)
-        joiner = g.box(joiner_x - COLUMN // 2, low - COLUMN // 2, joiner_x + COLUMN // 2, high + COLUMN // 2)
+        x = joiner_x(terminal, group, columns)
+        joiner = g.box(x - COLUMN // 2, low - COLUMN // 2, x + COLUMN // 2, high + COLUMN // 2)
         metal3.insert(joiner)
         joiner_boxes[f"{terminal}{group}"] = joiner
 
