@@ -79,6 +79,61 @@ def test_swapped_devices_fail(tmp_path, monkeypatch):
     assert any("centroids of Q1 and Q2 differ" in fault for fault in result.faults)
 
 
+# One Q1 device moved off its collector stub leaves Q1 one device short.
+def test_moved_q1_reports_collector_count_and_centroid(tmp_path):
+    layout, cell = layouts.array(2)
+    layouts.move_device(cell, 1, 1, 2354, 0)
+    faults = judge(tmp_path, layout).faults
+    assert "collector of the device at 8154,6210 dbu is on an unnamed net" in faults
+    assert "Q1 has 1 and Q2 has 2 devices" in faults
+    assert any("centroids of Q1 and Q2 differ" in fault for fault in faults)
+    assert not any("dummy position" in fault for fault in faults)
+
+
+def test_count_is_reported_beside_open_ring(tmp_path):
+    layout, cell = layouts.array(2)
+    layouts.remove_device(cell, 2, 1)
+    layouts.cut(cell, "Metal1", layouts.left_ring_slit(npn_array.PITCH_Y + 3000))
+    faults = judge(tmp_path, layout).faults
+    assert any("guard ring is not closed" in fault for fault in faults)
+    assert "Q1 has 2 and Q2 has 1 devices" in faults
+    assert any("centroids of Q1 and Q2 differ" in fault for fault in faults)
+
+
+# ---------------------------------------------------------------------------
+# Grid
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("dx, dy", [(290, 0), (-290, 0), (0, 290)])
+def test_moved_q2_is_named_without_extra_dummy_positions(tmp_path, dx, dy):
+    layout, cell = layouts.array(4)
+    layouts.move_device(cell, 1, 2, dx, dy)
+    faults = judge(tmp_path, layout).faults
+    x, y = npn_array.origin(1, 2)
+    assert any(f"Q2 device at {x + dx},{y + dy} dbu is {dx},{dy} dbu off its grid position {x},{y}" in fault
+               for fault in faults)
+    assert any("centroids of Q1 and Q2 differ" in fault for fault in faults)
+    assert not any("dummy position" in fault for fault in faults)
+
+
+# A top-row dummy keeps its tie to VSS when moved sideways or up.
+@pytest.mark.parametrize("dx, dy", [(200, 0), (-200, 0), (0, 200), (200, 150), (150, 200)])
+def test_dummy_at_grid_tolerance_passes(tmp_path, dx, dy):
+    layout, cell = layouts.array(2)
+    layouts.move_device(cell, 1, 3, dx, dy)
+    result = judge(tmp_path, layout)
+    assert result.passed, result.faults
+
+
+@pytest.mark.parametrize("dx, dy", [(201, 0), (-201, 0), (0, 201), (201, 150), (150, 201)])
+def test_dummy_just_past_grid_tolerance_fails(tmp_path, dx, dy):
+    layout, cell = layouts.array(2)
+    layouts.move_device(cell, 1, 3, dx, dy)
+    x, y = npn_array.origin(1, 3)
+    assert judge(tmp_path, layout).faults == [
+        f"dummy at {x + dx},{y + dy} dbu is {dx},{dy} dbu off its grid position {x},{y} dbu (tolerance 200 dbu)"]
+
+
 # ---------------------------------------------------------------------------
 # Dummies
 # ---------------------------------------------------------------------------
@@ -109,6 +164,22 @@ def test_missing_dummy_column_fails(tmp_path):
         layouts.remove_device(cell, 0, row)
     result = judge(tmp_path, layout)
     assert any("dummy position holds no device" in fault for fault in result.faults)
+
+
+@pytest.mark.parametrize("column, row", [(0, 1), (3, 2), (1, 0), (2, 3)])
+def test_dummy_with_cut_tie_is_on_wrong_net(tmp_path, column, row):
+    layout, cell = layouts.array(2)
+    layouts.cut_dummy_tie(cell, 2, column, row)
+    x, y = npn_array.origin(column, row)
+    assert judge(tmp_path, layout).faults == [f"dummy on an unnamed net instead of VSS at {x},{y} dbu"]
+
+
+def test_dummies_on_named_net_say_which(tmp_path):
+    layout, cell = layouts.array(2)
+    layouts.relabel(cell, "Metal1", "VSS", "ground")
+    faults = judge(tmp_path, layout).faults
+    assert any(fault.startswith("dummy on net 'ground' instead of VSS at 0,0 ") for fault in faults)
+    assert not any("holds no device" in fault for fault in faults)
 
 
 # ---------------------------------------------------------------------------
@@ -216,3 +287,14 @@ def test_dummy_positions_follow_active_devices_only(tmp_path):
     result = judge(tmp_path, layout)
     assert result.figures["dummy_positions"] == 12
     assert any("is on net 'ground'" in fault for fault in result.faults)
+
+
+@pytest.mark.parametrize("values", [[0, 290, 5800, 11600, 17400], [17400, 11600, 5800, 290, 0]])
+def test_pitch_is_commonest_step_in_any_order(values):
+    assert matching.pitch(values) == 5800
+
+
+def test_lone_moved_device_makes_no_grid_line():
+    values = [0] * 4 + [5800] * 3 + [6090] + [11600] * 4
+    assert matching.lines(values) == [0, 5800, 11600]
+    assert matching.pitch(values) == 5800

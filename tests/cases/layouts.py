@@ -58,3 +58,23 @@ def relabel(cell, metal, old, new):
     for shape in list(shapes.each()):
         if shape.is_text() and shape.text.string == old:
             shape.text_string = new
+
+
+def cut_dummy_tie(cell, m, column, row):
+    """Cut the Metal1 tie from a dummy to the guard ring, halfway between device and ring."""
+    _, _, rows = npn_array.grid(m)
+    x, y = npn_array.origin(column, row)
+    collector, ring_inner, base = npn_array.COLLECTOR_BAR, npn_array.RING_INNER, npn_array.BASE_BAR
+    if row == rows - 1:
+        middle = y + (collector.top + ring_inner.top) // 2
+        slit = g.box(x - 400, middle - 50, x + 400, middle + 50)
+    elif row == 0:
+        middle = y + (ring_inner.bottom + base.bottom) // 2
+        slit = g.box(x - 400, middle - 50, x + 400, middle + 50)
+    elif column == 0:
+        middle = x + (ring_inner.left + collector.left) // 2
+        slit = g.box(middle - 50, y - 200, middle + 50, y + 200)
+    else:
+        middle = x + (ring_inner.right + collector.right) // 2
+        slit = g.box(middle - 50, y - 200, middle + 50, y + 200)
+    cut(cell, "Metal1", slit)

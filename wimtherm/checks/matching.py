@@ -6,6 +6,7 @@ import argparse
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+from statistics import median
 
 import klayout.db as db
 
@@ -13,6 +14,7 @@ from wimtherm import kit
 
 CENTROID_LIMIT_DBU = 1
 COLLECTOR_SEARCH   = 2000
+GRID_TOLERANCE_DBU = 200
 GROUP_NETS         = {"C1": "Q1", "C2": "Q2"}
 DUMMY_NET          = "VSS"
 METALS             = ["Metal1", "Metal2", "Metal3"]
@@ -23,11 +25,18 @@ class MatchingError(RuntimeError):
     """The layout can't be judged (unreadable, or missing what the rule needs)."""
 
 
-@dataclass
+@dataclass(eq=False)
 class Device:
     x: int
     y: int
-    group: str
+    net: str
+
+    @property
+    def group(self):
+        """Q1, Q2, dummy, or None for a collector on any other net."""
+        if self.net == DUMMY_NET:
+            return "dummy"
+        return GROUP_NETS.get(self.net)
 
 
 @dataclass
@@ -108,7 +117,7 @@ class Nets:
 # ---------------------------------------------------------------------------
 
 def devices(layout, top, nets):
-    """One device per emitter window, grouped by the net of its collector bar (Q1, Q2 or dummy)."""
+    """One device per emitter window, with the net of its collector bar."""
     emitters = region(layout, top, "EmWind").merged()
     collectors = [text for text in texts(layout, top, "TEXT") if text.string == "C"]
     found = []
@@ -122,40 +131,171 @@ def devices(layout, top, nets):
         net = nets.name_at("Metal1", position.x, position.y)
         if net is None:
             raise MatchingError(f"collector of the device at {centre.x},{centre.y} dbu is not on Metal1")
-        if net == DUMMY_NET:
-            group = "dummy"
-        else:
-            group = GROUP_NETS.get(net, f"net '{net}'")
-        found.append(Device(centre.x, centre.y, group))
+        found.append(Device(centre.x, centre.y, net))
     return found
 
 
-def clusters(values, tolerance):
+def net_text(net):
+    return f"net '{net}'" if net else "an unnamed net"
+
+
+def describe(device):
+    if device.group == "dummy":
+        return f"dummy at {device.x},{device.y} dbu"
+    if device.group:
+        return f"{device.group} device at {device.x},{device.y} dbu"
+    return f"device at {device.x},{device.y} dbu"
+
+
+# ---------------------------------------------------------------------------
+# Grid
+# ---------------------------------------------------------------------------
+
+def clusters(values, tolerance=GRID_TOLERANCE_DBU):
     groups = []
     for value in sorted(values):
         if groups and value - groups[-1][-1] <= tolerance:
             groups[-1].append(value)
         else:
             groups.append([value])
-    return [sum(group) / len(group) for group in groups]
+    return groups
+
+
+def lines(values):
+    """Median of every cluster holding at least half as many devices as the fullest one.
+
+    A lone moved device therefore makes no grid line of its own.
+    """
+    groups = clusters(values)
+    if not groups:
+        return []
+    fullest = max(len(group) for group in groups)
+    return [median(group) for group in groups if 2 * len(group) >= fullest]
 
 
 def pitch(values):
-    centres = clusters(values, 200)
+    """The most frequent step between grid lines, the least one on a tie."""
+    centres = lines(values)
     steps = [b - a for a, b in zip(centres, centres[1:])]
     if not steps:
         return None
-    return min(steps)
+    groups = clusters(steps)
+    commonest = max(len(group) for group in groups)
+    return median(next(group for group in groups if len(group) == commonest))
+
+
+def offset(distance, step):
+    return distance - round(distance / step) * step
+
+
+def fit_axis(values):
+    """Origin and pitch along one axis, or None for a single line."""
+    step = pitch(values)
+    if step is None:
+        return None
+    centres = lines(values)
+
+    # origin on the line most others agree with
+    def agreeing(origin):
+        return sum(abs(offset(centre - origin, step)) <= GRID_TOLERANCE_DBU for centre in centres)
+
+    return max(centres, key=agreeing), step
+
+
+@dataclass
+class Grid:
+    x: tuple  # origin, pitch
+    y: tuple  # origin, pitch
+
+    def index(self, device):
+        (x0, step_x), (y0, step_y) = self.x, self.y
+        return round((device.x - x0) / step_x), round((device.y - y0) / step_y)
+
+    def position(self, column, row):
+        (x0, step_x), (y0, step_y) = self.x, self.y
+        return x0 + column * step_x, y0 + row * step_y
+
+    def shift(self, device):
+        x, y = self.position(*self.index(device))
+        return device.x - x, device.y - y
+
+    def holds(self, device):
+        return max(abs(value) for value in self.shift(device)) <= GRID_TOLERANCE_DBU
+
+
+def fit(found):
+    x = fit_axis([device.x for device in found])
+    y = fit_axis([device.y for device in found])
+    if x is None or y is None:
+        return None
+    return Grid(x, y)
+
+
+def ring_positions(found, grid):
+    """Indices of the dummy ring around the active devices that sit on the grid, row by row."""
+    active = [grid.index(device) for device in found if device.group in ("Q1", "Q2") and grid.holds(device)]
+    if not active:
+        return None
+    columns = [column for column, _ in active]
+    rows = [row for _, row in active]
+    left, right = min(columns) - 1, max(columns) + 1
+    bottom, top = min(rows) - 1, max(rows) + 1
+    return [(column, row) for row in range(bottom, top + 1) for column in range(left, right + 1)
+            if column in (left, right) or row in (bottom, top)]
 
 
 # ---------------------------------------------------------------------------
 # The rule
 # ---------------------------------------------------------------------------
 
-def check_groups(found, result):
+def check_grid(found, grid, result):
+    result.figures["pitch_dbu"] = (grid.x[1], grid.y[1])
+
+    # Offsets within the tolerance are left to the centroid limit.
     for device in found:
-        if device.group not in ("dummy", "Q1", "Q2"):
-            result.faults.append(f"collector of the device at {device.x},{device.y} dbu is on {device.group}")
+        if not grid.holds(device):
+            dx, dy = grid.shift(device)
+            x, y = grid.position(*grid.index(device))
+            result.faults.append(f"{describe(device)} is {dx:g},{dy:g} dbu off its grid position "
+                                 f"{x:.0f},{y:.0f} dbu (tolerance {GRID_TOLERANCE_DBU} dbu)")
+
+
+def check_dummies(found, grid, result):
+    """Returns the devices reported here, so that check_groups leaves them out."""
+    if not any(device.group in ("Q1", "Q2") for device in found):
+        return []
+    if grid is None:
+        result.faults.append("dummy position holds no device: the array has a single row or column")
+        return []
+    positions = ring_positions(found, grid)
+    if positions is None:
+        result.faults.append("dummy positions can't be placed: no Q1 or Q2 device sits on the grid")
+        return []
+    result.figures["dummy_positions"] = len(positions)
+
+    missing, wrong, reported = [], {}, []
+    for column, row in positions:
+        here = [device for device in found if grid.index(device) == (column, row)]
+        x, y = grid.position(column, row)
+        spot = f"{x:.0f},{y:.0f}"
+        if not here:
+            missing.append(spot)
+        elif not any(device.group == "dummy" for device in here):
+            for device in here:
+                wrong.setdefault(device.net, []).append(spot)
+            reported += here
+
+    if missing:
+        result.faults.append("dummy position holds no device at " + " ".join(missing) + " dbu")
+    for net, spots in wrong.items():
+        result.faults.append(f"dummy on {net_text(net)} instead of {DUMMY_NET} at " + " ".join(spots) + " dbu")
+    return reported
+
+
+def check_groups(found, result, reported=()):
+    for device in found:
+        if device.group is None and device not in reported:
+            result.faults.append(f"collector of the device at {device.x},{device.y} dbu is on {net_text(device.net)}")
 
 
 def check_centroids(found, result):
@@ -164,10 +304,10 @@ def check_centroids(found, result):
         result.figures[f"{name.lower()}_devices"] = len(members)
         if not members:
             result.faults.append(f"no {name} device found")
-    if result.faults:
+    if not all(groups.values()):
         return
     if len(groups["Q1"]) != len(groups["Q2"]):
-        result.faults.append(f"Q1 has {len(groups['Q1'])} devices and Q2 has {len(groups['Q2'])}")
+        result.faults.append(f"Q1 has {len(groups['Q1'])} and Q2 has {len(groups['Q2'])} devices")
     centroid = {name: (sum(d.x for d in members) / len(members), sum(d.y for d in members) / len(members))
                 for name, members in groups.items()}
     dx = centroid["Q1"][0] - centroid["Q2"][0]
@@ -179,35 +319,6 @@ def check_centroids(found, result):
         axis = "x" if abs(dx) >= abs(dy) else "y"
         result.faults.append(f"centroids of Q1 and Q2 differ by {worst:g} dbu in {axis} "
                              f"(limit {CENTROID_LIMIT_DBU} dbu)")
-
-
-def check_dummies(found, result):
-    active = [d for d in found if d.group in ("Q1", "Q2")]
-    if not active:
-        return
-    step_x = pitch([d.x for d in found])
-    step_y = pitch([d.y for d in found])
-    if step_x is None or step_y is None:
-        result.faults.append("dummy position holds no device: the array has a single row or column")
-        return
-    tolerance = min(step_x, step_y) / 4
-    left, right = min(d.x for d in active), max(d.x for d in active)
-    bottom, top = min(d.y for d in active), max(d.y for d in active)
-    columns = round((right - left) / step_x) + 3
-    rows = round((top - bottom) / step_y) + 3
-    missing = []
-    for row in range(rows):
-        for column in range(columns):
-            if 0 < row < rows - 1 and 0 < column < columns - 1:
-                continue
-            x = left + (column - 1) * step_x
-            y = bottom + (row - 1) * step_y
-            here = [d for d in found if abs(d.x - x) <= tolerance and abs(d.y - y) <= tolerance]
-            if not any(d.group == "dummy" for d in here):
-                missing.append(f"{x:.0f},{y:.0f}")
-    result.figures["dummy_positions"] = 2 * (columns + rows) - 4
-    if missing:
-        result.faults.append("dummy position holds no device at " + " ".join(missing) + " dbu")
 
 
 def check_ring(layout, top, nets, found, result):
@@ -243,9 +354,12 @@ def check(path):
     result.figures["devices"] = len(found)
     check_ring(layout, top, nets, found, result)
     if found:
-        check_groups(found, result)
+        grid = fit(found)
+        if grid is not None:
+            check_grid(found, grid, result)
+        reported = check_dummies(found, grid, result)
+        check_groups(found, result, reported)
         check_centroids(found, result)
-        check_dummies(found, result)
     return result
 
 
