@@ -14,15 +14,22 @@ Sampled 1 pF load on a diode-connected npn13G2
 *==============================================================================
 * Parameters
 *==============================================================================
+* p must equal p of design/sizing.toml, which reading_error.py checks.
 .param iunit   = 50n
+.param p       = 7
 .param csample = 1p
 .param vctl    = 1.2
 
 *==============================================================================
-* Sensor diode
+* Sensor diodes
 *==============================================================================
-ibias  0    vbe    dc {iunit}
-xq1    vbe  vbe  0  0  npn13G2  le=0.9u  we=0.07u
+ibias  0      nsense  dc {iunit}
+vsense nsense vbe     0
+xq1    vbe    vbe     0  0  npn13G2  le=0.9u  we=0.07u
+
+* Q2 carries p unit currents and no load, so it is read at DC only.
+fq2    0      vbe2    vsense  {p}
+xq2    vbe2   vbe2    0  0  npn13G2  le=0.9u  we=0.07u
 
 *==============================================================================
 * Sampling network
@@ -44,24 +51,38 @@ vreset   reset_ctl   0  pulse({vctl}  0       4.9u  1n  1n  5.2u  10u)
 * Sampling phase n ends at n x 10 us, so the twelfth and last ends at 120 us.
 .control
 set num_threads = 1
-echo "RESULT iunit vdc_V vend_first_V vend_last_V deficit_first_mV deficit_last_mV"
+* Quoted, so that each current stays a word and can name its labels.
+set sweep = ( "50n" "100n" "140n" "145n" "150n" "155n" "160n" "165n" "250n" "1u" )
 
-foreach current 50n 100n 140n 145n 150n 250n 1u
+foreach current $sweep
   alter ibias dc = $current
 
   op
-  let vdc = v(vbe)
+  let vbe1_dc = v(vbe)
+  let vbe2_dc = v(vbe2)
+  let ratio   = @fq2[gain]
   set dc_plot = $curplot
 
   tran 5n 120.5u 0 5n
-  meas tran vend_first find v(vbe) at=10u
-  meas tran vend_last  find v(vbe) at=120u
-  let vdc = {$dc_plot}.vdc
-  let deficit_first = 1000*(vdc - vend_first)
-  let deficit_last  = 1000*(vdc - vend_last)
-  echo "RESULT $current $&vdc $&vend_first $&vend_last $&deficit_first $&deficit_last"
+  meas tran vbe1_first find v(vbe) at=10u
+  meas tran vbe1_last  find v(vbe) at=120u
+  let vbe1_dc = {$dc_plot}.vbe1_dc
+  let vbe2_dc = {$dc_plot}.vbe2_dc
+  let ratio   = {$dc_plot}.ratio
+
+  let deficit_first = vbe1_dc - vbe1_first
+  let deficit_last  = vbe1_dc - vbe1_last
+
+  * The deficits are echoed as differences, because echo keeps six digits.
+  echo "result vbe1_dc_$current = $&vbe1_dc"
+  echo "result vbe2_dc_$current = $&vbe2_dc"
+  echo "result deficit_first_$current = $&deficit_first"
+  echo "result deficit_last_$current = $&deficit_last"
 end
 
+echo "result p = $&ratio"
+echo "result currents = $#sweep"
+echo "result end_of_run = 1"
 quit
 .endc
 

@@ -1,0 +1,312 @@
+=============
+Design review
+=============
+
+The design review of the thermal front end found 27 faults in its plan, DR-1 to DR-27
+(Design review of the architecture, sections 1 to 5). This table gives for each of them
+the case in which the plan fails, its severity, the fix or the reason for none, and the
+test or run that covers it. Where nothing covers a finding yet, it says not built yet and
+names the part that it waits for.
+
+1 Findings
+==========
+
+Sixteen findings are serious (DR-1 to DR-13 and DR-19 to DR-21), and each of them must be
+covered by a test or a run. DR-27 was found while the sign-off configuration was checked.
+The findings are listed below in the order of their numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 14 25 25 21
+
+   * - id
+     - severity
+     - finding
+     - failing case
+     - fix
+     - covered by
+   * - DR-1
+     - serious
+     - readout constants fit one sizing only
+     - A and B fitted at 100 nA and used for a trial at 500 nA read +0.9 C at 20 C and
+       -1.0 C at 50 C after the 35 C trim. A fresh clone has no constants at all.
+     - ``make constants`` fits A and B on the typical schematic of the sizing at 20 C to
+       50 C and writes them to the [readout] table of design/sizing.toml with the digest
+       of that sizing. The readout refuses constants whose digest differs.
+     - ``tests/test_readout.py::test_constants_of_another_sizing_are_refused``. The
+       accuracy bench refuses constants whose sizing digest differs.
+   * - DR-2
+     - serious
+     - plain decks cannot follow p
+     - p moves from 5 to 7, the instance line of a fixed deck has the wrong node count,
+       and the run is voided.
+     - Every bench is a command bench in wimtherm/benches/ that reads p from
+       design/sizing.toml and writes its deck for that p.
+     - ``tests/test_benches.py::test_bench_follows_a_changed_p``
+   * - DR-3
+     - serious
+     - no common centroid for odd or single m
+     - m = 1 gives "A B", which the matching check passed.
+     - npn_array is drawn only for m = 2 and m = 4, and grid() refuses every other value.
+       The matching check compares the centroids of Q1 and Q2 with a limit of one
+       database unit.
+     - tests/test_npn_array.py and tests/test_matching.py. The fault swapped_devices
+       (tests/faults/swapped_devices.patch) must fail ``make check-matching`` in every
+       signoff run.
+   * - DR-4
+     - serious
+     - planted faults judged on stale builds
+     - A patch to a generator without a build step leaves the copied GDS and extracted
+       netlist unchanged, so nothing fails.
+     - Every [[fault]] of signoff/thermal_frontend.toml has build = "make gds", which
+       rebuilds the GDS and schematics inside the copy that signoff makes, with relative
+       paths.
+     - The faults emitter_open (lvs), guard_ring_removed, dummy_removed and
+       swapped_devices (matching check) run in every signoff run. The fault
+       bias_width_doubled also has build = "make gds", which rewrites the front-end
+       netlists. The own extraction, which the build step must also cover, is not built
+       yet.
+   * - DR-5
+     - serious
+     - supply fault may not fail its row
+     - Doubling the width of the degenerated NMOS raises the current about 1.5 times
+       (5.59 uA from 3.69 uA at ff in a probe of the review), still under 6 uA.
+     - The reference device is named in the bias generator, and its faulted current is
+       calculated for the chosen sizing. A miss is listed with its figure, and the design
+       is not changed to catch it.
+     - The fault bias_width_doubled (tests/faults/bias_width_doubled.patch) must fail
+       spec:supply_current_corners. Its faulted current at tt, ss and ff is given in
+       runs/frontend_schematic/report.md.
+   * - DR-6
+     - serious
+     - datasheet written before sign-off
+     - ``make`` on a fresh clone reads a report.json that does not exist yet, or one from
+       an earlier run.
+     - The views are built first, then the sign-off runs, then the datasheet is written.
+       The datasheet fails on a missing verdict or row.
+     - Not built yet (datasheet).
+   * - DR-7
+     - serious
+     - dead reference passes settling
+     - At ss, 1.08 V and 20 C the start-up never fires, the reading is flat and "settles"
+       in 0 us against its own last point. The supply row has only a maximum.
+     - The settling target is the DC reading of the same die, and the bench fails unless
+       the last reading and the last supply current match their DC values. The fault
+       startup_removed must fail settling_corners.
+     - Not built yet (settling bench, next issue). The start-up circuit exists in the
+       bias generator.
+   * - DR-8
+     - serious
+     - mismatch draw not shared or not repeatable
+     - ``reset`` and ``alterparam`` draw the mismatch again, and ``reset`` restores 27 C,
+       so the trim and the reading come from different dies.
+     - Rotations change by ``alter``, temperatures by ``option temp`` and samples by
+       ``.option seed=N``. The accuracy bench runs its rotations and temperatures in one
+       ngspice process.
+     - ``tests/test_benches.py::test_same_seed_repeats_and_seeds_differ`` and
+       ``::test_alter_and_option_temp_keep_the_draw``
+   * - DR-9
+     - serious
+     - ngspice fails silently
+     - ngspice exits with 0 after "simulation(s) aborted", a missing vector or a 1e32
+       value, and the readout averages what is left.
+     - Every value is echoed on a labelled line. The readout requires exactly 2(p+1)
+       finite values within 0.3 V to 0.9 V, and the log is scanned for errors whatever
+       the exit code.
+     - tests/test_runner.py (truncated log, "simulation(s) aborted", error lines, missing
+       vector, garbled and non-finite values) and
+       ``tests/test_readout.py::test_readout_limits`` (count 2(p+1)-1 and 2(p+1)+1,
+       0.299 V and 0.901 V, 1e32, nan, missing rotation label)
+   * - DR-10
+     - serious
+     - study far beyond a work unit
+     - Three corners and 30 samples each, with p+1 settling transients, cost about
+       4.6 CPU-h per trial.
+     - Trials are staged (area, corners, one settling and one sampled-load run at ss,
+       30 samples at tt) and pruned at the first failing stage. The trial count is set
+       from the measured cost.
+     - Not built yet (sizing study).
+   * - DR-11
+     - serious
+     - settling cost breaks CI
+     - p+1 transients per run give 92 to 185 CPU-min for the settling row alone.
+     - One transient per run with one rotation held, a 60 us window and a bounded step.
+     - Not built yet (settling bench, next issue). The start-up circuit exists in the
+       bias generator.
+   * - DR-12
+     - serious
+     - bias supply sensitivity eats vdd_shift
+     - A plain reference at ss changes its current by +7 % to +9 % from 1.08 V to 1.32 V,
+       which shifts the reading by -0.44 C to -0.55 C.
+     - The bias generator is cascoded, and the unit current may change by at most 8 %
+       from 1.08 V to 1.32 V.
+     - ``tests/test_benches.py::test_unit_current_change_at_ss_within_budget`` (unit
+       current change from 1.08 V to 1.32 V at ss and 20 C, at most 8 %). The vdd_shift
+       bench is not built yet.
+   * - DR-13
+     - serious
+     - ngspice takes two cores
+     - A 100 us transient used 15.8 CPU-s in 8.4 s of wall time, and only
+       ``set num_threads=1`` brought it to one core.
+     - The [spice] init of signoff/thermal_frontend.toml sets num_threads=1. The
+       project's runner (wimtherm/spice/runner.py) appends ``set num_threads=1`` to the
+       kit's .spiceinit.
+     - ``tests/test_benches.py::test_one_run_uses_one_core`` (CPU time over wall time at
+       most 1.2)
+   * - DR-14
+     - smaller
+     - single-pole estimate of the bias node
+     - With zero decoupling one unit current charges the 1 pF load, and a single-pole
+       estimate of the bias node does not describe settling.
+     - The hand comparison models the slowest node of the chosen sizing.
+     - Not built yet (settling bench and its hand comparison).
+   * - DR-15
+     - smaller
+     - TPE order not repeatable
+     - TPE with several workers does not repeat its order of trials.
+     - A chosen point is reproduced by evaluating its sizing again.
+     - Not built yet (sizing study).
+   * - DR-16
+     - smaller
+     - dVBE above (kT/q)ln(p)
+     - The emission coefficient of 1.018 in the npn13G2 model puts dVBE about 1.8 % above
+       (kT/q)ln(p).
+     - None, because the offset belongs to the kit's model. The dvbe_error stretch row is
+       printed unmet with its figure.
+     - Not built yet (dvbe bench).
+   * - DR-17
+     - smaller
+     - start-up transient does not converge
+     - One start-up transient failed with "timestep too small" and a NaN on the
+       self-heating node of the npn13G2.
+     - A start-up that converges with the kit's model as it is. Any instance parameter
+       that is used must also be in the schematic and the extracted netlist.
+     - Not built yet (settling bench). The runner voids every run whose log reports
+       "timestep too small".
+   * - DR-18
+     - smaller
+     - corner crossings not in the locked corners
+     - Crossings such as ss MOS with bcs resistors are not among the locked corners.
+     - A characterisation run outside CI covers them and reports its figures.
+     - Not built yet (characterisation run).
+   * - DR-19
+     - serious
+     - a permanent 1 pF load does not test repeated sampling
+     - At 50 nA unit current, with 1 pF reconnected at 0 V for 5 us at 100 kHz, the
+       sampled VBE1 reaches 0.25 V against 0.57 V at DC, in every cycle.
+     - The project's own binding row sampled_load, its bench at every corner, and the row
+       as a study stage (section 2).
+     - runs/sampled_load (probe). The sampled_load bench and row are not built yet (next
+       issue).
+   * - DR-20
+     - serious
+     - VBE1 shortfall converted at the common-shift rate
+     - Only VBE1 falls short, so dVBE grows by the same amount and alpha multiplies it,
+       which costs 2.3 C to 5.4 C per mV instead of 0.23 C per mV.
+     - The error is computed only through the readout, from the sampled VBE1 and VBE2.
+       The floor is about 160 nA at tt and 35 C, and the review puts it at about 165 nA
+       at ss and 20 C.
+     - runs/sampled_load converts through the readout. It gives 3.49 C per mV near the
+       floor and 1.03 C at 145 nA (section 2). The hand comparison with the shortfall formula is not built yet
+       (sampled_load bench).
+   * - DR-21
+     - serious
+     - mismatch of the branch-1 unit not seen
+     - The shortfall grows about e^0.28 for every 1 % less current. With 0.5/1 um units
+       (one-unit sigma 4.8 %) a 2-sigma weak unit at ss gives 1.3 C in its rotation on
+       about 17 % of dies, while DEM and the trim cancel unit mismatch in temp_error.
+     - The sampled_load row runs 30 samples, each on the rotation whose branch-1 unit is
+       weakest. The ss unit current times 1 - 3 sigma of one unit must meet the ss floor.
+     - ``tests/test_benches.py::test_weakest_ss_unit_above_floor`` (ss unit current times
+       1 - 3 sigma, sigma from a short Monte Carlo at ss, against 165 nA). The Monte Carlo
+       of the sampled_load row is not built yet.
+   * - DR-22
+     - smaller
+     - NMOS switch starved at VBE1
+     - An NMOS switch with its source at VBE1 has about 0.42 V of gate drive.
+     - unit_mirror uses PMOS switches (wimtherm/cells/unit_mirror.py).
+     - Done in the schematic of unit_mirror.
+   * - DR-23
+     - smaller
+     - SEL change late in a phase
+     - A SEL change 0.2 us before the end of a phase moved VBE1 by 11 uV (0.035 C). At
+       0.5 us and more the move was under 1 uV.
+     - Rotations change between conversions.
+     - Not built yet (rotation control, which comes with the ADC).
+   * - DR-24
+     - smaller
+     - plain beta multiplier too supply-sensitive
+     - A plain beta multiplier changed its current by 11.4 % from 1.08 V to 1.32 V at ss
+       and 20 C (4/1 um NMOS), and by 5.7 % with 40/10 um. The unit current at ss was 20 %
+       under tt.
+     - The bias generator is cascoded (wimtherm/cells/bias_generator.py), and the tt
+       current is sized so that the weakest ss unit meets the floor.
+     - The tests of DR-12 and DR-21.
+   * - DR-25
+     - smaller
+     - gate current of large unit gates
+     - At about 1.6 pA per um2 and 0.56 V, 16 units of 400 um2 took 10 nA from the bias
+       node and cut the unit current by 11 %.
+     - The simulation models carry gate current, so every bench includes it. The unit
+       gates are 8 um2 each.
+     - Included in every run of the schematic benches (accuracy, supply). The leakage
+       row is not built yet (powerdown bench).
+   * - DR-26
+     - smaller
+     - unit-current range starts too low
+     - From 100 nA about 30 % of a log-uniform draw fails stage 3 after paying for stages
+       1 and 2.
+     - The range starts at 150 nA.
+     - Not built yet (sizing study).
+   * - DR-27
+     - found while checking the sign-off configuration
+     - rows with samples judged only at tt
+     - A toy row with samples = 5 ran five tt samples and no ss or ff run, so the faulted
+       supply current at ff would go unjudged.
+     - The locked file gives temp_error, supply_current, vdd_shift and settling a twin
+       without samples at tt, ss and ff. The sampled_load row lists all three corners
+       beside its samples.
+     - The twins are in signoff/thermal_frontend.limits.toml and are judged by every
+       signoff run. The fault bias_width_doubled must fail supply_current_corners.
+
+2 Sampled load
+==============
+
+A 1 pF load that stays connected to VBE1 and VBE2 does not test the repeated sampling of
+the ADC, because the sampling capacitor is discharged and connected again in every cycle
+(DR-19). With the capacitor connected discharged for every sampling phase, every sampled
+reading must therefore lie within 0.1 C of the DC reading of the same die. The conditions
+are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - quantity
+     - value
+   * - sampling capacitor of the ADC
+     - 1 pF
+   * - capacitor voltage at connection
+     - 0 V
+   * - sampling phase
+     - 5 us
+   * - sampling rate
+     - 100 kHz
+
+The phase, the rate and the starting voltage stand as the working assumption until the
+ADC's own specification is written. The sampled_load bench is not built yet and is listed
+in signoff/pending as wimtherm:bench:sampled_load.
+
+The shortest simulation that decides the case is kept in runs/sampled_load. It feeds Q1
+with an ideal unit current and Q2 with p = 7 times that current, and it converts the
+VBE1 deficit at the end of each phase into a reading error through the project's readout.
+At 50 nA the sampled VBE1 reaches only 0.251 V against 0.573 V at DC, and the same
+deficit repeats in every cycle. A 5 us phase stays within 0.1 C only from about 160 nA
+upward at tt and 35 C. In the run of its report 155 nA gave 0.178 C and 160 nA gave
+0.074 C. Near the floor a VBE1 deficit costs 3.49 C per mV.
+
+The floor given earlier (about 145 nA) came from converting the deficit at 0.23 C per mV,
+which is the rate for a common shift of both outputs (DR-20). The probe has ideal sources,
+one device per branch and no load on VBE2, at the typical corner and 35 C only. Its floor
+therefore carries no margin for switch charge injection, the output resistance of the
+mirror, mismatch or the other corners.
