@@ -11,7 +11,7 @@ CONFIG        := signoff/thermal_frontend.toml
 MATCHING_GDS  := build/gds/npn_array_m2.gds build/gds/npn_array_m4.gds \
                  build/gds/guard_ring.gds build/gds/guard_ring_pair.gds
 
-.PHONY: all venv gds check-matching signoff test clean
+.PHONY: all venv gds constants check-matching signoff test clean
 
 all: gds check-matching signoff
 
@@ -32,6 +32,10 @@ $(VENV)/installed: requirements.txt
 
 gds: venv
 	$(PYTHON) -m wimtherm.build --out build
+
+# Refits A and B of design/sizing.toml on the typical schematic; commit the result.
+constants: venv
+	$(PYTHON) -m wimtherm.constants --folder build/constants
 
 # ---------------------------------------------------------------------------
 # Checks

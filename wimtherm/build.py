@@ -6,7 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from wimtherm.cells import guard_ring, npn_array, pair
+from wimtherm import design
+from wimtherm.cells import bias_generator, guard_ring, npn_array, pair, select_drivers, thermal_frontend, unit_mirror
 
 MULTIPLICITIES = (2, 4)
 
@@ -24,14 +25,25 @@ def cells():
     return table
 
 
+# cells with a schematic and no layout yet, written at the sizing of design/sizing.toml
+SCHEMATICS = {
+    thermal_frontend.NAME: thermal_frontend.netlist,
+    bias_generator.NAME:   bias_generator.netlist,
+    unit_mirror.NAME:      unit_mirror.netlist,
+    select_drivers.NAME:   select_drivers.netlist,
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write GDS and schematics of the cells")
     parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("--sizing", default=None, help="sizing of the front end (default: design/sizing.toml)")
     parser.add_argument("cells", nargs="*", help="cells to write (default: all)")
     args = parser.parse_args(argv)
 
     table = cells()
-    unknown = [name for name in args.cells if name not in table]
+    sizing = design.sizing(args.sizing)
+    unknown = [name for name in args.cells if name not in table and name not in SCHEMATICS]
     if unknown:
         print("unknown cells: " + " ".join(unknown), file=sys.stderr)
         return 2
@@ -40,7 +52,13 @@ def main(argv=None):
     netlist_folder = Path(args.out) / "netlists"
     gds_folder.mkdir(parents=True, exist_ok=True)
     netlist_folder.mkdir(parents=True, exist_ok=True)
+    for name in args.cells or sorted(SCHEMATICS):
+        if name in SCHEMATICS:
+            (netlist_folder / f"{name}.spice").write_text(SCHEMATICS[name](sizing))
+            print(f"{name}: schematic only (p = {sizing['p']}, m = {sizing['m']})")
     for name in args.cells or sorted(table):
+        if name not in table:
+            continue
         layout_builder, netlist_builder = table[name]
         layout, cell = layout_builder()
         layout.write(str(gds_folder / f"{name}.gds"))

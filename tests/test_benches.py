@@ -1,0 +1,177 @@
+# ---------------------------------------------------------------------------
+# test_benches.py   accuracy and supply benches on the front-end schematic
+# ---------------------------------------------------------------------------
+
+import copy
+import resource
+import statistics
+import time
+
+import pytest
+
+from tests.cases import frontend
+from wimtherm import design, readout
+from wimtherm.benches import accuracy, common, supply
+from wimtherm.cells import thermal_frontend
+from wimtherm.spice import deck
+
+SAMPLED_LOAD_FLOOR_SS = 165e-9
+UNIT_CHANGE_BUDGET    = 0.08
+
+
+def changed_p(p):
+    sizing = copy.deepcopy(design.sizing())
+    sizing["p"] = p
+    return sizing
+
+
+# ---------------------------------------------------------------------------
+# Sizing follows p (DR-2)
+# ---------------------------------------------------------------------------
+
+def test_bench_follows_a_changed_p(tmp_path, monkeypatch):
+    text = design.SIZING.read_text().replace("\np = 7\n", "\np = 5\n")
+    assert "\np = 5\n" in text
+    sizing_file = tmp_path / "sizing.toml"
+    sizing_file.write_text(text)
+    monkeypatch.setattr(design, "SIZING", sizing_file)
+    sizing = design.sizing()
+    assert sizing["p"] == 5
+
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(deck.model_header("tt"))
+    netlist.write_text(thermal_frontend.netlist(sizing))
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_TEMP": "35",
+                   "SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path / "run")}
+    setup = common.from_signoff(environment)
+
+    ports = next(line for line in setup.netlist.splitlines() if line.startswith(".subckt thermal_frontend"))
+    assert ports.split()[2:] == ["VDD", "VSS", "EN"] + [f"SEL{k}" for k in range(6)] + ["VBE1", "VBE2"]
+    drawn = supply.currents(setup)
+    assert len(drawn) == 6
+    assert all(2.0 < value < 6.0 for value in drawn)
+
+
+# ---------------------------------------------------------------------------
+# Mismatch draw (DR-8)
+# ---------------------------------------------------------------------------
+
+def probe_values(tmp_path, seed, name):
+    setup = common.own_setup("tt", tmp_path / name, seed=seed)
+    return frontend.operating_point(setup, {"vbe1": "v(VBE1)", "vbe2": "v(VBE2)", "idd": "i(Vdd)"})
+
+
+def test_same_seed_repeats_and_seeds_differ(tmp_path):
+    first = probe_values(tmp_path, 3, "first")
+    again = probe_values(tmp_path, 3, "again")
+    other = probe_values(tmp_path, 4, "other")
+    assert first == again
+    assert abs(first["vbe2"] - other["vbe2"]) > 1e-4
+    assert abs(first["idd"] / other["idd"] - 1) > 0.01
+
+
+def test_alter_and_option_temp_keep_the_draw(tmp_path):
+    setup = common.own_setup("tt", tmp_path, seed=5)
+    p = setup.sizing["p"]
+    control = common.supply(setup.vdd)
+    stages = [("start", 0, 35), ("rotated", 3, 35), ("back", 0, 35), ("cold", 0, 20), ("warm_again", 0, 35)]
+    for label, rotation, temp in stages:
+        control += common.temperature(temp) + common.rotation(rotation, p, setup.vdd)
+        control += ["op", common.runner.echo(f"{label}_vbe1", "v(VBE1)"), common.runner.echo(f"{label}_vbe2", "v(VBE2)")]
+    values = common.simulate(setup, "draw test", control, "draw")
+
+    # unit 3 differs from unit 0 on this die, so the draw acts
+    assert abs(values["rotated_vbe1"] - values["start_vbe1"]) > 1e-6
+    assert values["cold_vbe1"] > values["start_vbe1"] + 0.02
+    for label in ("back", "warm_again"):
+        assert values[f"{label}_vbe1"] == pytest.approx(values["start_vbe1"], abs=1e-9)
+        assert values[f"{label}_vbe2"] == pytest.approx(values["start_vbe2"], abs=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# One core per run (DR-13)
+# ---------------------------------------------------------------------------
+
+def test_one_run_uses_one_core(tmp_path):
+    setup = common.own_setup("tt", tmp_path)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.perf_counter()
+    accuracy.dies(setup, [20])
+    wall = time.perf_counter() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    assert cpu > 0.1
+    assert cpu <= 1.2 * wall, f"{cpu:.2f} CPU s in {wall:.2f} s"
+
+
+# ---------------------------------------------------------------------------
+# Supply against the branch currents
+# ---------------------------------------------------------------------------
+
+def test_supply_against_branch_currents(tmp_path):
+    setup = common.own_setup("tt", tmp_path)
+    figure = supply.currents(setup)[0]
+
+    # every PMOS whose source is VDD carries one branch
+    branches = {path.replace(".", "_"): frontend.current(path, model) for path, model, _drain, _gate, source
+                in frontend.devices(setup.sizing) if model == "sg13_lv_pmos" and source == "VDD"}
+    values = frontend.operating_point(setup, branches, name="branches")
+    total = sum(values.values()) * 1e6
+    assert len(branches) >= setup.sizing["p"] + 1 + 4
+    assert total == pytest.approx(figure, rel=0.02)
+
+
+# ---------------------------------------------------------------------------
+# Unit current at ss (DR-12, DR-21)
+# ---------------------------------------------------------------------------
+
+def test_unit_current_change_at_ss_within_budget(tmp_path):
+    low = frontend.unit_currents(common.own_setup("ss", tmp_path / "low", vdd=1.08))
+    high = frontend.unit_currents(common.own_setup("ss", tmp_path / "high", vdd=1.32))
+    change = max(abs(b / a - 1) for a, b in zip(low, high))
+    assert change <= UNIT_CHANGE_BUDGET, f"unit current moves {100 * change:.2f} % at ss"
+
+
+def test_weakest_ss_unit_above_floor(tmp_path):
+    nominal = statistics.mean(frontend.unit_currents(common.own_setup("ss", tmp_path / "nominal")))
+
+    # sigma of one unit against its die's mean, from a short Monte Carlo at ss
+    deviations = []
+    for seed in (11, 12, 13, 14):
+        units = frontend.unit_currents(common.own_setup("ss", tmp_path / f"seed{seed}", seed=seed))
+        mean = statistics.mean(units)
+        deviations += [unit / mean - 1 for unit in units]
+    sigma = statistics.stdev(deviations)
+    assert sigma > 0
+    weakest = nominal * (1 - 3 * sigma)
+    assert weakest > SAMPLED_LOAD_FLOOR_SS, f"{weakest * 1e9:.1f} nA (sigma {100 * sigma:.2f} %)"
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def test_bench_outside_signoff_fails(capsys, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert common.main(supply.measure, supply.FIGURE) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_bench_with_a_broken_netlist_fails(tmp_path, capsys, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(deck.model_header("tt"))
+    netlist.write_text(thermal_frontend.netlist(design.sizing()).replace("sg13_lv_pmos", "nokit_pmos", 1))
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_TEMP": 35,
+                        "SIGNOFF_VDD": 1.2, "SIGNOFF_DIR": tmp_path / "run"}.items():
+        monkeypatch.setenv(name, str(value))
+    assert common.main(accuracy.measure, accuracy.FIGURE) == 1
+    assert "error_c =" not in capsys.readouterr().out
+
+
+def test_accuracy_of_the_typical_die_is_small(tmp_path):
+    errors = accuracy.errors(common.own_setup("tt", tmp_path), [20, 35, 50])
+    assert errors[35] == pytest.approx(0.0, abs=1e-9)
+    assert all(abs(value) < 0.05 for value in errors.values())

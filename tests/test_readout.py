@@ -1,0 +1,248 @@
+# ---------------------------------------------------------------------------
+# test_readout.py   tests of the readout and the worst-value pickers
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from wimtherm import design, readout
+from wimtherm.benches import accuracy, common, supply
+
+HAND = readout.Constants(a=686.0, b=-275.0, sizing_digest="hand")
+
+
+def printed(p, vbe1=0.600, vbe2=0.654):
+    """Rotation values as the bench prints them, equal in every rotation."""
+    values = {f"vbe1_{k}": vbe1 for k in range(p + 1)}
+    values.update({f"vbe2_{k}": vbe2 for k in range(p + 1)})
+    return values
+
+
+# ---------------------------------------------------------------------------
+# Hand calculations
+# ---------------------------------------------------------------------------
+
+def test_mu_and_reading_against_hand_calculation():
+    die = readout.dem_average(printed(7), 7)
+    assert die.vbe == pytest.approx(0.600, abs=1e-12)
+    assert die.dvbe == pytest.approx(0.054, abs=1e-12)
+
+    # mu = 10*0.054 / (0.600 + 10*0.054) = 0.54 / 1.14
+    assert readout.mu(die, 10.0) == pytest.approx(0.4736842105, abs=1e-9)
+
+    # T = 686*0.4736842105 - 275
+    assert readout.reading(die, 10.0, HAND) == pytest.approx(49.947368, abs=1e-6)
+
+
+def test_trim_against_hand_calculation():
+    die = readout.dem_average(printed(7), 7)
+
+    # mu35 = (35 + 275)/686 = 310/686, so alpha = 310*0.600 / (0.054*376) = 186/20.304
+    alpha = readout.trim(die, HAND)
+    assert alpha == pytest.approx(9.1607565012, rel=1e-6)
+    assert readout.reading(die, alpha, HAND) == pytest.approx(35.0, abs=1e-9)
+
+    # same die simulated at 40 C reads 35 C after its own trim
+    assert readout.error(die, die, 40.0, HAND) == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_dem_average_against_hand_calculation():
+    vbe1 = [0.600, 0.602, 0.598, 0.604]
+    vbe2 = [0.655, 0.653, 0.656, 0.652]
+    values = {f"vbe1_{k}": value for k, value in enumerate(vbe1)}
+    values.update({f"vbe2_{k}": value for k, value in enumerate(vbe2)})
+
+    # VBE  = (0.600 + 0.602 + 0.598 + 0.604)/4 = 2.404/4
+    # dVBE = (0.055 + 0.051 + 0.058 + 0.048)/4 = 0.212/4
+    die = readout.dem_average(values, 3)
+    assert die.vbe == pytest.approx(0.601, abs=1e-12)
+    assert die.dvbe == pytest.approx(0.053, abs=1e-12)
+
+
+def test_dvbe_below_zero_is_refused():
+    with pytest.raises(readout.ReadoutError):
+        readout.dem_average(printed(3, vbe1=0.654, vbe2=0.600), 3)
+
+
+# ---------------------------------------------------------------------------
+# Limits
+# ---------------------------------------------------------------------------
+
+PASSING = {
+    "all values":     lambda values, p: None,
+    "0.300 V":        lambda values, p: values.update(vbe1_0=0.300),
+    "0.900 V":        lambda values, p: values.update({f"vbe2_{p}": 0.900}),
+}
+
+FAILING = {
+    "one value short": lambda values, p: values.pop(f"vbe2_{p}"),
+    "one value extra": lambda values, p: values.update({f"vbe1_{p + 1}": 0.600}),
+    "0.299 V":         lambda values, p: values.update(vbe1_0=0.299),
+    "0.901 V":         lambda values, p: values.update({f"vbe2_{p}": 0.901}),
+    "1e32":            lambda values, p: values.update(vbe2_0=1e32),
+    "nan":             lambda values, p: values.update(vbe1_0=math.nan),
+    "inf":             lambda values, p: values.update(vbe2_0=math.inf),
+    "wrong rotation":  lambda values, p: values.update({f"vbe2_{p + 1}": values.pop(f"vbe2_{p}")}),
+    "wrong branch":    lambda values, p: values.update({f"vbe3_{p}": values.pop(f"vbe2_{p}")}),
+}
+
+COUNT = {"one value short": -1, "one value extra": +1}
+
+
+@pytest.mark.parametrize("p", [3, 7])
+@pytest.mark.parametrize("case", PASSING)
+def test_readout_limits_pass(p, case):
+    values = printed(p)
+    PASSING[case](values, p)
+    assert len(values) == 2 * (p + 1)
+    die = readout.dem_average(values, p)
+    assert die.dvbe > 0
+
+
+@pytest.mark.parametrize("p", [3, 7])
+@pytest.mark.parametrize("case", FAILING)
+def test_readout_limits(p, case):
+    values = printed(p)
+    FAILING[case](values, p)
+    assert len(values) == 2 * (p + 1) + COUNT.get(case, 0)
+    with pytest.raises(readout.ReadoutError):
+        readout.dem_average(values, p)
+
+
+# ---------------------------------------------------------------------------
+# Constants of a sizing
+# ---------------------------------------------------------------------------
+
+SIZING = """\
+[sizing]
+p = 7
+m = 2
+
+[sizing.unit]
+w = 2.0
+l = 4.0
+
+[sizing.resistor]
+w        = 0.5
+l        = 40.0
+segments = 8
+"""
+
+# Same values in another key and table order, each number spelled another way
+REORDERED = """\
+[sizing.resistor]
+segments = +8
+l        = 4e1
+w        = 0.50
+
+[sizing]
+m = 0x2
+p = 7
+
+[sizing.unit]
+l = 4.00
+w = 2e0
+"""
+
+WHOLE_WIDTH = SIZING.replace("w = 2.0", "w = 2")
+
+
+def read_sizing(tmp_path, text, name="sizing.toml"):
+    path = tmp_path / name
+    path.write_text(text)
+    return design.sizing(path)
+
+
+def table_for(sizing, **changes):
+    table = {"sizing_digest": design.digest(sizing), "a": 686.0, "b": -275.0}
+    table.update(changes)
+    return {key: value for key, value in table.items() if value is not None}
+
+
+def test_constants_of_the_same_sizing_are_taken(tmp_path):
+    sizing = read_sizing(tmp_path, SIZING)
+    constants = readout.constants_for(sizing, table_for(sizing))
+    assert (constants.a, constants.b) == (686.0, -275.0)
+    assert constants.sizing_digest == design.digest(sizing)
+
+
+def test_constants_of_another_sizing_are_refused(tmp_path):
+    sizing = read_sizing(tmp_path, SIZING)
+    other = read_sizing(tmp_path, SIZING.replace("w = 2.0", "w = 2.5"), "other.toml")
+    assert other != sizing
+    with pytest.raises(readout.ReadoutError):
+        readout.constants_for(other, table_for(sizing))
+
+
+def test_reordered_sizing_keeps_its_constants(tmp_path):
+    sizing = read_sizing(tmp_path, SIZING)
+    reordered = read_sizing(tmp_path, REORDERED, "reordered.toml")
+    assert reordered == sizing
+    assert list(reordered) != list(sizing)
+    constants = readout.constants_for(reordered, table_for(sizing))
+    assert (constants.a, constants.b) == (686.0, -275.0)
+
+
+# tomllib reads "w = 2" as int 2 and "w = 2.0" as float 2.0, and the digest's JSON
+# keeps "2" and "2.0" apart.
+def test_whole_width_without_decimal_point_keeps_its_constants(tmp_path):
+    sizing = read_sizing(tmp_path, SIZING)
+    whole = read_sizing(tmp_path, WHOLE_WIDTH, "whole.toml")
+    assert whole == sizing
+    readout.constants_for(whole, table_for(sizing))
+
+
+@pytest.mark.parametrize("changes", [
+    {"a": None},
+    {"b": None},
+    {"sizing_digest": None},
+    {"a": 0.0},
+    {"a": 0},
+    {"a": math.nan},
+    {"b": math.nan},
+    {"a": math.inf},
+    {"b": "abc"},
+], ids=["no a", "no b", "no digest", "a 0.0", "a 0", "a nan", "b nan", "a inf", "b text"])
+def test_unusable_constants_are_refused(tmp_path, changes):
+    sizing = read_sizing(tmp_path, SIZING)
+    with pytest.raises(readout.ReadoutError):
+        readout.constants_for(sizing, table_for(sizing, **changes))
+
+
+# ---------------------------------------------------------------------------
+# Worst temperature
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("errors, expected", [
+    ({20: 0.3, 50: -0.4}, (50, -0.4)),
+    ({20: -0.4, 50: 0.3}, (20, -0.4)),
+    ({20: -0.3, 50: 0.4}, (50, 0.4)),
+    ({20: 0.4, 50: -0.3}, (20, 0.4)),
+    ({20: 0.1, 35: 0.0, 50: -0.2}, (50, -0.2)),
+])
+def test_worst_temperature(errors, expected):
+    assert accuracy.worst(errors) == expected
+
+
+@pytest.mark.parametrize("errors", [{}, {20: math.nan, 50: 0.1}, {20: 0.1, 50: math.nan}],
+                         ids=["empty", "nan first", "nan last"])
+def test_worst_temperature_refuses(errors):
+    with pytest.raises(common.BenchError):
+        accuracy.worst(errors)
+
+
+# ---------------------------------------------------------------------------
+# Worst rotation
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("drawn", [[10.0, 12.5], [12.5, 10.0], [10.0, 12.5, 11.0]])
+def test_worst_rotation(drawn):
+    assert supply.worst(drawn) == 12.5
+
+
+@pytest.mark.parametrize("drawn", [[], [math.nan, 10.0], [10.0, math.nan]],
+                         ids=["empty", "nan first", "nan last"])
+def test_worst_rotation_refuses(drawn):
+    with pytest.raises(common.BenchError):
+        supply.worst(drawn)

@@ -1,0 +1,166 @@
+# ---------------------------------------------------------------------------
+# common.py   testbench decks around a model header and a netlist
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+import traceback
+from dataclasses import dataclass
+from pathlib import Path
+
+from wimtherm import design, readout
+from wimtherm.cells import thermal_frontend
+from wimtherm.spice import deck, runner
+
+LOAD = "1p"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setup:
+    """What a bench simulates: models, cells, sizing and the conditions of one run."""
+    header:  str
+    netlist: str
+    sizing:  dict
+    temp:    float
+    vdd:     float
+    folder:  Path
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def testbench(setup, title):
+    """The front end with its supply, enable, select lines and 1 pF on each output."""
+    p = setup.sizing["p"]
+    select = [f"SEL{k}" for k in range(p + 1)]
+    lines = [
+        title,
+        setup.header.rstrip(),
+        setup.netlist.rstrip(),
+        "",
+        "* supply, enable and select lines",
+        f"Vdd VDD 0 {setup.vdd}",
+        f"Ven EN 0 {setup.vdd}",
+        *[f"Vsel{k} SEL{k} 0 {setup.vdd if k == 0 else 0}" for k in range(p + 1)],
+        "",
+        "* ADC sampling capacitors",
+        f"Cload1 VBE1 0 {LOAD}",
+        f"Cload2 VBE2 0 {LOAD}",
+        "",
+        "Xdut " + " ".join(["VDD", "0", "EN", *select, "VBE1", "VBE2"]) + f" {thermal_frontend.NAME}",
+        "",
+        "* The self-biased reference never converges from the all-zero guess, so every",
+        "* operating point goes straight to gmin stepping.",
+        ".option noopiter",
+    ]
+    return lines
+
+
+def supply(vdd):
+    return [f"alter Vdd dc={vdd}", f"alter Ven dc={vdd}"]
+
+
+def rotation(k, p, vdd):
+    """One-hot select: SELk high sends unit k to VBE1."""
+    return [f"alter Vsel{j} dc={vdd if j == k else 0}" for j in range(p + 1)]
+
+
+def rotation_ops(prefix, p, vdd):
+    """An operating point per rotation with VBE1 and VBE2 echoed as {prefix}vbe1_k, {prefix}vbe2_k."""
+    lines = supply(vdd)
+    for k in range(p + 1):
+        lines += rotation(k, p, vdd)
+        lines += ["op",
+                  runner.echo(f"{prefix}vbe1_{k}", "v(VBE1)"),
+                  runner.echo(f"{prefix}vbe2_{k}", "v(VBE2)"),
+                  runner.echo(f"{prefix}idd_{k}", "i(Vdd)")]
+    return lines
+
+
+def temperature(temp):
+    return [f"option temp={temp}"]
+
+
+def simulate(setup, title, control, name):
+    lines = testbench(setup, title) + ["", ".control", *control, runner.end_line(), ".endc", ".end", ""]
+    return runner.run("\n".join(lines), setup.folder, name)
+
+
+def split(values, prefix, p):
+    """The 2(p+1) rotation values printed under one prefix, with the prefix taken off."""
+    return {label[len(prefix):]: value for label, value in values.items()
+            if label.startswith(prefix) and label[len(prefix):].startswith("vbe")}
+
+
+# ---------------------------------------------------------------------------
+# Worst values
+# ---------------------------------------------------------------------------
+
+def largest_magnitude(values):
+    """The value farthest from zero, with its sign; a tie keeps the first."""
+    values = list(values)
+    if not values:
+        raise BenchError("no values to pick from")
+    for value in values:
+        if not math.isfinite(value):
+            raise BenchError(f"value {value} is not finite")
+    return max(values, key=abs)
+
+
+def largest(values):
+    values = list(values)
+    if not values:
+        raise BenchError("no values to pick from")
+    for value in values:
+        if not math.isfinite(value):
+            raise BenchError(f"value {value} is not finite")
+    return max(values)
+
+
+# ---------------------------------------------------------------------------
+# Command line under signoff
+# ---------------------------------------------------------------------------
+
+def from_signoff(environment=os.environ):
+    """Setup of one signoff run, from the SIGNOFF_* variables."""
+    try:
+        header = Path(environment["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
+        temp = float(environment["SIGNOFF_TEMP"])
+        vdd = float(environment["SIGNOFF_VDD"])
+        folder = Path(environment["SIGNOFF_DIR"])
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set; the bench runs under signoff") from None
+    except (OSError, ValueError) as error:
+        raise BenchError(f"signoff's setting is unusable: {error}") from None
+    return Setup(header, netlist, design.sizing(), temp, vdd, folder / "bench")
+
+
+def own_setup(corner, folder, sizing=None, temp=None, vdd=None, seed=None):
+    """Setup on the schematic with the project's own model header (study, constants, tests)."""
+    sizing = design.sizing() if sizing is None else sizing
+    corner = deck.CORNERS[corner] if isinstance(corner, str) else corner
+    temp = corner.temp if temp is None else temp
+    vdd = corner.vdd if vdd is None else vdd
+    return Setup(deck.model_header(corner, temp, vdd, seed), thermal_frontend.netlist(sizing),
+                 sizing, temp, vdd, Path(folder))
+
+
+def main(measure, figure):
+    """Run one bench under signoff and print its figure; any failure exits non-zero."""
+    try:
+        value = measure(from_signoff())
+    except (BenchError, runner.SimulationError, readout.ReadoutError, design.DesignError) as error:
+        print(f"{figure}: {error}", file=sys.stderr)
+        return 1
+    except Exception:  # a crash is never a figure
+        traceback.print_exc()
+        return 1
+    print(f"{figure} = {value:.6g}")
+    return 0

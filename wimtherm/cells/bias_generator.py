@@ -1,0 +1,73 @@
+# ---------------------------------------------------------------------------
+# bias_generator.py   cascoded self-biased reference with start-up and enable
+# ---------------------------------------------------------------------------
+
+from wimtherm.cells.devices import mos, rppd, subckt
+
+NAME  = "bias_generator"
+PORTS = ["VDD", "VSS", "EN", "VP", "VPC"]
+
+# the degenerated NMOS whose width ratio to its diode twin sets the current
+REFERENCE = "reference"
+
+
+def resistor(sizing):
+    """Series rppd segments from the reference source (RS) to VSS."""
+    resistor = sizing["resistor"]
+    segments = resistor["segments"]
+    nodes = ["RS"] + [f"R{index}" for index in range(1, segments)] + ["VSS"]
+    return [rppd(f"R{index}", nodes[index], nodes[index + 1], "VSS", resistor["w"], resistor["l"])
+            for index in range(segments)]
+
+
+def netlist(sizing):
+    unit = sizing["unit"]
+    pcascode = sizing["pmos_cascode"]
+    ncascode = sizing["nmos_cascode"]
+    diode = sizing["nmos_diode"]
+    bias = sizing["cascode_bias"]
+    startup = sizing["startup"]
+    logic = sizing["logic"]
+    k = sizing["reference"]["k"]
+
+    body = [
+        "* enable",
+        mos("enable_p", "ENB", "EN", "VDD", "VDD", "p", logic["wp"], logic["l"]),
+        mos("enable_n", "ENB", "EN", "VSS", "VSS", "n", logic["wn"], logic["l"]),
+
+        "* branch 1: PMOS copy into the NMOS diode",
+        mos("p1", "P1", "VP", "VDD", "VDD", "p", unit["w"], unit["l"]),
+        mos("p1_cascode", "VN", "VPC", "P1", "VDD", "p", pcascode["w"], pcascode["l"]),
+        mos("n1_cascode", "VN", "VNC", "N1", "VSS", "n", ncascode["w"], ncascode["l"]),
+        mos("diode", "N1", "VN", "VSS", "VSS", "n", diode["w"], diode["l"]),
+
+        "* branch 2: PMOS diode over the degenerated NMOS",
+        mos("p2", "P2", "VP", "VDD", "VDD", "p", unit["w"], unit["l"]),
+        mos("p2_cascode", "VP", "VPC", "P2", "VDD", "p", pcascode["w"], pcascode["l"]),
+        mos("n2_cascode", "VP", "VNC", "N2", "VSS", "n", ncascode["w"], ncascode["l"]),
+        mos(REFERENCE, "N2", "VN", "RS", "VSS", "n", diode["w"], diode["l"], m=k),
+        *resistor(sizing),
+
+        "* NMOS cascode bias",
+        mos("p3", "P3", "VP", "VDD", "VDD", "p", unit["w"], unit["l"]),
+        mos("p3_cascode", "VNC", "VPC", "P3", "VDD", "p", pcascode["w"], pcascode["l"]),
+        mos("nmos_bias", "VNC", "VNC", "VSS", "VSS", "n", bias["nw"], bias["nl"]),
+
+        "* PMOS cascode bias",
+        mos("pmos_bias", "VPC", "VPC", "VDD", "VDD", "p", bias["pw"], bias["pl"]),
+        mos("n4", "VPC", "VN", "VSS", "VSS", "n", diode["w"], diode["l"]),
+
+        "* start-up: ST is high until VN rises, and pulls VP and VPC down",
+        mos("startup_pullup", "ST", "ENB", "VDD", "VDD", "p", startup["pullup_w"], startup["pullup_l"]),
+        mos("startup_sense", "ST", "VN", "VSS", "VSS", "n", startup["sense_w"], startup["sense_l"]),
+        mos("startup", "VP", "ST", "VSS", "VSS", "n", startup["kick_w"], startup["kick_l"]),
+        mos("startup_cascode", "VPC", "ST", "VSS", "VSS", "n", startup["kick_w"], startup["kick_l"]),
+        mos("startup_off", "ST", "ENB", "VSS", "VSS", "n", logic["wn"], logic["l"]),
+
+        "* power-down",
+        mos("off_vp", "VP", "EN", "VDD", "VDD", "p", logic["wp"], logic["l"]),
+        mos("off_vpc", "VPC", "EN", "VDD", "VDD", "p", logic["wp"], logic["l"]),
+        mos("off_vn", "VN", "ENB", "VSS", "VSS", "n", logic["wn"], logic["l"]),
+        mos("off_vnc", "VNC", "ENB", "VSS", "VSS", "n", logic["wn"], logic["l"]),
+    ]
+    return subckt(NAME, PORTS, body)

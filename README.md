@@ -32,6 +32,30 @@ shared.
 | E      | emitter of Q1 and Q2                                                     |
 | VSS    | guard ring, substrate of every device, and every terminal of the dummies |
 
+The front end `thermal_frontend` exists as a schematic, and its layout is not drawn yet.
+It joins the blocks below with npn_array of multiplicity m, whose Q1 and Q2 are diode
+connected. Each block is one file in wimtherm/cells/ with a netlist function that takes the
+sizing of design/sizing.toml.
+
+| block          | content                                                                                               |
+|----------------|-------------------------------------------------------------------------------------------------------|
+| bias_generator | cascoded self-biased reference with an rppd resistor, start-up and power-down, bias VP for the units |
+| unit_mirror    | p+1 PMOS unit sources, each with a PMOS switch to VBE1 and one to VBE2, and two dummies               |
+| select_drivers | one inverter per SEL line, giving the complement for the switch pair                                 |
+
+The ports of `thermal_frontend` are listed below. The number of SEL lines follows p.
+
+| port            | description                                                          |
+|-----------------|----------------------------------------------------------------------|
+| VDD, VSS        | supply (1.08 V to 1.32 V) and ground with substrate                  |
+| EN              | high enables the front end, low powers it down                        |
+| SEL0 .. SELp    | one-hot rotation, SELk high sends unit k to VBE1 and the rest to VBE2 |
+| VBE1, VBE2      | base-emitter voltages of Q1 (one unit) and Q2 (p units)               |
+
+The bias reference transistor is the degenerated NMOS, instance `Xreference` of
+bias_generator. Its width ratio k to the diode `Xdiode` sets the current with the
+resistor.
+
 ## 2 Tools
 
 The project needs the tools below.
@@ -39,7 +63,7 @@ The project needs the tools below.
 | tool                          | use                                             |
 |-------------------------------|-------------------------------------------------|
 | ihp-sg13g2 under $PDK_ROOT    | PCells, layer map, device models and rule decks |
-| ngspice 45                    | simulation                                      |
+| ngspice 45                    | simulation of the benches and tests             |
 | Magic and Netgen              | layout tools called by the sign-off             |
 | klayout (Python module, PyPI) | drawing and the matching check                  |
 | Python 3.11                   | library and tests                               |
@@ -63,16 +87,36 @@ machine needs one command for the main job and one for the tests.
 
 `make` creates the virtual environment .venv from requirements.txt and writes every GDS
 and schematic under build/. It then runs `make check-matching` and after that the
-sign-off.
+sign-off. The tests run ngspice, so they need the kit and ngspice as well.
 
 ## 4 Own checks and CI
 
 `make check-matching` is the project's own layout rule. It reads the GDS of npn_array_m2,
 npn_array_m4, guard_ring and guard_ring_pair with klayout.db and fails unless the
-centroids of Q1 and Q2 lie within one database unit of each other, every dummy position
-holds a device, and the guard ring is closed and on VSS. It also stands in for lvs of
+centroids of Q1 and Q2 lie within one database unit of each other, every device lies
+within 200 database units of its grid position, every dummy position holds a device on
+VSS, and the guard ring is closed and on VSS. It reports every fault it finds. It also stands in for lvs of
 guard_ring and guard_ring_pair, which signoff cannot compare because their schematics
 hold no device.
 
+The readout (wimtherm/readout.py) turns the VBE1 and VBE2 of the p+1 rotations of one die
+into a reading T = A mu + B, after a closed-form alpha trim at 35 C and 1.20 V. The
+constants A and B are fitted by `make constants` on the typical schematic from 20 C to
+50 C and written into the generated part of design/sizing.toml together with a digest of
+the sizing, and the readout refuses constants of another sizing. `make constants` must be
+run and its result committed whenever the sizing changes.
+
+The benches are command benches in wimtherm/benches/, which signoff and the coming sizing
+study share. Each writes its own deck around the model header and netlist that it is
+given, runs ngspice once through wimtherm/spice/runner.py and prints one figure.
+
+| bench    | figure     | what one run does                                                                          |
+|----------|------------|--------------------------------------------------------------------------------------------|
+| accuracy | error_c    | every rotation at 35 C and 1.20 V (trim) and at the row's temperature and supply, one die |
+| supply   | current_ua | current from VDD with EN high for every rotation, the largest is printed                  |
+
 `.ci/run` is the CI job. It installs the Debian and PyPI packages that it uses, runs the
 tests and the whole sign-off, and prints signoff/pending.
+
+The findings of the design review are listed in doc/design_review.rst, each with its
+severity, its fix and the test or run that covers it.
