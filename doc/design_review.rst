@@ -2,10 +2,10 @@
 Design review
 =============
 
-The design review of the thermal front end found 27 faults in its plan, DR-1 to DR-27
-(Design review of the architecture, sections 1 to 5). This table gives for each of them
-the case in which the plan fails, its severity, the fix or the reason for none, and the
-test or run that covers it. Where nothing covers a finding yet, it says not built yet and
+The design review of the thermal front end found 27 faults in its architecture, DR-1 to
+DR-27 (Design review of the architecture, sections 1 to 5). This table gives for each of
+them the failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. Where nothing covers a finding yet, it says not built yet and
 names the part that it waits for.
 
 1 Findings
@@ -75,7 +75,9 @@ The findings are listed below in the order of their numbers.
        calculated for the chosen sizing. A miss is listed with its figure, and the design
        is not changed to catch it.
      - The fault bias_width_doubled (tests/faults/bias_width_doubled.patch) must fail
-       spec:supply_current_corners. Its faulted current at tt, ss and ff is given in
+       spec:supply_current_corners, and it does in every signoff run: at the starting
+       sizing the faulted schematic draws 5.79 uA to 7.94 uA over the corners, over
+       6 uA at five of six points. The faulted current at every corner is given in
        runs/frontend_schematic/report.md.
    * - DR-6
      - serious
@@ -182,7 +184,9 @@ The findings are listed below in the order of their numbers.
      - A start-up that converges with the kit's model as it is. Any instance parameter
        that is used must also be in the schematic and the extracted netlist.
      - Not built yet (settling bench). The runner voids every run whose log reports
-       "timestep too small".
+       "timestep too small". In operating points the npn13G2 model prints "The
+       temperature limiting function received NaN" in its first iteration and gmin
+       stepping then converges, so no instance parameter is changed.
    * - DR-18
      - smaller
      - corner crossings not in the locked corners

@@ -17,8 +17,8 @@ def dies(setup, temps):
     for index, temp in enumerate(temps):
         control += common.temperature(temp) + common.rotation_ops(f"t{index}_", p, setup.vdd)
     values = common.simulate(setup, "accuracy bench", control, "accuracy")
-    trim_die = readout.dem_average(common.split(values, "trim_", p), p)
-    return trim_die, [readout.dem_average(common.split(values, f"t{index}_", p), p)
+    trim_die = readout.dem_average(common.split(values, "trim_"), p)
+    return trim_die, [readout.dem_average(common.split(values, f"t{index}_"), p)
                       for index in range(len(temps))]
 
 

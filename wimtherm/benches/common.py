@@ -92,7 +92,7 @@ def simulate(setup, title, control, name):
     return runner.run("\n".join(lines), setup.folder, name)
 
 
-def split(values, prefix, p):
+def split(values, prefix):
     """The 2(p+1) rotation values printed under one prefix, with the prefix taken off."""
     return {label[len(prefix):]: value for label, value in values.items()
             if label.startswith(prefix) and label[len(prefix):].startswith("vbe")}
@@ -102,25 +102,23 @@ def split(values, prefix, p):
 # Worst values
 # ---------------------------------------------------------------------------
 
-def largest_magnitude(values):
-    """The value farthest from zero, with its sign; a tie keeps the first."""
+def finite(values):
     values = list(values)
     if not values:
         raise BenchError("no values to pick from")
     for value in values:
         if not math.isfinite(value):
             raise BenchError(f"value {value} is not finite")
-    return max(values, key=abs)
+    return values
+
+
+def largest_magnitude(values):
+    """The value farthest from zero, with its sign; a tie keeps the first."""
+    return max(finite(values), key=abs)
 
 
 def largest(values):
-    values = list(values)
-    if not values:
-        raise BenchError("no values to pick from")
-    for value in values:
-        if not math.isfinite(value):
-            raise BenchError(f"value {value} is not finite")
-    return max(values)
+    return max(finite(values))
 
 
 # ---------------------------------------------------------------------------
