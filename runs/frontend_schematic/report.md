@@ -90,7 +90,7 @@ The current rises 1.64 to 1.75 times. A reference pair in weak inversion would g
 
 ## 4 Reproduction
 
-The figures of sections 1 and 3 were printed at commit 1360ff8 as well. The circuit and the sizing (wimtherm/cells/ and design/sizing.toml) are unchanged since that commit. The commands below were run from the project's root.
+The figures of sections 1 and 3 were printed at commit ad2ae1e. Between 1360ff8 and ad2ae1e neither the cells (wimtherm/cells/) nor the sizing (design/sizing.toml) changed, and the benches changed only in helper functions. The commands below were run from the project's root.
 
 ```
 bash .ci/run
