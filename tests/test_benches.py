@@ -59,7 +59,7 @@ def test_bench_follows_a_changed_p(tmp_path, monkeypatch):
 
 def probe_values(tmp_path, seed, name):
     setup = common.own_setup("tt", tmp_path / name, seed=seed)
-    return frontend.operating_point(setup, {"vbe1": "v(VBE1)", "vbe2": "v(VBE2)", "idd": "i(Vdd)"})
+    return common.operating_point(setup, {"vbe1": "v(VBE1)", "vbe2": "v(VBE2)", "idd": "i(Vdd)"})
 
 
 def test_same_seed_repeats_and_seeds_differ(tmp_path):
@@ -114,9 +114,9 @@ def test_supply_against_branch_currents(tmp_path):
     figure = supply.currents(setup)[0]
 
     # every PMOS whose source is VDD carries one branch
-    branches = {path.replace(".", "_"): frontend.current(path, model) for path, model, _drain, _gate, source
+    branches = {path.replace(".", "_"): common.device_current(path, model) for path, model, _drain, _gate, source
                 in frontend.devices(setup.sizing) if model == "sg13_lv_pmos" and source == "VDD"}
-    values = frontend.operating_point(setup, branches, name="branches")
+    values = common.operating_point(setup, branches, name="branches")
     total = sum(values.values()) * 1e6
     assert len(branches) >= setup.sizing["p"] + 1 + 4
     assert total == pytest.approx(figure, rel=0.02)
@@ -127,19 +127,19 @@ def test_supply_against_branch_currents(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_unit_current_change_at_ss_within_budget(tmp_path):
-    low = frontend.unit_currents(common.own_setup("ss", tmp_path / "low", vdd=1.08))
-    high = frontend.unit_currents(common.own_setup("ss", tmp_path / "high", vdd=1.32))
+    low = common.unit_currents(common.own_setup("ss", tmp_path / "low", vdd=1.08))
+    high = common.unit_currents(common.own_setup("ss", tmp_path / "high", vdd=1.32))
     change = max(abs(b / a - 1) for a, b in zip(low, high))
     assert change <= UNIT_CHANGE_BUDGET, f"unit current moves {100 * change:.2f} % at ss"
 
 
 def test_weakest_ss_unit_above_floor(tmp_path):
-    nominal = statistics.mean(frontend.unit_currents(common.own_setup("ss", tmp_path / "nominal")))
+    nominal = statistics.mean(common.unit_currents(common.own_setup("ss", tmp_path / "nominal")))
 
     # sigma of one unit against its die's mean, from a short Monte Carlo at ss
     deviations = []
     for seed in (11, 12, 13, 14):
-        units = frontend.unit_currents(common.own_setup("ss", tmp_path / f"seed{seed}", seed=seed))
+        units = common.unit_currents(common.own_setup("ss", tmp_path / f"seed{seed}", seed=seed))
         mean = statistics.mean(units)
         deviations += [unit / mean - 1 for unit in units]
     sigma = statistics.stdev(deviations)

@@ -11,25 +11,19 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from wimtherm.benches import common      # noqa: E402
-from wimtherm.spice import runner        # noqa: E402
 
 NODES = {"vp": "v(xdut.VP)", "vpc": "v(xdut.VPC)", "vn": "v(xdut.xbias.VN)", "vnc": "v(xdut.xbias.VNC)",
          "vbe1": "v(VBE1)", "vbe2": "v(VBE2)", "idd": "i(Vdd)",
-         "startup": "@n.xdut.xbias.xstartup_pullup.nsg13_lv_pmos[ids]"}
+         "startup": common.device_current("xbias.xstartup_pullup", "sg13_lv_pmos")}
 SEEDS = range(1, 9)
 
 
 def units(sizing):
-    return {f"unit{k}": f"@n.xdut.xmirror.xunit{k}.nsg13_lv_pmos[ids]" for k in range(sizing["p"] + 1)}
+    return {f"unit{k}": common.device_current(f"xmirror.xunit{k}", "sg13_lv_pmos") for k in range(sizing["p"] + 1)}
 
 
 def operating_point(setup):
-    probes = {**NODES, **units(setup.sizing)}
-    control = common.supply(setup.vdd) + common.rotation(0, setup.sizing["p"], setup.vdd) + ["op"]
-    control += [runner.echo(label, expression) for label, expression in probes.items()]
-    lines = common.testbench(setup, "operating point") + [".option savecurrents", ".control", *control,
-                                                          runner.end_line(), ".endc", ".end", ""]
-    return runner.run("\n".join(lines), setup.folder, "op")
+    return common.operating_point(setup, {**NODES, **units(setup.sizing)})
 
 
 def unit_mean(values):

@@ -71,6 +71,7 @@ def rotation(k, p, vdd):
     return [f"alter Vsel{j} dc={vdd if j == k else 0}" for j in range(p + 1)]
 
 
+
 def rotation_ops(prefix, p, vdd):
     """An operating point per rotation with VBE1 and VBE2 echoed as {prefix}vbe1_k, {prefix}vbe2_k."""
     lines = supply(vdd)
@@ -90,6 +91,29 @@ def temperature(temp):
 def simulate(setup, title, control, name):
     lines = testbench(setup, title) + ["", ".control", *control, runner.end_line(), ".endc", ".end", ""]
     return runner.run("\n".join(lines), setup.folder, name)
+
+
+def device_current(path, model):
+    """Drain current of a MOS inside the front end, path as in xbias.xreference."""
+    return f"@n.xdut.{path}.n{model}[ids]"
+
+
+def operating_point(setup, probes, selected=0, name="op"):
+    """One operating point with unit selected on VBE1; probes maps labels to ngspice expressions."""
+    p = setup.sizing["p"]
+    control = supply(setup.vdd) + rotation(selected, p, setup.vdd) + ["op"]
+    control += [runner.echo(label, expression) for label, expression in probes.items()]
+    lines = testbench(setup, "operating point") + [".option savecurrents", "", ".control", *control,
+                                                   runner.end_line(), ".endc", ".end", ""]
+    return runner.run("\n".join(lines), setup.folder, name)
+
+
+def unit_currents(setup, name="units"):
+    """Current of every unit source at rotation 0."""
+    p = setup.sizing["p"]
+    probes = {f"unit{k}": device_current(f"xmirror.xunit{k}", "sg13_lv_pmos") for k in range(p + 1)}
+    values = operating_point(setup, probes, name=name)
+    return [values[f"unit{k}"] for k in range(p + 1)]
 
 
 def split(values, prefix):

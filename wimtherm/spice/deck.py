@@ -34,10 +34,12 @@ def model_header(corner, temp=None, vdd=None, seed=None):
     """Model libraries, temperature and supply of one corner; a seed selects the mismatch libraries."""
     if isinstance(corner, str):
         corner = CORNERS[corner]
+    temp = corner.temp if temp is None else temp
+    vdd = corner.vdd if vdd is None else vdd
     suffix = "_mismatch" if seed is not None else ""
     folder = models_folder()
     lines = [
-        f"* {corner.name} temp={corner.temp if temp is None else temp}" + (f" sample {seed}" if seed is not None else ""),
+        f"* {corner.name} temp={temp}" + (f" sample {seed}" if seed is not None else ""),
         f".lib {folder}/cornerMOSlv.lib mos_{corner.process}{suffix}",
         f".lib {folder}/cornerRES.lib res_{corner.res}{suffix}",
         f".lib {folder}/cornerCAP.lib cap_{corner.cap}{suffix}",
@@ -45,9 +47,5 @@ def model_header(corner, temp=None, vdd=None, seed=None):
     ]
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
-    lines += [
-        f".temp {corner.temp if temp is None else temp}",
-        f".param vdd={corner.vdd if vdd is None else vdd}",
-        "",
-    ]
+    lines += [f".temp {temp}", f".param vdd={vdd}", ""]
     return "\n".join(lines)
