@@ -35,10 +35,11 @@ class Setup:
 # Deck
 # ---------------------------------------------------------------------------
 
-def testbench(setup, title):
-    """The front end with its supply, enable, select lines and 1 pF on each output."""
+def testbench(setup, title, loads=True):
+    """The front end with its supply, enable, select lines and, unless loads is false, 1 pF on each output."""
     p = setup.sizing["p"]
     select = [f"SEL{k}" for k in range(p + 1)]
+    adc = ["* ADC sampling capacitors", f"Cload1 VBE1 0 {LOAD}", f"Cload2 VBE2 0 {LOAD}", ""] if loads else []
     lines = [
         title,
         setup.header.rstrip(),
@@ -49,10 +50,7 @@ def testbench(setup, title):
         f"Ven EN 0 {setup.vdd}",
         *[f"Vsel{k} SEL{k} 0 {setup.vdd if k == 0 else 0}" for k in range(p + 1)],
         "",
-        "* ADC sampling capacitors",
-        f"Cload1 VBE1 0 {LOAD}",
-        f"Cload2 VBE2 0 {LOAD}",
-        "",
+        *adc,
         "Xdut " + " ".join(["VDD", "0", "EN", *select, "VBE1", "VBE2"]) + f" {thermal_frontend.NAME}",
         "",
         "* The self-biased reference never converges from the all-zero guess, so every",
@@ -69,7 +67,6 @@ def supply(vdd):
 def rotation(k, p, vdd):
     """One-hot select: SELk high sends unit k to VBE1."""
     return [f"alter Vsel{j} dc={vdd if j == k else 0}" for j in range(p + 1)]
-
 
 
 def rotation_ops(prefix, p, vdd):
