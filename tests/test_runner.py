@@ -11,15 +11,15 @@ GOOD = [
     "",
     "Circuit: supply bench",
     "Doing analysis at TEMP = 35.000000 and TNOM = 27.000000",
-    "result vbe1_0 = 0.612345",
-    "result vbe2_0 = 6.65e-01",
-    "result idd_0 = -4.2e-06",
-    "result end_of_run = 1",
+    "result_vbe1_0 = 0.612345",
+    "result_vbe2_0 = 6.65e-01",
+    "result_idd_0 = -4.2e-06",
+    "result_end_of_run = 1",
     "Note: Simulation executed from .control section",
 ]
 
 
-def with_line(line, before="result end_of_run = 1"):
+def with_line(line, before="result_end_of_run = 1"):
     lines = list(GOOD)
     lines.insert(lines.index(before), line)
     return lines
@@ -54,7 +54,7 @@ def test_good_log_parses_to_floats():
 
 def test_huge_value_parses():
     # Left for the readout, which refuses anything outside 0.3 V to 0.9 V
-    values = runner.parse(with_line("result vbe2_1 = 1e32"))
+    values = runner.parse(with_line("result_vbe2_1 = 1e32"))
     assert values["vbe2_1"] == 1e32
 
 
@@ -77,12 +77,12 @@ FAILED = {
                                      "or has zero length."),
     "timestep":            with_line("doAnalyses: TRAN:  Timestep too small"),
     "gmin stepping":       with_line("gmin stepping failed"),
-    "text value":          with_line("result x = abc"),
-    "empty value":         with_line("result x = "),
-    "nan":                 with_line("result x = nan"),
-    "printed twice":       with_line("result vbe1_0 = 0.612345"),
-    "unparsed label":      with_line("result x 1.0"),
-    "indented unparsed label": with_line("  result x 1.0"),
+    "text value":          with_line("result_x = abc"),
+    "empty value":         with_line("result_x = "),
+    "nan":                 with_line("result_x = nan"),
+    "printed twice":       with_line("result_vbe1_0 = 0.612345"),
+    "unparsed label":      with_line("result_x 1.0"),
+    "indented unparsed label": with_line("  result_x 1.0"),
 }
 
 
@@ -120,7 +120,7 @@ def test_run_of_a_divider(tmp_path):
     written = (tmp_path / ".spiceinit").read_text()
     own = (kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     assert written.startswith(own.rstrip())
-    assert written.splitlines()[-1] == "set num_threads=1"
+    assert written.splitlines()[-2:] == ["set numdgt=12", "set num_threads=1"]
 
 
 def test_run_that_quits_early_is_truncated(tmp_path):

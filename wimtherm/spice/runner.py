@@ -15,7 +15,7 @@ NGSPICE = "ngspice"
 LABEL   = "result"
 END     = "end_of_run"
 
-LABELLED = re.compile(rf"^{LABEL} (\w+) = (.*)$")
+LABELLED = re.compile(rf"^{LABEL}_(\w+) = (.*)$")
 
 # Any of these in the log voids the run, whatever ngspice's exit code. A "singular matrix"
 # warning is left out because ngspice goes on to gmin stepping, whose failure is listed.
@@ -50,19 +50,21 @@ def spiceinit(kit_name=kit.KIT_NAME):
     source = kit.kit_root(kit_name) / "libs.tech" / "ngspice" / ".spiceinit"
     if not source.is_file():
         raise kit.KitError(f"{source} is missing")
-    return source.read_text().rstrip() + "\nset num_threads=1\n"
+    return source.read_text().rstrip() + "\nset numdgt=12\nset num_threads=1\n"
 
 
 def echo(name, expression):
-    """A control line that prints one labelled value.
+    """Control lines that print one labelled value.
 
-    echo gives six significant digits, 1 uV on a VBE, which moves a reading by about 0.003 C.
+    The value goes through a vector and print, because echo keeps only six significant
+    digits (1 uV on a VBE, about 0.003 C in a reading) while print follows numdgt.
     """
-    return f'echo "{LABEL} {name} = $&{expression}"'
+    vector = f"{LABEL}_{name}".lower()
+    return f"let {vector} = {expression}\nprint {vector}"
 
 
 def end_line():
-    return f'echo "{LABEL} {END} = 1"'
+    return echo(END, "1")
 
 
 def simulator():
@@ -111,7 +113,7 @@ def parse(lines, name="run"):
         line = line.strip()
         match = LABELLED.match(line)
         if not match:
-            if line.startswith(LABEL + " "):
+            if line.startswith(LABEL + "_") or line.startswith(LABEL + " "):
                 raise SimulationError(f"{name}: unparsed labelled line: {line!r}", lines)
             continue
         label, text = match.groups()
