@@ -11,12 +11,11 @@ import pytest
 
 from tests.cases import frontend
 from wimtherm import design, readout
-from wimtherm.benches import accuracy, common, supply
+from wimtherm.benches import accuracy, common, supply, vdd_shift
 from wimtherm.cells import thermal_frontend
 from wimtherm.spice import deck
 
 SAMPLED_LOAD_FLOOR_SS = 165e-9
-UNIT_CHANGE_BUDGET    = 0.08
 
 
 def changed_p(p):
@@ -127,10 +126,11 @@ def test_supply_against_branch_currents(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_unit_current_change_at_ss_within_budget(tmp_path):
-    low = common.unit_currents(common.own_setup("ss", tmp_path / "low", vdd=1.08))
-    high = common.unit_currents(common.own_setup("ss", tmp_path / "high", vdd=1.32))
-    change = max(abs(b / a - 1) for a, b in zip(low, high))
-    assert change <= UNIT_CHANGE_BUDGET, f"unit current moves {100 * change:.2f} % at ss"
+    low = common.unit_currents(common.own_setup("ss", tmp_path / "low", vdd=vdd_shift.VDD_LOW))
+    high = common.unit_currents(common.own_setup("ss", tmp_path / "high", vdd=vdd_shift.VDD_HIGH))
+    change = vdd_shift.unit_change(low, high)
+    assert change > 0
+    assert abs(change) <= vdd_shift.UNIT_CHANGE_BUDGET, f"unit current moves {100 * change:.2f} % at ss"
 
 
 def test_weakest_ss_unit_above_floor(tmp_path):

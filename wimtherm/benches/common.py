@@ -86,7 +86,12 @@ def temperature(temp):
 
 
 def simulate(setup, title, control, name):
-    lines = testbench(setup, title) + ["", ".control", *control, runner.end_line(), ".endc", ".end", ""]
+    return simulate_lines(setup, testbench(setup, title), control, name)
+
+
+def simulate_lines(setup, bench, control, name):
+    """Run a testbench with its control block; the values come back by label."""
+    lines = bench + ["", ".control", *control, runner.end_line(), ".endc", ".end", ""]
     return runner.run("\n".join(lines), setup.folder, name)
 
 

@@ -1,0 +1,202 @@
+# ---------------------------------------------------------------------------
+# test_settling.py   settling bench, its checks and the loop time constant
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy
+import pytest
+
+from wimtherm import readout
+from wimtherm.benches import common, settling
+
+BAND = settling.BAND_C
+
+
+# ---------------------------------------------------------------------------
+# Settling time
+# ---------------------------------------------------------------------------
+
+def test_time_is_first_point_after_last_excursion():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    reading = numpy.array([numpy.nan, 30.0, 25.05, 25.2, 25.09, 25.0])
+    assert settling.settling_time(time, reading, 25.0) == 4.0
+
+
+@pytest.mark.parametrize("offset, settled", [(BAND * 1.001, 3.0), (BAND * 0.999, 2.0)],
+                         ids=["just past the band", "just within"])
+def test_band_edge(offset, settled):
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    reading = numpy.array([numpy.nan, 26.0, 25.0 + offset, 25.0, 25.0])
+    assert settling.settling_time(time, reading, 25.0) == settled
+
+
+@pytest.mark.parametrize("last", [25.0 + BAND * 1.01, 25.0 - BAND * 1.01, numpy.nan],
+                         ids=["above", "below", "no reading"])
+def test_last_reading_outside_the_band_fails(last):
+    time = numpy.array([0.0, 1.0, 2.0])
+    reading = numpy.array([numpy.nan, 25.0, last])
+    with pytest.raises(common.BenchError):
+        settling.settling_time(time, reading, 25.0)
+
+
+def test_reading_always_within_band_settles_at_start():
+    time = numpy.array([0.0, 1.0])
+    assert settling.settling_time(time, numpy.array([25.0, 25.0]), 25.0) == 0.0
+
+
+# ---------------------------------------------------------------------------
+# Supply current against DC
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio", [1.0201, 0.9799], ids=["above", "below"])
+def test_supply_just_past_two_percent_fails(ratio):
+    with pytest.raises(common.BenchError, match="has not started"):
+        settling.check_supply(4.0, 4.0 * ratio)
+
+
+@pytest.mark.parametrize("ratio", [1.0199, 0.9801], ids=["above", "below"])
+def test_supply_just_within_two_percent_passes(ratio):
+    settling.check_supply(4.0, 4.0 * ratio)
+
+
+@pytest.mark.parametrize("dc, last", [(math.nan, 4.0), (4.0, math.nan), (0.0, 0.0), (-4.0, -4.0)],
+                         ids=["dc nan", "last nan", "no current", "negative"])
+def test_unusable_supply_fails(dc, last):
+    with pytest.raises(common.BenchError):
+        settling.check_supply(dc, last)
+
+
+# ---------------------------------------------------------------------------
+# Waveform file
+# ---------------------------------------------------------------------------
+
+def write_waveform(path, rows, header=" ".join(settling.COLUMNS)):
+    path.write_text("\n".join([header] + [" ".join(str(value) for value in row) for row in rows]) + "\n")
+    return path
+
+
+GOOD_ROWS = [[0.0, 0.2, 0.3, -1e-9], [30e-6, 0.6, 0.65, -4e-6], [settling.WINDOW, 0.6, 0.65, -4e-6]]
+
+
+def test_good_waveform_reads(tmp_path):
+    waveform = settling.read_waveform(write_waveform(tmp_path / "w.txt", GOOD_ROWS))
+    assert list(waveform.vbe2) == [0.3, 0.65, 0.65]
+
+
+@pytest.mark.parametrize("damage", ["missing", "header", "garbled", "nan", "short", "column", "time"])
+def test_damaged_waveform_fails(tmp_path, damage):
+    path = tmp_path / "w.txt"
+    rows = [list(row) for row in GOOD_ROWS]
+    header = " ".join(settling.COLUMNS)
+    if damage == "header":
+        header = "time v(vbe1) v(vbe2)"
+    elif damage == "garbled":
+        rows[1][2] = "0.6x"
+    elif damage == "nan":
+        rows[1][1] = "nan"
+    elif damage == "short":
+        rows = rows[:2]
+    elif damage == "column":
+        rows[1] = rows[1][:3]
+    elif damage == "time":
+        rows[1][0] = 0.0
+    if damage != "missing":
+        write_waveform(path, rows, header)
+    with pytest.raises(common.BenchError):
+        settling.read_waveform(path)
+
+
+def test_readings_against_the_readout():
+    constants = readout.load_constants()
+    waveform = settling.Waveform(numpy.array([0.0, 1.0]), numpy.array([0.25, 0.6038]),
+                                 numpy.array([0.30, 0.6567]), numpy.array([0.0, -4e-6]))
+    alpha = 9.5
+    values = settling.readings(waveform, alpha, constants)
+    assert math.isnan(values[0])
+    assert values[1] == pytest.approx(readout.reading(readout.Die(0.6038, 0.6567 - 0.6038), alpha, constants))
+
+
+# ---------------------------------------------------------------------------
+# Front end
+# ---------------------------------------------------------------------------
+
+def test_typical_die_settles_to_its_dc_reading(tmp_path):
+    result = settling.run(common.own_setup("tt", tmp_path))
+    assert 0.3 < result.time_us < 50
+    assert result.target_c == pytest.approx(35.0, abs=0.05)
+    assert abs(result.last_c - result.target_c) <= BAND
+    assert result.last_supply_ua == pytest.approx(result.dc_supply_ua, rel=0.02)
+
+
+def test_reference_without_start_up_fails(tmp_path):
+    """The device that the startup_removed fault takes out, dropped from a copy of the netlist."""
+    setup = common.own_setup("ss", tmp_path)
+    lines = setup.netlist.splitlines()
+    kick = [line for line in lines if line.split()[:3] == ["Xstartup", "VP", "ST"]]
+    assert len(kick) == 1
+    setup.netlist = "\n".join(line for line in lines if line not in kick)
+    with pytest.raises(common.BenchError, match="has not started"):
+        settling.run(setup)
+
+
+# ---------------------------------------------------------------------------
+# Loop time constant (DR-14)
+# ---------------------------------------------------------------------------
+
+def tail_time_constant(time, error, band=BAND):
+    """Time constant of the exponential tail, fitted where the error is within 10 and 1/20 of the band."""
+    large = numpy.flatnonzero(numpy.abs(error) >= band / 20)
+    sign_changes = large[1:][numpy.diff(numpy.sign(error[large])) != 0]
+    start = sign_changes[-1] if sign_changes.size else 0
+    window = numpy.arange(len(time)) >= start
+    window &= (numpy.abs(error) <= 10 * band) & (numpy.abs(error) >= band / 20)
+    assert window.sum() >= 10
+    slope = numpy.polyfit(time[window], numpy.log(numpy.abs(error[window])), 1)[0]
+    return -1 / slope
+
+
+def test_tail_fit_of_a_known_exponential():
+    time = numpy.linspace(0, 5e-6, 500)
+    assert tail_time_constant(time, 2.0 * numpy.exp(-time / 0.4e-6)) == pytest.approx(0.4e-6, rel=1e-6)
+
+
+def loop_time_constant(setup):
+    """Slower eigenvalue of the two-node model of the reference loop, VP and VN.
+
+    VP carries the gates of every unit and of the three bias PMOS copies, and is held by
+    the PMOS diode p2. VN carries the NMOS diode, the degenerated reference, n4 and the
+    start-up sense, and is held by the NMOS diode. The reference feeds back with its
+    transconductance divided by 1 + (gm + gmb + gds) R.
+    """
+    p = setup.sizing["p"]
+    devices = {"p1": ("xbias.xp1", "p"), "p2": ("xbias.xp2", "p"), "p3": ("xbias.xp3", "p"),
+               "diode": ("xbias.xdiode", "n"), "reference": ("xbias.xreference", "n"),
+               "n4": ("xbias.xn4", "n"), "sense": ("xbias.xstartup_sense", "n")}
+    devices.update({f"unit{k}": (f"xmirror.xunit{k}", "p") for k in range(p + 1)})
+    probes = {"vrs": "v(xdut.xbias.rs)"}
+    for name, (path, kind) in devices.items():
+        for quantity in ("gm", "gmb", "gds", "cgg", "ids"):
+            probes[f"{name}_{quantity}"] = f"@n.xdut.{path}.nsg13_lv_{kind}mos[{quantity}]"
+    op = common.operating_point(setup, probes, name="loop")
+
+    vp_gates = ["p1", "p2", "p3"] + [f"unit{k}" for k in range(p + 1)]
+    vn_gates = ["diode", "reference", "n4", "sense"]
+    c_vp = sum(op[f"{name}_cgg"] for name in vp_gates)
+    c_vn = sum(op[f"{name}_cgg"] for name in vn_gates)
+    resistance = op["vrs"] / op["reference_ids"]
+    g_reference = op["reference_gm"] / (1 + (op["reference_gm"] + op["reference_gmb"]
+                                             + op["reference_gds"]) * resistance)
+    matrix = numpy.array([[-op["p2_gm"] / c_vp, -g_reference / c_vp],
+                          [-op["p1_gm"] / c_vn, -op["diode_gm"] / c_vn]])
+    eigenvalues = numpy.linalg.eigvals(matrix)
+    assert numpy.all(eigenvalues.real < 0)
+    return -1 / max(eigenvalues.real)
+
+
+def test_settling_tail_against_loop_time_constant(tmp_path):
+    setup = common.own_setup("ss", tmp_path / "bench")
+    result = settling.run(setup)
+    fitted = tail_time_constant(result.waveform.time, result.readings - result.target_c)
+    model = loop_time_constant(common.own_setup("ss", tmp_path / "op"))
+    assert model == pytest.approx(fitted, rel=0.2)
