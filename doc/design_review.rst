@@ -95,8 +95,12 @@ The findings are listed below in the order of their numbers.
      - The settling target is the DC reading of the same die, and the bench fails unless
        the last reading and the last supply current match their DC values. The fault
        startup_removed must fail settling_corners.
-     - Not built yet (settling bench, next issue). The start-up circuit exists in the
-       bias generator.
+     - wimtherm/benches/settling.py fails unless the last reading lies within 0.1 C of
+       the DC reading and the last supply current within 2 % of its DC value.
+       ``tests/test_settling.py::test_reference_without_start_up_fails`` (ss, 20 C,
+       start-up device dropped) and the band and supply cases of that file. The fault
+       startup_removed (tests/faults/startup_removed.patch) must fail
+       spec:settling_corners in every signoff run.
    * - DR-8
      - serious
      - mismatch draw not shared or not repeatable
@@ -133,8 +137,9 @@ The findings are listed below in the order of their numbers.
      - settling cost breaks CI
      - p+1 transients per run give 92 to 185 CPU-min for the settling row alone.
      - One transient per run with one rotation held, a 60 us window and a bounded step.
-     - Not built yet (settling bench, next issue). The start-up circuit exists in the
-       bias generator.
+     - wimtherm/benches/settling.py runs one transient of 60 us with a 50 ns step bound
+       and rotation 0 held. One run takes about 5 s of CPU, and the settling rows cost 66
+       runs in a signoff run.
    * - DR-12
      - serious
      - bias supply sensitivity eats vdd_shift
@@ -143,8 +148,10 @@ The findings are listed below in the order of their numbers.
      - The bias generator is cascoded, and the unit current may change by at most 8 %
        from 1.08 V to 1.32 V.
      - ``tests/test_benches.py::test_unit_current_change_at_ss_within_budget`` (unit
-       current change from 1.08 V to 1.32 V at ss and 20 C, at most 8 %). The vdd_shift
-       bench is not built yet.
+       current change from 1.08 V to 1.32 V at ss and 20 C, at most 8 %) and the rows
+       vdd_shift and vdd_shift_corners in every signoff run.
+       ``tests/test_vdd_shift.py::test_shift_against_unit_current_change`` compares the
+       bench with the unit-current change times the reading's slopes.
    * - DR-13
      - serious
      - ngspice takes two cores
@@ -160,8 +167,14 @@ The findings are listed below in the order of their numbers.
      - single-pole estimate of the bias node
      - With zero decoupling one unit current charges the 1 pF load, and a single-pole
        estimate of the bias node does not describe settling.
-     - The hand comparison models the slowest node of the chosen sizing.
-     - Not built yet (settling bench and its hand comparison).
+     - The hand comparison models the slowest node of the chosen sizing. With the
+       starting sizing this is the reference loop, whose VP node carries every unit
+       gate, and not the VBE1 load, which the start-up current charges in well under
+       1 us.
+     - ``tests/test_settling.py::test_settling_tail_against_loop_time_constant`` fits
+       the exponential tail of the settling bench at ss and compares it with the slower
+       eigenvalue of a two-node model (VP and VN) built from the operating point's gm
+       and cgg, within 20 %. Both give about 0.33 us to 0.36 us at ss.
    * - DR-15
      - smaller
      - TPE order not repeatable
@@ -183,10 +196,13 @@ The findings are listed below in the order of their numbers.
        self-heating node of the npn13G2.
      - A start-up that converges with the kit's model as it is. Any instance parameter
        that is used must also be in the schematic and the extracted netlist.
-     - Not built yet (settling bench). The runner voids every run whose log reports
-       "timestep too small". In operating points the npn13G2 model prints "The
-       temperature limiting function received NaN" in its first iteration and gmin
-       stepping then converges, so no instance parameter is changed.
+     - The settling bench with the trapezoidal rule failed the same way at ss, 20 C,
+       86 ns after EN rose. With ``.option method=gear`` in the testbench it runs at
+       every corner, and no instance parameter of the npn13G2 is changed, so the
+       schematic and an extracted netlist see the same model. The runner voids every
+       run whose log reports "timestep too small". In operating points the model prints
+       "The temperature limiting function received NaN" in its first iteration and gmin
+       stepping then converges.
    * - DR-18
      - smaller
      - corner crossings not in the locked corners

@@ -28,6 +28,7 @@ def netlist(sizing):
     bias = sizing["cascode_bias"]
     startup = sizing["startup"]
     logic = sizing["logic"]
+    gate = sizing["power_down"]
     k = sizing["reference"]["k"]
 
     body = [
@@ -44,7 +45,7 @@ def netlist(sizing):
         "* branch 2: PMOS diode over the degenerated NMOS",
         mos("p2", "P2", "VP", "VDD", "VDD", "p", unit["w"], unit["l"]),
         mos("p2_cascode", "VP", "VPC", "P2", "VDD", "p", pcascode["w"], pcascode["l"]),
-        mos("n2_cascode", "VP", "VNC", "N2", "VSS", "n", ncascode["w"], ncascode["l"]),
+        mos("n2_cascode", "VPS", "VNC", "N2", "VSS", "n", ncascode["w"], ncascode["l"]),
         mos(REFERENCE, "N2", "VN", "RS", "VSS", "n", diode["w"], diode["l"], m=k),
         *resistor(sizing),
 
@@ -55,16 +56,19 @@ def netlist(sizing):
 
         "* PMOS cascode bias",
         mos("pmos_bias", "VPC", "VPC", "VDD", "VDD", "p", bias["pw"], bias["pl"]),
-        mos("n4", "VPC", "VN", "VSS", "VSS", "n", diode["w"], diode["l"]),
+        mos("n4", "VPC", "VN", "FOOT", "VSS", "n", diode["w"], diode["l"]),
 
         "* start-up: ST is high until VN rises, and pulls VP and VPC down",
         mos("startup_pullup", "ST", "ENB", "VDD", "VDD", "p", startup["pullup_w"], startup["pullup_l"]),
         mos("startup_sense", "ST", "VN", "VSS", "VSS", "n", startup["sense_w"], startup["sense_l"]),
-        mos("startup", "VP", "ST", "VSS", "VSS", "n", startup["kick_w"], startup["kick_l"]),
-        mos("startup_cascode", "VPC", "ST", "VSS", "VSS", "n", startup["kick_w"], startup["kick_l"]),
+        mos("startup", "VP", "ST", "FOOT", "VSS", "n", startup["kick_w"], startup["kick_l"]),
+        mos("startup_cascode", "VPC", "ST", "FOOT", "VSS", "n", startup["kick_w"], startup["kick_l"]),
         mos("startup_off", "ST", "ENB", "VSS", "VSS", "n", logic["wn"], logic["l"]),
 
-        "* power-down",
+        "* power-down: VP and VPC sit at VDD with EN low, so the NMOS paths from them are",
+        "* opened by EN to keep their leakage off the supply",
+        mos("off_reference", "VP", "EN", "VPS", "VSS", "n", gate["w"], gate["l"]),
+        mos("off_footer", "FOOT", "EN", "VSS", "VSS", "n", gate["w"], gate["l"]),
         mos("off_vp", "VP", "EN", "VDD", "VDD", "p", logic["wp"], logic["l"]),
         mos("off_vpc", "VPC", "EN", "VDD", "VDD", "p", logic["wp"], logic["l"]),
         mos("off_vn", "VN", "ENB", "VSS", "VSS", "n", logic["wn"], logic["l"]),

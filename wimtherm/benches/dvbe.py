@@ -1,0 +1,46 @@
+# ---------------------------------------------------------------------------
+# dvbe.py   DEM-averaged dVBE against (kT/q)ln(p)
+# ---------------------------------------------------------------------------
+
+import math
+import sys
+
+from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
+
+from wimtherm import readout
+from wimtherm.benches import common
+
+FIGURE = "error_pct"
+
+
+def die(setup):
+    """DEM average over the p+1 rotations at the setup's temperature and supply."""
+    p = setup.sizing["p"]
+    control = common.temperature(setup.temp) + common.rotation_ops("", p, setup.vdd)
+    values = common.simulate(setup, "dvbe bench", control, "dvbe")
+    return readout.dem_average(common.split(values, ""), p)
+
+
+def ideal(temp, p):
+    """(kT/q)ln(p) in V, temp in C."""
+    if p < 2:
+        raise common.BenchError(f"p = {p} gives no dVBE")
+    kelvin = temp + zero_Celsius
+    if not kelvin > 0:
+        raise common.BenchError(f"temperature {temp} C is below absolute zero")
+    return Boltzmann * kelvin / elementary_charge * math.log(p)
+
+
+def error_pct(dvbe, temp, p):
+    """dVBE above (kT/q)ln(p) in percent."""
+    if not isinstance(dvbe, (int, float)) or not math.isfinite(dvbe) or dvbe <= 0:
+        raise common.BenchError(f"dVBE {dvbe!r} is not a positive number")
+    return 100 * (dvbe / ideal(temp, p) - 1)
+
+
+def measure(setup):
+    return error_pct(die(setup).dvbe, setup.temp, setup.sizing["p"])
+
+
+if __name__ == "__main__":
+    sys.exit(common.main(measure, FIGURE))
