@@ -110,10 +110,22 @@ The benches are command benches in wimtherm/benches/, which signoff and the comi
 study share. Each writes its own deck around the model header and netlist that it is
 given, runs ngspice once through wimtherm/spice/runner.py and prints one figure.
 
-| bench    | figure     | what one run does                                                                          |
-|----------|------------|--------------------------------------------------------------------------------------------|
-| accuracy | error_c    | every rotation at 35 C and 1.20 V (trim) and at the row's temperature and supply, one die |
-| supply   | current_ua | current from VDD with EN high for every rotation, the largest is printed                  |
+| bench     | figure     | what one run does                                                                                      |
+|-----------|------------|--------------------------------------------------------------------------------------------------------|
+| accuracy  | error_c    | every rotation at 35 C and 1.20 V (trim) and at the row's temperature and supply, one die             |
+| supply    | current_ua | current from VDD with EN high for every rotation, the largest is printed                              |
+| vdd_shift | shift_c    | readings at 1.08 V and 1.32 V against 1.20 V at the row's temperature, with the 35 C, 1.20 V trim     |
+| settling  | time_us    | one 60 us transient from the EN-low operating point with rotation 0 held, against the DC reading      |
+| powerdown | leakage_na | current from VDD with EN low                                                                           |
+| dvbe      | error_pct  | dVBE averaged over the rotations against (kT/q)ln(p)                                                   |
+
+The settling bench exits non-zero when the last reading lies more than 0.1 C from the DC
+reading of the same die or the last supply current more than 2 % from its DC value, so a
+reference that never starts fails. Its transient uses gear integration, because the
+trapezoidal rule stopped with a NaN on the thermal node of the npn13G2 at ss.
+
+The runner prints every value through an ngspice vector and `print` with twelve digits,
+because `echo` keeps six (1 uV on a VBE, about 0.003 C in a reading).
 
 `.ci/run` is the CI job. It installs the Debian and PyPI packages that it uses, runs the
 tests and the whole sign-off, and prints signoff/pending.
