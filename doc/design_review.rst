@@ -187,8 +187,12 @@ The findings are listed below in the order of their numbers.
      - The emission coefficient of 1.018 in the npn13G2 model puts dVBE about 1.8 % above
        (kT/q)ln(p).
      - None, because the offset belongs to the kit's model. The dvbe_error stretch row is
-       printed unmet with its figure.
-     - Not built yet (dvbe bench).
+       printed unmet with its figure. The model's tnf = 1.5e-4 raises n to 1.0215 at
+       50 C, and its reverse Early term (VER = 5.3 V) adds about 0.5 %, so the offset is
+       +2.16 % to +2.70 % rather than 1.8 %.
+     - The dvbe bench (wimtherm/benches/dvbe.py) in every signoff run.
+       ``tests/test_stretch_benches.py`` compares it with n(T) VT ln(p) and the
+       reverse Early term, both read from the kit's model, within 0.2 %.
    * - DR-17
      - smaller
      - start-up transient does not converge
@@ -208,7 +212,10 @@ The findings are listed below in the order of their numbers.
      - corner crossings not in the locked corners
      - Crossings such as ss MOS with bcs resistors are not among the locked corners.
      - A characterisation run outside CI covers them and reports its figures.
-     - Not built yet (characterisation run).
+     - runs/crossings/report.md: every bench at ss MOS with bcs passives, ff MOS with wcs
+       passives (each at 1.08 V, 20 C and 1.32 V, 50 C) and ff at 1.08 V, 50 C. No
+       binding row misses. The worst reading error is -0.18 C at ff MOS with wcs,
+       1.32 V, 50 C, against 0.11 C at the locked ss corner.
    * - DR-19
      - serious
      - a permanent 1 pF load does not test repeated sampling
@@ -269,8 +276,13 @@ The findings are listed below in the order of their numbers.
        node and cut the unit current by 11 %.
      - The simulation models carry gate current, so every bench includes it. The unit
        gates are 8 um2 each.
-     - Included in every run of the schematic benches (accuracy, supply). The leakage
-       row is not built yet (powerdown bench).
+     - Included in every run of the schematic benches. The powerdown bench
+       (wimtherm/benches/powerdown.py) prints the leakage row, and
+       ``tests/test_stretch_benches.py::test_leakage_against_the_off_currents`` sums the
+       channel currents from VDD by hand. With EN low, VP and VPC sit at VDD, so the
+       bias generator opens the reference branch and the footer of n4 and the start-up
+       devices with EN. This brought the leakage at ff, 1.32 V, 50 C from 13.7 nA to
+       2.8 nA.
    * - DR-26
      - smaller
      - unit-current range starts too low

@@ -1,0 +1,250 @@
+# ---------------------------------------------------------------------------
+# test_sampled_load.py   sampled-load bench, its picks and the shortfall formula
+# ---------------------------------------------------------------------------
+
+import math
+import re
+
+import pytest
+
+from wimtherm import design, readout
+from wimtherm.benches import common, sampled_load
+from wimtherm.cells import thermal_frontend
+from wimtherm.spice import deck, runner
+
+BOLTZMANN = 1.380649e-23
+CHARGE    = 1.602176634e-19
+EMISSION  = 1.018
+LOAD_F    = 1e-12
+LIMIT     = sampled_load.LIMIT_C
+
+
+def signoff_environment(tmp_path, monkeypatch, corner="tt"):
+    corner = deck.CORNERS[corner]
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text(deck.model_header(corner))
+    cells.write_text(thermal_frontend.netlist(design.sizing()))
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": cells, "SIGNOFF_TEMP": corner.temp,
+                        "SIGNOFF_VDD": corner.vdd, "SIGNOFF_DIR": tmp_path / "run"}.items():
+        monkeypatch.setenv(name, str(value))
+
+
+def printed(output):
+    match = re.search(rf"^{sampled_load.FIGURE} = (\S+)$", output, re.MULTILINE)
+    assert match, output
+    return float(match.group(1))
+
+
+# ---------------------------------------------------------------------------
+# Weakest unit
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("currents, expected", [
+    ([265e-9, 262e-9, 268e-9], 1),
+    ([268e-9, 262e-9, 265e-9], 1),
+    ([262e-9, 265e-9, 268e-9], 0),
+    ([268e-9, 265e-9, 262e-9], 2),
+], ids=["middle", "middle reversed", "first", "last"])
+def test_weakest_unit_in_both_orders(currents, expected):
+    assert sampled_load.weakest(currents) == expected
+
+
+def test_weakest_unit_tie_keeps_the_first():
+    assert sampled_load.weakest([265e-9, 262e-9, 262e-9, 270e-9]) == 1
+
+
+@pytest.mark.parametrize("currents", [[], [265e-9, math.nan], [265e-9, 0.0]], ids=["empty", "nan", "dead unit"])
+def test_weakest_unit_refuses_unusable_currents(currents):
+    with pytest.raises(common.BenchError):
+        sampled_load.weakest(currents)
+
+
+# ---------------------------------------------------------------------------
+# Worst phase and the limit
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("errors", [[0.02, -0.07, 0.05], [0.05, -0.07, 0.02]], ids=["forward", "reversed"])
+def test_worst_phase_in_both_orders(errors):
+    assert sampled_load.worst(errors) == -0.07
+
+
+@pytest.mark.parametrize("errors, holds", [
+    ([0.01, LIMIT * 0.999, -LIMIT * 0.999], True),
+    ([0.01, LIMIT * 1.001], False),
+    ([-LIMIT * 1.001, 0.01], False),
+], ids=["just within", "just past above", "just past below"])
+def test_limit_edge(errors, holds):
+    assert sampled_load.holds(errors) is holds
+    assert abs(sampled_load.worst(errors)) == max(abs(error) for error in errors)
+
+
+@pytest.mark.parametrize("errors", [[], [0.01, math.nan]], ids=["empty", "nan"])
+def test_worst_phase_refuses_unusable_errors(errors):
+    with pytest.raises(common.BenchError):
+        sampled_load.worst(errors)
+    with pytest.raises(common.BenchError):
+        sampled_load.holds(errors)
+
+
+# ---------------------------------------------------------------------------
+# Timing
+# ---------------------------------------------------------------------------
+
+def test_phases_end_one_period_apart():
+    times = sampled_load.sample_times(5e-6, 10e-6, 5)
+    assert times[0] == pytest.approx(sampled_load.GAP + 5e-6)
+    assert [later - earlier for earlier, later in zip(times, times[1:])] == pytest.approx([10e-6] * 4)
+
+
+@pytest.mark.parametrize("phase, period, phases", [
+    (5e-6, 10e-6, 0),
+    (5e-6, 10e-6, 2.0),
+    (5e-6, 5.2e-6, 5),
+    (1e-9, 10e-6, 5),
+], ids=["no phase", "count not an integer", "no time to reset", "phase inside its edges"])
+def test_unusable_timing_fails(phase, period, phases):
+    with pytest.raises(common.BenchError):
+        sampled_load.check_timing(phase, period, phases)
+
+
+# ---------------------------------------------------------------------------
+# Unusable simulator output
+# ---------------------------------------------------------------------------
+
+def labelled(label, text):
+    return f"{runner.LABEL}_{label} = {text}"
+
+
+def clean_values(p, weakest=2):
+    values = {}
+    for k in range(p + 1):
+        values[f"ranked_{k}"] = "2.60e-07" if k == weakest else "2.65e-07"
+        values[f"dc_unit_{k}"] = "2.61e-07" if k == weakest else "2.65e-07"
+        values[f"dc_sel_{k}"] = "1.08" if k == weakest else "0"
+    values.update(weakest=str(weakest), dc_vbe1="0.6307", dc_vbe2="0.6809",
+                  start_vbe1="0.6307", start_vbe2="0.6809")
+    for n in range(sampled_load.PHASES):
+        values[f"shortfall1_{n}"] = "0"
+        values[f"shortfall2_{n}"] = "0"
+    return values
+
+
+def fake_log(monkeypatch, values, before=(), after=()):
+    lines = [*before, *[labelled(label, text) for label, text in values.items()], *after,
+             labelled(runner.END, "1")]
+    monkeypatch.setattr(runner, "run", lambda _deck, _folder, name="run": runner.parse(lines, name))
+
+
+def test_fake_log_gives_the_worst_phase(tmp_path, monkeypatch):
+    signoff_environment(tmp_path, monkeypatch, "ss")
+    values = clean_values(design.sizing()["p"])
+    values["shortfall1_3"] = "2.9e-05"
+    fake_log(monkeypatch, values)
+    result = sampled_load.run(common.from_signoff())
+    assert result.rotation == 2
+    assert result.unit_a == 2.61e-07
+    assert result.errors[:3] == [0.0, 0.0, 0.0]
+    assert result.error_c == result.errors[3] > 0.05
+
+
+def swap_weakest(values):
+    values["weakest"] = "0"
+
+
+def shortfall_past_range(values):
+    values["shortfall1_1"] = "0.4"
+
+
+def start_off(values):
+    values["start_vbe1"] = "0.630705"
+
+
+def wrong_select(values):
+    values["dc_sel_2"] = "0"
+
+
+DAMAGED = {
+    "missing":         lambda values: values.pop("shortfall2_4"),
+    "nan":             lambda values: values.update(shortfall1_0="nan"),
+    "garbled":         lambda values: values.update(shortfall1_2="2.9e-0.5"),
+    "picks disagree":  swap_weakest,
+    "lost reading":    shortfall_past_range,
+    "start off DC":    start_off,
+    "select not held": wrong_select,
+}
+
+
+@pytest.mark.parametrize("case", DAMAGED)
+def test_damaged_value_fails(tmp_path, monkeypatch, capsys, case):
+    signoff_environment(tmp_path, monkeypatch, "ss")
+    values = clean_values(design.sizing()["p"])
+    DAMAGED[case](values)
+    fake_log(monkeypatch, values)
+    assert common.main(sampled_load.measure, sampled_load.FIGURE) == 1
+    assert f"{sampled_load.FIGURE} =" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("lines", [
+    ["Error: measure  shortfall1_4  find(AT) : out of interval",
+     "Warning from checkvalid: vector shortfall1_4 is not available or has zero length."],
+    [f"{runner.LABEL}_shortfall1_4 2.9e-05"],
+], ids=["meas failed", "unparsed line"])
+def test_failed_measurement_fails(tmp_path, monkeypatch, capsys, lines):
+    signoff_environment(tmp_path, monkeypatch, "ss")
+    fake_log(monkeypatch, clean_values(design.sizing()["p"]), after=lines)
+    assert common.main(sampled_load.measure, sampled_load.FIGURE) == 1
+    assert f"{sampled_load.FIGURE} =" not in capsys.readouterr().out
+
+
+def test_missing_alpha_fails():
+    with pytest.raises(common.BenchError):
+        sampled_load.typical_alpha({"a": 685.6, "b": -276.0})
+
+
+# ---------------------------------------------------------------------------
+# Simulated die
+# ---------------------------------------------------------------------------
+
+def test_pick_holds_the_weakest_unit_of_a_drawn_die(tmp_path):
+    """One short phase on a tt Monte Carlo die: the transient runs on its weakest unit."""
+    setup = common.own_setup("tt", tmp_path, seed=3)
+    result = sampled_load.run(setup, phase=3e-6, period=3.5e-6, phases=1)
+    assert result.rotation == sampled_load.weakest(result.ranked_a)
+    assert min(result.ranked_a) < 0.99 * max(result.ranked_a)
+
+    # On VBE1 the unit sees a lower drain voltage than in the ranking, so it carries a
+    # little more, about 0.16 %.
+    assert result.unit_a == pytest.approx(result.ranked_a[result.rotation], rel=5e-3)
+    assert result.unit_a > result.ranked_a[result.rotation]
+
+
+def test_error_against_the_shortfall_formula(tmp_path):
+    """A 2.4 us phase at tt, 35 C leaves about 0.1 mV on VBE1, about 0.3 C.
+
+    The formula leaves out the node capacitance of VBE1 (more shortfall) and the small
+    shortfall of VBE2 (less error), about 10 % each, and the bench's 20 ns step gives about
+    6 % less shortfall than a 1 ns step. They nearly cancel here, and 30 % still catches a
+    factor of 2 either way.
+    """
+    phase = 2.4e-6
+    setup = common.own_setup("tt", tmp_path)
+    constants = readout.load_constants()
+    alpha = sampled_load.typical_alpha()
+    result = sampled_load.run(setup, phase=phase, period=5e-6, phases=2, constants=constants, alpha=alpha)
+
+    thermal = EMISSION * BOLTZMANN * (setup.temp + 273.15) / CHARGE
+    vbe1, dvbe = result.dc.vbe, result.dc.dvbe
+    shortfall = thermal * math.exp(-(result.unit_a * phase - LOAD_F * vbe1) / (LOAD_F * thermal))
+    slope = constants.a * alpha * (vbe1 + dvbe) / (vbe1 + alpha * dvbe) ** 2
+    hand = shortfall * slope
+
+    assert 50e-6 < shortfall < 200e-6
+    assert not sampled_load.holds(result.errors)
+    assert result.error_c == pytest.approx(hand, rel=0.3)
+
+
+def test_bench_under_signoff_at_ss(tmp_path, monkeypatch, capsys):
+    signoff_environment(tmp_path, monkeypatch, "ss")
+    assert common.main(sampled_load.measure, sampled_load.FIGURE) == 0
+    assert abs(printed(capsys.readouterr().out)) < LIMIT

@@ -66,3 +66,100 @@ PDK=ihp-sg13g2 ngspice -b sampled_load.spice -o sampled_load.log
 The log held no error, warning or aborted analysis. All ten operating points and ten transients completed, and all 40 values were present. The run took 8.8 s of CPU time in 8.9 s of wall time.
 
 A second run of the same deck with the step and the maximum step set to 2 ns moved no deficit by more than 0.3 uV and no reading error by more than 0.001 C, and it gave the same floor bracket. The `.spiceinit` copy and both logs were deleted afterwards.
+
+## 7 Bench on the front end
+
+### 7.1 Bench
+
+`wimtherm/benches/sampled_load.py` is the command bench of the project's own row sampled_load. It runs the front end `thermal_frontend` of the signoff netlist (or the schematic, in the scripts below) with its own bias generator, unit mirror and npn_array. It therefore covers four items that section 5 lists as not modelled: the load on VBE2, the mirror, mismatch and the corners. One run covers one die (a corner or one Monte Carlo sample) at one temperature in one ngspice process, so the choice of the rotation and the transient share one mismatch draw.
+
+The run has three parts. Two operating points rank the p+1 unit currents while every unit feeds VBE2 (units 1 to p at rotation 0, unit 0 at rotation 1), because a unit on VBE1 carries about 0.16 % more and would otherwise be favoured. The control language picks the weakest unit, of equal currents the first, and alters the Vsel sources to its rotation. A third operating point, on that rotation, gives the DC values of VBE1 and VBE2, and the transient starts from it. The bench repeats the pick in Python from the printed currents and fails when the two picks disagree or when the select lines at the third operating point are not one-hot on the chosen rotation. The bench fails when the first transient point lies more than 1 uV from it.
+
+The sampling network stands for the ADC and is listed below. No ideal element enters `thermal_frontend`.
+
+| Quantity | Value |
+|----------|-------|
+| Sampling capacitors | 1 pF on VBE1 and 1 pF on VBE2, reset to 0 V between phases |
+| Switches | ngspice `sw`, Ron 100 Ω, Roff 1e15 Ω, 1 ns control edges |
+| Phase | 5 us (argument `phase`) |
+| Period | 10 us (argument `period`) |
+| Phases | 5 (argument `phases`) |
+| Non-overlap | 100 ns between reset and sampling on both sides |
+| Sample instant | end of each phase, with the sample switch still closed |
+| Integration | gear, step at most 20 ns |
+
+The reset switch is closed in the operating point, so both capacitors start at 0 V, and the first phase starts 100 ns into the transient. The shortfall of VBE1 and VBE2 against the first transient point is measured at the end of every phase. The sampled die is the DC die less these shortfalls. The error of a phase is the reading of the sampled die minus the reading of the DC die, both through the readout with A and B of design/sizing.toml and the stored typical alpha (9.3586), not the die's own trim. The figure error_c is the phase error of largest magnitude, with its sign. A missing, non-finite or garbled value, a failed measurement, a sampled VBE1 below 0.3 V and any error line of the log end the run without a figure.
+
+The truncation-error control of ngspice takes the VBE1 tail (time constant about 90 ns at tt) in steps of its own size and loses most of the shortfall, so the step is bounded. The table below compares the bound at tt, 35 C with a 2.4 us phase every 5 us, where the shortfall is large enough to measure. It was printed by `hand_comparison.py` (section 7.6).
+
+| Step bound | VBE1 shortfall (uV) | VBE2 shortfall (uV) | Error (C) |
+|-----------:|--------------------:|--------------------:|----------:|
+| 20 ns      | 105.63              | 9.71                | 0.3374    |
+| 5 ns       | 112.26              | 9.71                | 0.3605    |
+| 1 ns       | 112.66              | 9.71                | 0.3619    |
+
+The 20 ns bound reads the error 6.8 % low against 1 ns.
+
+### 7.2 Hand comparison
+
+At the point of section 7.1 the weakest unit carries I = 315.47 nA and VBE1 = 603.776 mV. With n = 1.018 and VT at 35 C, the shortfall n·VT·exp(-(I·T - C·VBE1)/(C·n·VT)) is 92.93 uV for T = 2.4 us and C = 1 pF, and dT/dVBE1 = A·alpha·(VBE1 + dVBE)/(VBE1 + alpha·dVBE)² is 3.491 C per mV. The bench's 0.3374 C lies 4.0 % above the hand error of 0.3245 C, and the 1 ns run lies 11.5 % above it. The formula leaves out the node capacitance of VBE1, which adds shortfall, and the 9.7 uV shortfall of VBE2, which the readout subtracts. The test test_error_against_the_shortfall_formula holds the bench within 30 % of the hand value, which catches a factor of 2 in either direction.
+
+### 7.3 Figures at the corners
+
+The bench was run at its default timing at the three corners at 20 C and 50 C, each corner at its own supply, and on the first six Monte Carlo samples at ss. The figures were printed by `bench_figures.py` (section 7.6).
+
+| Corner | Temp (C) | Sample | Rotation | Unit (nA) | VBE1 (mV) | VBE1 shortfall (uV) | error_c (C) | CPU (s) |
+|--------|---------:|-------:|---------:|----------:|----------:|--------------------:|------------:|--------:|
+| tt | 20 | - | 0 | 299.06 | 626.08 | 0.0097 | +1.35e-05 | 6.05 |
+| tt | 50 | - | 1 | 332.57 | 581.33 | -0.0011 | +5.79e-06 | 7.30 |
+| ss | 20 | - | 0 | 265.00 | 630.70 | 0.0213 | +3.03e-05 | 6.28 |
+| ss | 50 | - | 0 | 294.19 | 586.40 | 0.0098 | +1.25e-05 | 6.15 |
+| ff | 20 | - | 0 | 340.96 | 623.52 | 0.0065 | +8.83e-06 | 5.69 |
+| ff | 50 | - | 1 | 382.16 | 578.72 | 0.0003 | +5.36e-06 | 5.67 |
+| ss | 20 | 1 | 6 | 266.44 | 629.04 | 0.0211 | +2.59e-05 | 5.26 |
+| ss | 50 | 1 | 6 | 295.63 | 584.54 | 0.0046 | +9.33e-06 | 5.43 |
+| ss | 20 | 2 | 6 | 253.11 | 631.28 | 0.0397 | +4.86e-05 | 5.20 |
+| ss | 50 | 2 | 6 | 282.11 | 587.15 | 0.0133 | +1.67e-05 | 4.79 |
+| ss | 20 | 3 | 3 | 265.82 | 630.49 | 0.0182 | +2.38e-05 | 4.92 |
+| ss | 50 | 3 | 3 | 294.84 | 586.14 | 0.0060 | +9.00e-06 | 4.92 |
+| ss | 20 | 4 | 6 | 249.09 | 633.68 | 0.0530 | +6.68e-05 | 6.25 |
+| ss | 50 | 4 | 6 | 278.20 | 589.87 | 0.0178 | +2.16e-05 | 5.35 |
+| ss | 20 | 5 | 7 | 258.35 | 633.13 | 0.0363 | +4.70e-05 | 5.21 |
+| ss | 50 | 5 | 7 | 287.72 | 589.17 | 0.0085 | +1.53e-05 | 5.55 |
+| ss | 20 | 6 | 2 | 252.81 | 632.58 | 0.0449 | +6.00e-05 | 5.87 |
+| ss | 50 | 6 | 2 | 281.85 | 588.60 | 0.0145 | +1.90e-05 | 6.35 |
+
+Every figure lies below 1e-4 C, against the limit of 0.1 C. At 5 us the VBE1 tail has decayed far below a microvolt, and the printed shortfalls of a few tens of nanovolts are the numerical floor of the 20 ns step rather than a settling error. On the nominal dies the units differ only by numerical noise, so the rotation chosen there carries no meaning. A run took 4.8 s to 7.3 s of CPU (5.7 s on average) on a quiet machine, most of it in the transient. The 180 runs of the row therefore add about 2 minutes to a sign-off on 8 cores.
+
+### 7.4 Highest clock at ss
+
+The highest clock was found by bisection on the phase, with the phase half the period and five phases per run. Each die starts from a bracket of 1 us (fails) to 5 us (holds) and halves it eight times, so the phase is resolved to 15.6 ns. A phase holds when every one of its five errors lies within 0.1 C, and a reading lost below 0.3 V counts as failing. The dies are the ss corner at 20 C and 50 C and the 30 Monte Carlo samples at ss (seeds 1 to 30) at both temperatures. The results were printed by `highest_clock.py` (section 7.6), and the table below gives the nominal dies and the weakest and strongest samples.
+
+| Die | Temp (C) | Rotation | Unit (nA) | VBE1 (mV) | Shortest phase (us) | Highest clock (kHz) | Error at that phase (C) | Error at 214 kHz (C) |
+|-----|---------:|---------:|----------:|----------:|--------------------:|--------------------:|------------------------:|---------------------:|
+| ss nominal | 20 | 0 | 265.00 | 630.70 | 3.0625 | 163.3 | +0.0895 | +70.53 |
+| ss nominal | 50 | 0 | 294.19 | 586.40 | 2.6719 | 187.1 | +0.0965 | +2.761 |
+| ss sample 11 (weakest) | 20 | 6 | 243.10 | 629.01 | 3.3281 | 150.2 | +0.0942 | +150.7 |
+| ss sample 18 (strongest) | 20 | 4 | 275.71 | 631.10 | 2.9375 | 170.2 | +0.0961 | +38.33 |
+| ss sample 11 (weakest) | 50 | 6 | 272.38 | 584.79 | 2.8906 | 173.0 | +0.0898 | +14.14 |
+| ss sample 18 (strongest) | 50 | 4 | 304.76 | 586.72 | 2.5781 | 193.9 | +0.0986 | +1.205 |
+
+The highest clock at ss is therefore 150 kHz, set by sample 11 at 20 C, whose weakest unit carries 243.1 nA. The nominal ss die reaches 163 kHz at 20 C. Across the 60 sampled dies the highest clock follows the weakest unit current closely, as the shortfall formula expects, and 20 C is always the worse temperature because the unit current is lower and VBE1 higher. The rule of the sampled_load row (5 us at 100 kHz) holds on every die with the phase 1.5 times longer than needed.
+
+### 7.5 Comparison with the ADC of the reference
+
+The incremental sigma-delta ADC of An Implantable RFID Sensor Tag toward Continuous Glucose Monitoring, Section III.H, runs at a 214 kHz switching frequency. With two equal phases that leaves 2.34 us to sample, which is shorter than the 3.33 us that the weakest ss die needs and the 3.06 us of the nominal ss die. At 214 kHz the nominal ss die reads 70.5 C off at 20 C and 2.8 C off at 50 C, and sample 11 reads 151 C off at 20 C, because VBE1 is still slewing at the end of the phase. Every one of the 62 dies fails at 214 kHz, even the strongest at 50 C (1.2 C).
+
+The front end of this sizing can therefore not feed a 1 pF capacitor reset to 0 V at the reference's clock. Because the shortest phase scales nearly as 1/I, a 214 kHz clock would need the weakest ss unit about 1.45 times stronger (about 350 nA), or a smaller capacitor, a capacitor that is not reset to 0 V, or a buffer. Note that the reference does not give the size of its sampling capacitor, and its ADC samples the output of the readout circuit rather than VBE directly, so the comparison holds only for the conditions of this bench.
+
+### 7.6 Reproduction
+
+The figures of this section were printed by the commands below, run from the project's root. The highest clock was found at commit 05066cb and the other figures at commit a828220, in both cases with this change's `wimtherm/benches/sampled_load.py` not yet committed. wimtherm/ and design/ are identical in the two commits. The highest-clock run made 682 bench runs at 4.78 s of CPU each on average, with two runs at a time, and took about 38 minutes.
+
+```
+.venv/bin/python runs/sampled_load/hand_comparison.py
+.venv/bin/python runs/sampled_load/bench_figures.py
+.venv/bin/python runs/sampled_load/highest_clock.py --workers 2
+```
+
+The runs write their decks and logs under build/, which is not committed. The following were not run: the bench under `signoff run`, the Monte Carlo at tt and ff, the extracted netlist (the front end has no layout), and switch charge injection, which the ideal switches leave out.
