@@ -203,7 +203,10 @@ The findings are listed below in the order of their numbers.
      - The settling bench with the trapezoidal rule failed the same way at ss, 20 C,
        86 ns after EN rose. With ``.option method=gear`` in the testbench it runs at
        every corner, and no instance parameter of the npn13G2 is changed, so the
-       schematic and an extracted netlist see the same model. The runner voids every
+       schematic and an extracted netlist see the same model. The corner crossings of
+       runs/crossings/report.md found one more start-up transient and one operating point
+       of an earlier bias generator that stalled the same way. ``.option gmin=1e-13`` in
+       the common testbench ran both and is kept in every bench. The runner voids every
        run whose log reports "timestep too small". In operating points the model prints
        "The temperature limiting function received NaN" in its first iteration and gmin
        stepping then converges.

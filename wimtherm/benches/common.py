@@ -56,6 +56,10 @@ def testbench(setup, title, loads=True):
         "* The self-biased reference never converges from the all-zero guess, so every",
         "* operating point goes straight to gmin stepping.",
         ".option noopiter",
+        "* With the default gmin of 1e-12 the npn13G2 model stalled with a NaN on its thermal",
+        "* node in one operating point (ff MOS, wcs, 1.08 V, 50 C) and one start-up transient",
+        "* (ss MOS, bcs, 1.08 V, 20 C) of an earlier bias generator; 1e-13 ran both.",
+        ".option gmin=1e-13",
     ]
     return lines
 
