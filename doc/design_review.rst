@@ -226,8 +226,12 @@ The findings are listed below in the order of their numbers.
        sampled VBE1 reaches 0.25 V against 0.57 V at DC, in every cycle.
      - The project's own binding row sampled_load, its bench at every corner, and the row
        as a study stage (section 2).
-     - runs/sampled_load (probe). The sampled_load bench and row are not built yet (next
-       issue).
+     - The row sampled_load of signoff/thermal_frontend.toml runs
+       wimtherm/benches/sampled_load.py for 30 samples at 20 C and 50 C at tt, ss and ff
+       (180 runs) in every signoff run. runs/sampled_load/report.md section 7 finds the
+       highest clock at which the rule holds at ss (150 kHz on the weakest of 30 samples)
+       and compares it with the 214 kHz of the ADC in An Implantable RFID Sensor Tag
+       toward Continuous Glucose Monitoring, Section III.H.
    * - DR-20
      - serious
      - VBE1 shortfall converted at the common-shift rate
@@ -236,9 +240,10 @@ The findings are listed below in the order of their numbers.
      - The error is computed only through the readout, from the sampled VBE1 and VBE2.
        The floor is about 160 nA at tt and 35 C, and the review puts it at about 165 nA
        at ss and 20 C.
-     - runs/sampled_load converts through the readout. It gives 3.49 C per mV near the
-       floor and 1.03 C at 145 nA (section 2). The hand comparison with the shortfall formula is not built yet
-       (sampled_load bench).
+     - The sampled_load bench computes each phase's error through the readout from the
+       sampled VBE1 and VBE2. ``tests/test_sampled_load.py::test_error_against_the_shortfall_formula``
+       compares the bench at tt, 35 C with a 2.4 us phase (0.337 C) with the shortfall
+       formula times dT/dVBE1 (0.325 C) within 30 %.
    * - DR-21
      - serious
      - mismatch of the branch-1 unit not seen
@@ -248,8 +253,10 @@ The findings are listed below in the order of their numbers.
      - The sampled_load row runs 30 samples, each on the rotation whose branch-1 unit is
        weakest. The ss unit current times 1 - 3 sigma of one unit must meet the ss floor.
      - ``tests/test_benches.py::test_weakest_ss_unit_above_floor`` (ss unit current times
-       1 - 3 sigma, sigma from a short Monte Carlo at ss, against 165 nA). The Monte Carlo
-       of the sampled_load row is not built yet.
+       1 - 3 sigma, sigma from a short Monte Carlo at ss, against 165 nA). The sampled_load
+       row runs each of its 30 samples on the rotation whose unit is the weakest, ranked
+       while every unit feeds VBE2 so that all see the same drain voltage.
+       ``tests/test_sampled_load.py`` checks the pick in both orders and on a drawn die.
    * - DR-22
      - smaller
      - NMOS switch starved at VBE1
@@ -329,8 +336,8 @@ are given in the table below.
      - 100 kHz
 
 The phase, the rate and the starting voltage stand as the working assumption until the
-ADC's own specification is written. The sampled_load bench is not built yet and is listed
-in signoff/pending as wimtherm:bench:sampled_load.
+ADC's own specification is written. The sampled_load row of signoff/thermal_frontend.toml
+holds them, and its bench is wimtherm/benches/sampled_load.py.
 
 The shortest simulation that decides the case is kept in runs/sampled_load. It feeds Q1
 with an ideal unit current and Q2 with p = 7 times that current, and it converts the

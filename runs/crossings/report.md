@@ -30,14 +30,14 @@ The binding rows at every corner are given below. Every figure is within its lim
 | corner      | error_c (C) | current_ua (uA) | shift_c (C) | time_us (us) | sampled_load error_c (C) |
 |-------------|------------:|----------------:|------------:|-------------:|-------------------------:|
 | limit       |    +/-0.5   |         6       |    +/-0.5   |      50      |         +/-0.1           |
-| tt          |     -0.0000 |           3.968 |     -0.0093 |         2.05 |                 7.56e-06 |
-| ss          |      0.1082 |           3.294 |     -0.0075 |         2.21 |                 3.03e-05 |
-| ff          |      0.0148 |           4.846 |     -0.0161 |         1.89 |                 5.36e-06 |
-| ff_1v08     |      0.0392 |           4.693 |     -0.0161 |         1.86 |                 5.32e-06 |
-| ss_bcs_cold |     -0.0670 |           4.182 |     -0.0059 |         1.91 |                 3.99e-06 |
-| ss_bcs_hot  |      0.0628 |           4.774 |     -0.0123 |         1.94 |                 5.21e-06 |
-| ff_wcs_cold |      0.1320 |           3.342 |     -0.0080 |         2.19 |                 4.86e-05 |
-| ff_wcs_hot  |     -0.1835 |           3.850 |     -0.0186 |         2.13 |                 1.54e-05 |
+| tt          |      0.0000 |           3.968 |     -0.0093 |         2.05 |                 5.07e-06 |
+| ss          |      0.1082 |           3.294 |     -0.0075 |         2.22 |                 2.74e-05 |
+| ff          |      0.0148 |           4.846 |     -0.0161 |         1.89 |                 2.06e-06 |
+| ff_1v08     |      0.0392 |           4.693 |     -0.0161 |         1.86 |                 1.89e-06 |
+| ss_bcs_cold |     -0.0670 |           4.182 |     -0.0059 |         1.91 |                 8.55e-07 |
+| ss_bcs_hot  |      0.0628 |           4.774 |     -0.0123 |         1.94 |                 1.54e-06 |
+| ff_wcs_cold |      0.1320 |           3.342 |     -0.0080 |         2.19 |                 4.33e-05 |
+| ff_wcs_hot  |     -0.1835 |           3.850 |     -0.0186 |         2.13 |                 1.15e-05 |
 
 The stretch rows are given below. The leakage row is met at every corner, and the dvbe_error row is unmet at every corner.
 
@@ -45,19 +45,19 @@ The stretch rows are given below. The leakage row is met at every corner, and th
 |-------------|----------------:|--------------:|
 | limit       |        10       |     +/-1      |
 | tt          |           0.237 |         2.436 |
-| ss          |           0.019 |         2.162 |
+| ss          |           0.019 |         2.161 |
 | ff          |           2.795 |         2.698 |
-| ff_1v08     |           2.269 |         2.658 |
-| ss_bcs_cold |           0.019 |         2.140 |
+| ff_1v08     |           2.269 |         2.657 |
+| ss_bcs_cold |           0.019 |         2.139 |
 | ss_bcs_hot  |           0.086 |         2.711 |
 | ff_wcs_cold |           0.722 |         2.156 |
-| ff_wcs_hot  |           2.792 |         2.722 |
+| ff_wcs_hot  |           2.792 |         2.721 |
 
 The reading error at three temperatures and the supply of each corner is given below, with the trim at 35 C and 1.20 V on the same die.
 
 | corner      | 20 C (C) | 35 C (C) | 50 C (C) |
 |-------------|---------:|---------:|---------:|
-| tt          |   0.0002 |  -0.0000 |  -0.0002 |
+| tt          |   0.0002 |   0.0000 |  -0.0002 |
 | ss          |   0.1082 |   0.0030 |  -0.1061 |
 | ff          |  -0.0489 |  -0.0105 |   0.0148 |
 | ff_1v08     |  -0.0477 |   0.0012 |   0.0392 |
@@ -78,12 +78,12 @@ The worst figure of each row among the crossings is compared below with the wors
 | temp_error_corners     | same, at 20 C to 50 C (C)   | 0.1082 at ss, 20 C       | -0.1835 at ff_wcs_hot, 50 C   |
 | supply_current_corners | supply.current_ua (uA)      | 4.846 at ff              | 4.774 at ss_bcs_hot           |
 | vdd_shift_corners      | vdd_shift.shift_c (C)       | -0.0161 at ff            | -0.0186 at ff_wcs_hot         |
-| settling_corners       | settling.time_us (us)       | 2.21 at ss               | 2.21 at ss                    |
-| sampled_load           | sampled_load.error_c (C)    | 3.03e-05 at ss           | 4.86e-05 at ff_wcs_cold       |
+| settling_corners       | settling.time_us (us)       | 2.22 at ss               | 2.22 at ss                    |
+| sampled_load           | sampled_load.error_c (C)    | 2.74e-05 at ss           | 4.33e-05 at ff_wcs_cold       |
 | leakage (stretch)      | powerdown.leakage_na (nA)   | 2.795 at ff              | 2.792 at ff_wcs_hot           |
-| dvbe_error (stretch)   | dvbe.error_pct (%)          | 2.698 at ff              | 2.722 at ff_wcs_hot           |
+| dvbe_error (stretch)   | dvbe.error_pct (%)          | 2.698 at ff              | 2.721 at ff_wcs_hot           |
 
-The reading error is the only figure that the crossings move well beyond the locked corners. Its worst value of -0.1835 C at ff_wcs_hot is 1.7 times the locked worst and uses 37 % of the limit. The supply current follows the resistor corner more than the MOS corner (ss_bcs_cold draws 27 % more than ss), but the highest crossing stays below the locked ff corner. The settling time and the leakage at the crossings do not exceed their locked worst. The supply shift rises 16 % above its locked worst and the sampled-load error 1.6 times, which still leaves both far inside their limits (the sampled-load error stays about 2000 times below its limit).
+The reading error is the only figure that the crossings move well beyond the locked corners. Its worst value of -0.1835 C at ff_wcs_hot is 1.7 times the locked worst and uses 37 % of the limit. The supply current follows the resistor corner more than the MOS corner (ss_bcs_cold draws 27 % more than ss), but the highest crossing stays below the locked ff corner. The settling time and the leakage at the crossings do not exceed their locked worst. The supply shift rises 16 % above its locked worst and the sampled-load error 1.6 times, which still leaves both far inside their limits (the sampled-load error stays more than 2000 times below its limit, at the numerical floor of its bench).
 
 ## 5 Misses
 
@@ -91,7 +91,7 @@ No binding row misses at any crossing, and every run completed. The dvbe_error s
 
 ## 6 Earlier Run
 
-The same script was first run on commit b73d1a6, before commit 05066cb added power-down switches to the bias generator and changed the sizing. That run lost three results, which the run of section 7 no longer loses. They are listed below because both are numerical failures at an isolated point and can come back with another sizing.
+The same script was first run on commit b73d1a6, before commit 05066cb added power-down switches to the bias generator and changed the sizing. That run lost three results, which the run of section 7 no longer loses. They are listed below because both are numerical failures at an isolated point and can come back with another sizing. Both also run on the tree of b73d1a6 once `.option gmin=1e-13` is added to its testbench, and commit 8d3aa5a keeps that option in every bench.
 
 | corner      | bench          | failure |
 |-------------|----------------|---------|
@@ -103,7 +103,7 @@ At b73d1a6, single operating points of rotation 1 at ff MOS with wcs converged a
 
 ## 7 Reproduction
 
-Every figure of sections 3 to 5 was printed by the command below, run from the project root at commit a828220 with the uncommitted bench file wimtherm/benches/sampled_load.py (blob 393c619). The run made 64 ngspice runs and took 97 s on the shared 8 cores. Repeated runs printed identical tables.
+Every figure of sections 3 to 5 was printed by the command below, run from the project root at commit 8d3aa5a. Runs at a496f7f and at a828220 (with an uncommitted draft of the sampled-load bench) printed the same tables except the sampled-load column, which sits at the numerical floor of its bench and moved with the gmin of 8d3aa5a, and a last digit of two settling and three dVBE figures. The run made 64 ngspice runs and took 97 s on the shared 8 cores. Repeated runs printed identical tables.
 
 ```
 PYTHONPATH=. .venv/bin/python runs/crossings/crossings.py
