@@ -175,3 +175,45 @@ def test_accuracy_of_the_typical_die_is_small(tmp_path):
     errors = accuracy.errors(common.own_setup("tt", tmp_path), [20, 35, 50])
     assert errors[35] == pytest.approx(0.0, abs=1e-9)
     assert all(abs(value) < 0.05 for value in errors.values())
+
+
+# ---------------------------------------------------------------------------
+# Convergence retries (DR-17)
+# ---------------------------------------------------------------------------
+
+def stalled(calls, outcomes):
+    def run(deck, folder, name):
+        calls.append(deck)
+        outcome = outcomes[len(calls) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+    return run
+
+
+def test_stalled_run_is_repeated_with_the_next_options(tmp_path, monkeypatch):
+    calls = []
+    stall = common.runner.SimulationError("bench", ["doAnalyses: TRAN:  Timestep too small; time = 8.8e-08"])
+    monkeypatch.setattr(common.runner, "run", stalled(calls, [stall, {"x": 1.0}]))
+    setup = common.own_setup("tt", tmp_path)
+    assert common.simulate_lines(setup, ["title"], ["op"], "bench") == {"x": 1.0}
+    assert len(calls) == 2
+    assert ".option reltol=1e-4" not in calls[0] and ".option reltol=1e-4" in calls[1]
+
+
+def test_other_failure_is_not_repeated(tmp_path, monkeypatch):
+    calls = []
+    error = common.runner.SimulationError("bench", ["Error: no such vector v(nosuch)"])
+    monkeypatch.setattr(common.runner, "run", stalled(calls, [error, {"x": 1.0}]))
+    with pytest.raises(common.runner.SimulationError):
+        common.simulate_lines(common.own_setup("tt", tmp_path), ["title"], ["op"], "bench")
+    assert len(calls) == 1
+
+
+def test_run_that_stalls_with_every_option_set_fails(tmp_path, monkeypatch):
+    calls = []
+    stall = common.runner.SimulationError("bench", ["gmin stepping failed"])
+    monkeypatch.setattr(common.runner, "run", stalled(calls, [stall] * len(common.CONVERGENCE_RETRIES)))
+    with pytest.raises(common.runner.SimulationError):
+        common.simulate_lines(common.own_setup("tt", tmp_path), ["title"], ["op"], "bench")
+    assert len(calls) == len(common.CONVERGENCE_RETRIES)

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 import traceback
 from dataclasses import dataclass
@@ -93,10 +94,30 @@ def simulate(setup, title, control, name):
     return simulate_lines(setup, testbench(setup, title), control, name)
 
 
+# The npn13G2 model with self-heating sometimes stalls on a NaN of its thermal node at one
+# point of a start-up or an operating point, and a slightly different step sequence passes
+# it. Such a run is repeated with the next option set; a run that fails every set fails.
+CONVERGENCE_RETRIES = [
+    [],
+    [".option reltol=1e-4"],
+    [".option abstol=1e-14", ".option trtol=1"],
+]
+RETRYABLE = re.compile(r"timestep too small|gmin stepping failed|source stepping failed", re.IGNORECASE)
+
+
 def simulate_lines(setup, bench, control, name):
     """Run a testbench with its control block; the values come back by label."""
-    lines = bench + ["", ".control", *control, runner.end_line(), ".endc", ".end", ""]
-    return runner.run("\n".join(lines), setup.folder, name)
+    for attempt, options in enumerate(CONVERGENCE_RETRIES):
+        lines = bench + options + ["", ".control", *control, runner.end_line(), ".endc", ".end", ""]
+        try:
+            values = runner.run("\n".join(lines), setup.folder, name)
+        except runner.SimulationError as error:
+            if attempt + 1 == len(CONVERGENCE_RETRIES) or not any(RETRYABLE.search(line) for line in error.lines):
+                raise
+            continue
+        if attempt:
+            print(f"{name}: converged with {' '.join(options)} after {attempt} stalled attempts", file=sys.stderr)
+        return values
 
 
 def device_current(path, model):
@@ -109,9 +130,7 @@ def operating_point(setup, probes, selected=0, name="op"):
     p = setup.sizing["p"]
     control = supply(setup.vdd) + rotation(selected, p, setup.vdd) + ["op"]
     control += [runner.echo(label, expression) for label, expression in probes.items()]
-    lines = testbench(setup, "operating point") + [".option savecurrents", "", ".control", *control,
-                                                   runner.end_line(), ".endc", ".end", ""]
-    return runner.run("\n".join(lines), setup.folder, name)
+    return simulate_lines(setup, testbench(setup, "operating point") + [".option savecurrents"], control, name)
 
 
 def unit_currents(setup, name="units"):
