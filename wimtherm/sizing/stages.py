@@ -1,0 +1,235 @@
+# ---------------------------------------------------------------------------
+# stages.py   staged evaluation of one sizing, cheapest first
+# ---------------------------------------------------------------------------
+
+import math
+import statistics
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from wimtherm import constants as fitting
+from wimtherm import design, readout
+from wimtherm.benches import accuracy, common, sampled_load, settling, supply, vdd_shift
+from wimtherm.sizing import area, space
+
+# limits of the binding rows and of the project's own sampled_load row
+ERROR_LIMIT_C    = 0.5
+SUPPLY_LIMIT_UA  = 6.0
+SHIFT_LIMIT_C    = 0.5
+SETTLING_LIMIT_US = 50.0
+SAMPLED_LIMIT_C  = 0.1
+
+# sampled-load floor of the weakest unit at ss, 20 C (Design review of the architecture, DR-20)
+FLOOR_SS_A = 165e-9
+
+CORNERS       = ("tt", "ss", "ff")
+CORNER_TEMPS  = (20, 50)
+SHIFT_TEMPS   = (50,)
+SIGMA_SEEDS   = (1, 2, 3, 4)
+SAMPLES       = 30
+SAMPLE_TEMPS  = (20, 50)
+SUPPLY_TEMP   = 50
+
+# resistor tuning of the reference to the trial's unit current
+CURRENT_TOLERANCE = 0.02
+TUNING_STEPS      = 6
+SEGMENT_L_RANGE   = (0.5, 400.0)
+BASE_POINT        = (40.0, 315e-9)
+
+STAGES = ("area", "corners", "transients", "monte_carlo")
+
+
+class Infeasible(Exception):
+    """A stage that a sizing cannot pass; the trial is pruned there."""
+
+    def __init__(self, stage, reason):
+        self.stage = stage
+        self.reason = reason
+        super().__init__(f"{stage}: {reason}")
+
+
+@dataclass
+class Evaluation:
+    sizing:    dict
+    folder:    Path
+    figures:   dict = field(default_factory=dict)
+    constants: readout.Constants = None
+    alpha:     float = None
+    reached:   str = None
+
+
+# ---------------------------------------------------------------------------
+# Worst values
+# ---------------------------------------------------------------------------
+
+def worst(values):
+    """The value largest in magnitude, with its sign."""
+    return common.largest_magnitude(values)
+
+
+def greatest(values):
+    return common.largest(values)
+
+
+def least(values):
+    return min(common.finite(values))
+
+
+def three_sigma_bounds(values):
+    """Mean minus and plus three sigma of a sample."""
+    values = common.finite(values)
+    if len(values) < 2:
+        raise common.BenchError(f"{len(values)} samples give no sigma")
+    mean, sigma = statistics.mean(values), statistics.stdev(values)
+    return mean - 3 * sigma, mean + 3 * sigma
+
+
+def require(stage, name, value, low=None, high=None):
+    """Raise Infeasible unless value lies within low and high."""
+    if not math.isfinite(value):
+        raise common.BenchError(f"{name} = {value} is not finite")
+    if (low is not None and value < low) or (high is not None and value > high):
+        raise Infeasible(stage, f"{name} = {value:.6g} outside {low} to {high}")
+
+
+# ---------------------------------------------------------------------------
+# Reference current
+# ---------------------------------------------------------------------------
+
+def unit_current(sizing, folder):
+    """Mean unit current of the typical schematic at 35 C and 1.20 V."""
+    currents = common.unit_currents(common.own_setup("tt", folder, sizing=sizing))
+    return statistics.mean(common.finite(currents))
+
+
+def tune_resistor(sizing, target, folder):
+    """The sizing with the rppd segment length that gives the target unit current.
+
+    The current goes about as 1/R in weak inversion and steeper in strong inversion, so the
+    length is corrected on a log-log secant.
+    """
+    base_l, base_current = BASE_POINT
+    length = base_l * base_current / target
+    slope = -1.0
+    history = []
+    for step in range(TUNING_STEPS):
+        if not SEGMENT_L_RANGE[0] <= length <= SEGMENT_L_RANGE[1]:
+            raise Infeasible("area", f"rppd segment of {length:.4g} um for {target * 1e9:.1f} nA")
+        trial_sizing = space.with_resistor(sizing, length)
+        current = unit_current(trial_sizing, Path(folder) / f"tune{step}")
+        history.append((math.log(trial_sizing["resistor"]["l"]), math.log(current)))
+        if abs(current / target - 1) <= CURRENT_TOLERANCE:
+            return trial_sizing, current
+        if len(history) >= 2 and history[-1][0] != history[-2][0]:
+            slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
+            if not slope < -0.1:
+                raise Infeasible("area", f"unit current does not follow the resistor (slope {slope:.3g})")
+        length = math.exp(history[-1][0] + (math.log(target) - history[-1][1]) / slope)
+    raise Infeasible("area", f"unit current {current * 1e9:.1f} nA after {TUNING_STEPS} steps "
+                     f"against {target * 1e9:.1f} nA")
+
+
+# ---------------------------------------------------------------------------
+# Stages
+# ---------------------------------------------------------------------------
+
+def stage_area(evaluation, best_area=None):
+    figure = area.area_um2(evaluation.sizing)
+    evaluation.figures["area_um2"] = figure
+    if best_area is not None and figure >= best_area:
+        raise Infeasible("area", f"{figure:.0f} um2 cannot beat the best feasible {best_area:.0f} um2")
+
+
+def fit_constants(evaluation):
+    dies = fitting.typical_dies(evaluation.sizing, evaluation.folder / "constants")
+    fitted = fitting.fit(dies, fitting.FIT_TEMPS)
+    evaluation.constants = readout.Constants(fitted["a"], fitted["b"], design.digest(evaluation.sizing))
+    evaluation.alpha = fitted["alpha"]
+    evaluation.figures["constants"] = fitted
+
+
+def corner_figures(evaluation, corner):
+    """Reading error, supply current and supply shift of one corner, worst of each."""
+    folder = evaluation.folder / corner
+    setup = common.own_setup(corner, folder / "accuracy", sizing=evaluation.sizing)
+    errors = accuracy.errors(setup, CORNER_TEMPS, evaluation.constants)
+    drawn = []
+    for temp in CORNER_TEMPS:
+        drawn += supply.currents(common.own_setup(corner, folder / f"supply{temp}",
+                                                  sizing=evaluation.sizing, temp=temp))
+    shifts = vdd_shift.shift_table(common.own_setup(corner, folder / "shift", sizing=evaluation.sizing),
+                                   SHIFT_TEMPS, evaluation.constants)
+    return {"error_c": worst(errors.values()),
+            "current_ua": greatest(drawn),
+            "shift_c": worst(value for table in shifts.values() for value in table.values())}
+
+
+def stage_corners(evaluation):
+    """Readout constants, then every operating-point row at tt, ss and ff."""
+    fit_constants(evaluation)
+    for corner in CORNERS:
+        figures = corner_figures(evaluation, corner)
+        evaluation.figures[corner] = figures
+        require("corners", f"{corner} error_c", figures["error_c"], -ERROR_LIMIT_C, ERROR_LIMIT_C)
+        require("corners", f"{corner} current_ua", figures["current_ua"], high=SUPPLY_LIMIT_UA)
+        require("corners", f"{corner} shift_c", figures["shift_c"], -SHIFT_LIMIT_C, SHIFT_LIMIT_C)
+
+
+def weakest_unit(sizing, folder):
+    """Nominal ss unit current, the sigma of one unit from a short ss Monte Carlo, and their floor."""
+    nominal = statistics.mean(common.unit_currents(common.own_setup("ss", folder / "nominal", sizing=sizing)))
+    deviations = []
+    for seed in SIGMA_SEEDS:
+        units = common.unit_currents(common.own_setup("ss", folder / f"seed{seed}", sizing=sizing, seed=seed))
+        mean = statistics.mean(common.finite(units))
+        deviations += [unit / mean - 1 for unit in units]
+    sigma = statistics.stdev(deviations)
+    return nominal, sigma, nominal * (1 - 3 * sigma)
+
+
+def stage_transients(evaluation):
+    """One settling and one sampled-load transient at ss, 20 C, and the weakest ss unit."""
+    folder = evaluation.folder / "ss"
+    time = settling.run(common.own_setup("ss", folder / "settling", sizing=evaluation.sizing),
+                        evaluation.constants).time_us
+    sampled = sampled_load.run(common.own_setup("ss", folder / "sampled", sizing=evaluation.sizing),
+                               constants=evaluation.constants, alpha=evaluation.alpha).error_c
+    nominal, sigma, weakest = weakest_unit(evaluation.sizing, folder / "units")
+    evaluation.figures["transients"] = {"time_us": time, "sampled_error_c": sampled,
+                                        "unit_na": nominal * 1e9, "unit_sigma": sigma,
+                                        "weakest_unit_na": weakest * 1e9}
+    require("transients", "ss time_us", time, high=SETTLING_LIMIT_US)
+    require("transients", "ss sampled_error_c", sampled, -SAMPLED_LIMIT_C, SAMPLED_LIMIT_C)
+    require("transients", "ss weakest unit (A)", weakest, low=FLOOR_SS_A)
+
+
+def stage_monte_carlo(evaluation, samples=SAMPLES):
+    """Mismatch at tt, every sample in its own ngspice processes with .option seed=N."""
+    errors = {temp: [] for temp in SAMPLE_TEMPS}
+    drawn = []
+    for seed in range(1, samples + 1):
+        folder = evaluation.folder / "monte_carlo" / f"sample{seed}"
+        setup = common.own_setup("tt", folder / "accuracy", sizing=evaluation.sizing, seed=seed)
+        for temp, error in accuracy.errors(setup, SAMPLE_TEMPS, evaluation.constants).items():
+            errors[temp].append(error)
+        drawn.append(greatest(supply.currents(common.own_setup("tt", folder / "supply", sizing=evaluation.sizing,
+                                                               temp=SUPPLY_TEMP, seed=seed))))
+    bounds = [bound for temp in SAMPLE_TEMPS for bound in three_sigma_bounds(errors[temp])]
+    figures = {"error_3sigma_c": worst(bounds), "current_ua": greatest(drawn), "samples": samples}
+    evaluation.figures["monte_carlo"] = figures
+    require("monte_carlo", "3 sigma error_c", figures["error_3sigma_c"], -ERROR_LIMIT_C, ERROR_LIMIT_C)
+    require("monte_carlo", "current_ua", figures["current_ua"], high=SUPPLY_LIMIT_UA)
+
+
+def evaluate(evaluation, best_area=None, samples=SAMPLES, on_stage=None):
+    """Run the stages in order; Infeasible stops at the first that fails."""
+    steps = [("area", lambda: stage_area(evaluation, best_area)),
+             ("corners", lambda: stage_corners(evaluation)),
+             ("transients", lambda: stage_transients(evaluation)),
+             ("monte_carlo", lambda: stage_monte_carlo(evaluation, samples))]
+    for name, step in steps:
+        evaluation.reached = name
+        if on_stage is not None:
+            on_stage(name)
+        step()
+    return evaluation
