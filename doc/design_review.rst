@@ -205,8 +205,13 @@ The findings are listed below in the order of their numbers.
        every corner, and no instance parameter of the npn13G2 is changed, so the
        schematic and an extracted netlist see the same model. The corner crossings of
        runs/crossings/report.md found one more start-up transient and one operating point
-       of an earlier bias generator that stalled the same way. ``.option gmin=1e-13`` in
-       the common testbench ran both and is kept in every bench. The runner voids every
+       of an earlier bias generator that stalled the same way, and the sizing study and a
+       signoff run found more (a start-up at ss with another sizing, an operating point at
+       ff, 40 C on a dummy HBT). Each passes with a slightly different iteration. The
+       common testbench uses ``.option gmin=1e-13``, and a run that stalls ("timestep too
+       small", gmin or source stepping failed) is repeated with reltol=1e-4, then
+       gmin=1e-12, then abstol=1e-14 with trtol=1. A run that stalls with every set
+       fails. ``tests/test_benches.py`` holds the three retry cases. The runner voids every
        run whose log reports "timestep too small". In operating points the model prints
        "The temperature limiting function received NaN" in its first iteration and gmin
        stepping then converges.

@@ -94,12 +94,14 @@ def simulate(setup, title, control, name):
     return simulate_lines(setup, testbench(setup, title), control, name)
 
 
-# The npn13G2 model with self-heating sometimes stalls on a NaN of its thermal node at one
-# point of a start-up or an operating point, and a slightly different step sequence passes
-# it. Such a run is repeated with the next option set; a run that fails every set fails.
+# The npn13G2 model with self-heating sometimes stalls at one point of a start-up or an
+# operating point (a NaN on its thermal node, or gmin stepping lost on the internal collector
+# of a dummy whose terminals all sit on VSS), and a slightly different iteration passes it.
+# Such a run is repeated with the next option set; a run that fails every set fails.
 CONVERGENCE_RETRIES = [
     [],
     [".option reltol=1e-4"],
+    [".option gmin=1e-12"],
     [".option abstol=1e-14", ".option trtol=1"],
 ]
 RETRYABLE = re.compile(r"timestep too small|gmin stepping failed|source stepping failed", re.IGNORECASE)

@@ -174,8 +174,9 @@ def main(argv=None):
     try:
         trial = chosen(study)
     except stages.Infeasible as infeasible:
+        # a short study may end without a feasible point; only a study that must write one fails
         print(f"study {args.name}: {infeasible.reason}", file=sys.stderr)
-        return 1
+        return 1 if args.write else 0
     plot.write(study, trial, folder / "area_supply.svg")
     print(f"chosen: trial {trial.number}, {trial.value:.0f} um2, "
           f"params {json.dumps(trial.params, sort_keys=True)}", flush=True)
