@@ -83,8 +83,9 @@ def progress(study, trial):
 # ---------------------------------------------------------------------------
 
 def sampler(seed, worker):
-    # Workers of one study take seed, seed + 1, ... so that they do not draw the same start points.
-    return optuna.samplers.TPESampler(seed=seed + worker, constant_liar=True)
+    # Each worker draws its own start points; 1000 apart, so that studies of neighbouring
+    # seeds do not share a worker's stream.
+    return optuna.samplers.TPESampler(seed=seed * 1000 + worker, constant_liar=True)
 
 
 def open_study(name, storage, seed, worker=0):

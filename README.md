@@ -127,8 +127,46 @@ trapezoidal rule stopped with a NaN on the thermal node of the npn13G2 at ss.
 The runner prints every value through an ngspice vector and `print` with twelve digits,
 because `echo` keeps six (1 uV on a VBE, about 0.003 C in a reading).
 
-`.ci/run` is the CI job. It installs the Debian and PyPI packages that it uses, runs the
-tests and the whole sign-off, and prints signoff/pending.
+## 5 Sizing study
+
+`python -m wimtherm.sizing.study` sizes the front end for least area with an Optuna TPE
+study of a fixed seed. Its parameters are the unit W and L, p, the unit current, m and the
+length of the reference NMOS and its diode. The rppd segment length is tuned in each trial
+until the typical unit current lies within 2 % of the drawn value. A trial runs the stages
+below in order and is pruned at the first one it fails.
+
+| stage       | what runs                                                                                          |
+|-------------|----------------------------------------------------------------------------------------------------|
+| area        | resistor tuning and the area estimate of wimtherm/sizing/area.py; pruned unless it beats the best |
+| corners     | A and B fitted on the typical schematic, then accuracy, supply and vdd_shift at tt, ss and ff     |
+| transients  | settling and sampled_load at ss, 20 C, and the weakest ss unit times 1 - 3 sigma against 165 nA   |
+| monte_carlo | 30 samples at tt, accuracy at 20 C and 50 C and supply at 50 C, each sample in its own processes   |
+
+The corner stage runs accuracy and supply at 20 C and 50 C and vdd_shift at 50 C only,
+because those ends of the range gave the worst figures in every signoff run so far. The
+chosen sizing is judged by the whole sign-off afterwards. A trial whose bench output is
+missing or garbled fails and never counts as feasible.
+
+The area estimate grows the bounding box of every device's PCell by 0.9 um on each side
+(half of NW.b1), adds the drawn npn_array, and packs the boxes into shelves, tallest
+first, at the shelf width that gives the least bounding box. It is an estimate until the
+front-end layout exists.
+
+Each worker has its own run folder, and the workers default to the core count. The
+storage is a SQLite file under build/study/NAME/ unless `--storage` gives a PostgreSQL
+URL, with which several processes or machines run the same study. `--write FILE` writes the
+chosen point, the record of its study and its readout constants into a sizing file. The
+study prints a line for every finished trial and writes build/study/NAME/area_supply.svg,
+the area of every feasible trial against its supply current.
+
+`.ci/study` runs a short single-worker study on SQLite and a short two-worker study on a
+throwaway PostgreSQL cluster, both bounded by their trial counts.
+
+## 6 CI
+
+`.ci/run` is the CI job. It installs the Debian and PyPI packages that it uses (PostgreSQL
+among them), runs the tests, the short studies and the whole sign-off, and prints
+signoff/pending.
 
 The findings of the design review are listed in doc/design_review.rst, each with its
 severity, its fix and the test or run that covers it.
