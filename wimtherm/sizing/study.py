@@ -32,23 +32,47 @@ def best_feasible(study):
     return min(complete) if complete else None
 
 
+class StageClock:
+    """Seconds spent in each stage of one trial, kept in its user attributes."""
+
+    def __init__(self, trial):
+        self.trial = trial
+        self.seconds = {}
+        self.current = None
+        self.start = time.perf_counter()
+
+    def enter(self, name):
+        self.stop()
+        self.current, self.start = name, time.perf_counter()
+        self.trial.set_user_attr("stage", name)
+
+    def stop(self):
+        if self.current is not None:
+            self.seconds[self.current] = self.seconds.get(self.current, 0.0) + time.perf_counter() - self.start
+            self.trial.set_user_attr("stage_seconds", self.seconds)
+            self.current = None
+
+
 def objective_for(base, folder, samples):
     def objective(trial):
         parameters = space.suggest(trial)
         trial_folder = Path(folder) / f"trial{trial.number}"
-        trial.set_user_attr("stage", "area")
+        clock = StageClock(trial)
+        clock.enter("area")
+        evaluation = None
         try:
             sizing, current = stages.tune_resistor(space.sizing(base, parameters), parameters["unit_current"],
                                                    trial_folder / "tune")
             trial.set_user_attr("unit_current_a", current)
             evaluation = stages.Evaluation(sizing, trial_folder)
-            stages.evaluate(evaluation, best_feasible(trial.study), samples,
-                            on_stage=lambda name: trial.set_user_attr("stage", name))
+            stages.evaluate(evaluation, best_feasible(trial.study), samples, on_stage=clock.enter)
         except stages.Infeasible as infeasible:
             trial.set_user_attr("pruned", infeasible.reason)
-            if "evaluation" in locals():
+            if evaluation is not None:
                 trial.set_user_attr("figures", evaluation.figures)
             raise optuna.TrialPruned(str(infeasible)) from None
+        finally:
+            clock.stop()
         trial.set_user_attr("sizing", sizing)
         trial.set_user_attr("figures", evaluation.figures)
         return evaluation.figures["area_um2"]
