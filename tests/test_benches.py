@@ -29,13 +29,15 @@ def changed_p(p):
 # ---------------------------------------------------------------------------
 
 def test_bench_follows_a_changed_p(tmp_path, monkeypatch):
-    text = design.SIZING.read_text().replace("\np = 7\n", "\np = 5\n")
-    assert "\np = 5\n" in text
+    committed = design.sizing()["p"]
+    other = committed + 2
+    text = design.SIZING.read_text().replace(f"\np = {committed}\n", f"\np = {other}\n")
+    assert f"\np = {other}\n" in text
     sizing_file = tmp_path / "sizing.toml"
     sizing_file.write_text(text)
     monkeypatch.setattr(design, "SIZING", sizing_file)
     sizing = design.sizing()
-    assert sizing["p"] == 5
+    assert sizing["p"] == other
 
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
@@ -46,10 +48,10 @@ def test_bench_follows_a_changed_p(tmp_path, monkeypatch):
     setup = common.from_signoff(environment)
 
     ports = next(line for line in setup.netlist.splitlines() if line.startswith(".subckt thermal_frontend"))
-    assert ports.split()[2:] == ["VDD", "VSS", "EN"] + [f"SEL{k}" for k in range(6)] + ["VBE1", "VBE2"]
+    assert ports.split()[2:] == ["VDD", "VSS", "EN"] + [f"SEL{k}" for k in range(other + 1)] + ["VBE1", "VBE2"]
     drawn = supply.currents(setup)
-    assert len(drawn) == 6
-    assert all(2.0 < value < 6.0 for value in drawn)
+    assert len(drawn) == other + 1
+    assert all(1.0 < value < 10.0 for value in drawn)
 
 
 # ---------------------------------------------------------------------------

@@ -7,6 +7,7 @@ import re
 
 import pytest
 
+from tests.cases import frontend
 from wimtherm import design, readout
 from wimtherm.benches import common, sampled_load
 from wimtherm.cells import thermal_frontend
@@ -220,7 +221,7 @@ def test_pick_holds_the_weakest_unit_of_a_drawn_die(tmp_path):
 
 
 def test_error_against_the_shortfall_formula(tmp_path):
-    """A 2.4 us phase at tt, 35 C leaves about 0.1 mV on VBE1, about 0.3 C.
+    """A 2.4 us phase at tt, 35 C leaves about 0.1 mV on VBE1 of the starting sizing, about 0.3 C.
 
     The formula leaves out the node capacitance of VBE1 (more shortfall) and the small
     shortfall of VBE2 (less error), about 10 % each, and the bench's 20 ns step gives about
@@ -228,9 +229,9 @@ def test_error_against_the_shortfall_formula(tmp_path):
     factor of 2 either way.
     """
     phase = 2.4e-6
-    setup = common.own_setup("tt", tmp_path)
-    constants = readout.load_constants()
-    alpha = sampled_load.typical_alpha()
+    setup = common.own_setup("tt", tmp_path, sizing=frontend.starting_sizing())
+    constants = frontend.starting_constants()
+    alpha = sampled_load.typical_alpha(design.constants(frontend.STARTING))
     result = sampled_load.run(setup, phase=phase, period=5e-6, phases=2, constants=constants, alpha=alpha)
 
     thermal = EMISSION * BOLTZMANN * (setup.temp + 273.15) / CHARGE

@@ -7,6 +7,7 @@ import math
 import numpy
 import pytest
 
+from tests.cases import frontend
 from wimtherm import readout
 from wimtherm.benches import common, settling
 
@@ -130,14 +131,14 @@ def test_typical_die_settles_to_its_dc_reading(tmp_path):
 
 
 def test_reference_without_start_up_fails(tmp_path):
-    """The device that the startup_removed fault takes out, dropped from a copy of the netlist."""
-    setup = common.own_setup("ss", tmp_path)
+    """The starting sizing at ss with its VP kick dropped from a copy of the netlist never starts."""
+    setup = common.own_setup("ss", tmp_path, sizing=frontend.starting_sizing())
     lines = setup.netlist.splitlines()
     kick = [line for line in lines if line.split()[:3] == ["Xstartup", "VP", "ST"]]
     assert len(kick) == 1
     setup.netlist = "\n".join(line for line in lines if line not in kick)
     with pytest.raises(common.BenchError, match="has not started"):
-        settling.run(setup)
+        settling.run(setup, frontend.starting_constants())
 
 
 # ---------------------------------------------------------------------------
@@ -195,8 +196,10 @@ def loop_time_constant(setup):
 
 
 def test_settling_tail_against_loop_time_constant(tmp_path):
-    setup = common.own_setup("ss", tmp_path / "bench")
-    result = settling.run(setup)
+    """On the starting sizing, whose 8 um2 unit gates make the reference loop the slowest node."""
+    sizing = frontend.starting_sizing()
+    setup = common.own_setup("ss", tmp_path / "bench", sizing=sizing)
+    result = settling.run(setup, frontend.starting_constants())
     fitted = tail_time_constant(result.waveform.time, result.readings - result.target_c)
-    model = loop_time_constant(common.own_setup("ss", tmp_path / "op"))
+    model = loop_time_constant(common.own_setup("ss", tmp_path / "op", sizing=sizing))
     assert model == pytest.approx(fitted, rel=0.2)

@@ -62,10 +62,12 @@ def test_unfinite_figure_is_a_bench_failure():
 # ---------------------------------------------------------------------------
 
 def test_sizing_of_parameters():
-    sizing = space.sizing(design.sizing(), dict(PARAMETERS, p=5, m=4, unit_w=1.234567))
+    base = design.sizing()
+    committed_p = base["p"]
+    sizing = space.sizing(base, dict(PARAMETERS, p=5, m=4, unit_w=1.234567))
     assert (sizing["p"], sizing["m"]) == (5, 4)
     assert sizing["unit"]["w"] == 1.235
-    assert design.sizing()["p"] == 7
+    assert base["p"] == committed_p
 
 
 @pytest.mark.parametrize("change", [{"unit_current": 100e-9}, {"unit_l": 0.1}, {"p": 16}, {"m": 3},
@@ -181,3 +183,18 @@ def test_tuning_reaches_the_unit_current(tmp_path):
     tuned, current = stages.tune_resistor(sizing, 500e-9, tmp_path)
     assert current == pytest.approx(500e-9, rel=stages.CURRENT_TOLERANCE)
     assert tuned["resistor"]["l"] < design.sizing()["resistor"]["l"]
+
+
+# ---------------------------------------------------------------------------
+# Chosen point repeats (DR-15)
+# ---------------------------------------------------------------------------
+
+def test_chosen_point_repeats_outside_the_study(tmp_path):
+    """The tt figures of design/sizing.toml's sizing, evaluated again, equal those its study recorded."""
+    record = design.read()["study"]
+    recorded = json.loads(record["figures"])
+    evaluation = stages.Evaluation(design.sizing(), tmp_path)
+    evaluation.constants = readout.load_constants()
+    evaluation.alpha = design.constants()["alpha"]
+    assert recorded["constants"]["a"] == evaluation.constants.a
+    assert stages.corner_figures(evaluation, "tt") == pytest.approx(recorded["tt"], rel=1e-9, abs=1e-12)

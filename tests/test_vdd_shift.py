@@ -92,34 +92,38 @@ def test_clean_fake_values_give_no_shift(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 
 def test_shift_against_unit_current_change(tmp_path):
-    """Shift at 1.32 V, typical die, 35 C, from the unit currents and the reading's slopes."""
+    """Shift at the end of the supply range that sets the figure, typical die, 35 C.
+
+    VBE1 follows unit 0 and VBE2 the other p units, each as n*VT*ln of its current ratio, and
+    the reading moves by its slopes against VBE1 and VBE2 at the trim die.
+    """
     constants = readout.load_constants()
     bench = vdd_shift.shift_table(common.own_setup("tt", tmp_path / "bench"), constants=constants)[35]
+    end = max(bench, key=lambda vdd: abs(bench[vdd]))
 
     ops = {}
-    for vdd in (readout.TRIM_VDD, vdd_shift.VDD_HIGH):
+    for vdd in (readout.TRIM_VDD, end):
         setup = common.own_setup("tt", tmp_path / f"op{vdd}", vdd=vdd)
         p = setup.sizing["p"]
         probes = {f"unit{k}": common.device_current(f"xmirror.xunit{k}", "sg13_lv_pmos") for k in range(p + 1)}
         probes.update(vbe1="v(VBE1)", vbe2="v(VBE2)")
         ops[vdd] = common.operating_point(setup, probes)
-    before, after = ops[readout.TRIM_VDD], ops[vdd_shift.VDD_HIGH]
+    before, after = ops[readout.TRIM_VDD], ops[end]
 
-    # VBE1 follows unit 0, VBE2 the other p units, each as n*VT*ln of its current ratio
     thermal = EMISSION * scipy.constants.k * (35 + 273.15) / scipy.constants.e
     branch1 = thermal * math.log(after["unit0"] / before["unit0"])
     branch2 = thermal * math.log(sum(after[f"unit{k}"] for k in range(1, p + 1))
                                  / sum(before[f"unit{k}"] for k in range(1, p + 1)))
+    assert branch1 == pytest.approx(after["vbe1"] - before["vbe1"], rel=0.03)
+    assert branch2 == pytest.approx(after["vbe2"] - before["vbe2"], rel=0.03)
 
-    # slopes of T = A*mu + B against VBE1 and VBE2 at the trim die
     vbe, dvbe = before["vbe1"], before["vbe2"] - before["vbe1"]
     alpha = readout.trim(readout.Die(vbe, dvbe), constants)
     slope1 = -constants.a * alpha * (vbe + dvbe) / (vbe + alpha * dvbe) ** 2
     slope2 = constants.a * alpha * vbe / (vbe + alpha * dvbe) ** 2
     hand = slope1 * branch1 + slope2 * branch2
 
-    # The two terms nearly cancel (about -0.45 C and +0.44 C), so a 25 % band on their
-    # sum still catches a factor of 2 and a sign.
-    assert branch1 > 0 and branch2 > 0
-    assert hand < 0
-    assert bench[vdd_shift.VDD_HIGH] == pytest.approx(hand, rel=0.25)
+    # The two terms nearly cancel, so a 25 % band on their sum still catches a factor of 2
+    # and a sign.
+    assert (branch1 > 0) == (end > readout.TRIM_VDD)
+    assert bench[end] == pytest.approx(hand, rel=0.25)

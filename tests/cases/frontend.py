@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import re
+from pathlib import Path
 
+from wimtherm import design, readout
 from wimtherm.cells import thermal_frontend
 
 # subcircuit instance of each block inside thermal_frontend
@@ -24,3 +26,18 @@ def devices(sizing):
                 found.append((f"{INSTANCES[block]}.{name.lower()}", model, drain, gate, source))
     return found
 
+
+
+# ---------------------------------------------------------------------------
+# Starting sizing
+# ---------------------------------------------------------------------------
+
+STARTING = Path(__file__).resolve().parent / "starting_sizing.toml"
+
+
+def starting_sizing():
+    return design.sizing(STARTING)
+
+
+def starting_constants():
+    return readout.constants_for(starting_sizing(), design.constants(STARTING))
