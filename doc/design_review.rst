@@ -97,10 +97,13 @@ The findings are listed below in the order of their numbers.
        startup_removed must fail settling_corners.
      - wimtherm/benches/settling.py fails unless the last reading lies within 0.1 C of
        the DC reading and the last supply current within 2 % of its DC value.
-       ``tests/test_settling.py::test_reference_without_start_up_fails`` (ss, 20 C,
-       start-up device dropped) and the band and supply cases of that file. The fault
-       startup_removed (tests/faults/startup_removed.patch) must fail
-       spec:settling_corners in every signoff run.
+       ``tests/test_settling.py::test_reference_without_start_up_fails`` (starting
+       sizing at ss, 20 C, VP kick dropped) and the band and supply cases of that file.
+       The fault startup_removed (tests/faults/startup_removed.patch) removes both kick
+       devices and must fail spec:settling_corners in every signoff run. On the chosen
+       sizing the reference then starts through leakage alone and settles in 58.9 us at
+       ss, 20 C, against the 50 us limit. signoff counts a non-zero bench exit as a crash
+       and not as a catch, so the fault is caught by that figure.
    * - DR-8
      - serious
      - mismatch draw not shared or not repeatable
@@ -131,7 +134,10 @@ The findings are listed below in the order of their numbers.
      - Trials are staged (area, corners, one settling and one sampled-load run at ss,
        30 samples at tt) and pruned at the first failing stage. The trial count is set
        from the measured cost.
-     - Not built yet (sizing study).
+     - wimtherm/sizing/ (stages.py, study.py). ``tests/test_study.py`` checks the stage
+       order and that a trial failing the corner stage never reaches the Monte Carlo.
+       runs/study/report.md gives 138 to 157 trials per CPU hour, with 70 % of the trials
+       pruned at the area stage.
    * - DR-11
      - serious
      - settling cost breaks CI
@@ -174,13 +180,20 @@ The findings are listed below in the order of their numbers.
      - ``tests/test_settling.py::test_settling_tail_against_loop_time_constant`` fits
        the exponential tail of the settling bench at ss and compares it with the slower
        eigenvalue of a two-node model (VP and VN) built from the operating point's gm
-       and cgg, within 20 %. Both give about 0.33 us to 0.36 us at ss.
+       and cgg, within 20 %, on the starting sizing (tests/cases/starting_sizing.toml).
+       Both give about 0.33 us to 0.36 us at ss. The chosen sizing has 0.2 um2 unit gates,
+       so its slowest node is VBE1 itself, and
+       ``::test_chosen_sizing_settles_as_its_vbe1_slews`` compares the bench with the
+       slew of the 1 pF load by one unit current and the following VBE1 tail, within
+       30 %.
    * - DR-15
      - smaller
      - TPE order not repeatable
      - TPE with several workers does not repeat its order of trials.
      - A chosen point is reproduced by evaluating its sizing again.
-     - Not built yet (sizing study).
+     - The study writes its chosen point with its figures into design/sizing.toml.
+       ``tests/test_study.py::test_chosen_point_repeats_outside_the_study`` evaluates the
+       tt figures again and requires them equal.
    * - DR-16
      - smaller
      - dVBE above (kT/q)ln(p)
@@ -262,6 +275,8 @@ The findings are listed below in the order of their numbers.
        row runs each of its 30 samples on the rotation whose unit is the weakest, ranked
        while every unit feeds VBE2 so that all see the same drain voltage.
        ``tests/test_sampled_load.py`` checks the pick in both orders and on a drawn die.
+       The study's transient stage checks the ss unit current times 1 - 3 sigma of one
+       unit against 165 nA in every trial and pruned trials on it.
    * - DR-22
      - smaller
      - NMOS switch starved at VBE1
@@ -304,7 +319,7 @@ The findings are listed below in the order of their numbers.
      - From 100 nA about 30 % of a log-uniform draw fails stage 3 after paying for stages
        1 and 2.
      - The range starts at 150 nA.
-     - Not built yet (sizing study).
+     - wimtherm/sizing/space.py, and ``tests/test_study.py`` refuses 100 nA.
    * - DR-27
      - found while checking the sign-off configuration
      - rows with samples judged only at tt

@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from tests.cases import frontend
-from wimtherm import readout
+from wimtherm import design, readout
 from wimtherm.benches import common, settling
 
 BAND = settling.BAND_C
@@ -203,3 +203,26 @@ def test_settling_tail_against_loop_time_constant(tmp_path):
     fitted = tail_time_constant(result.waveform.time, result.readings - result.target_c)
     model = loop_time_constant(common.own_setup("ss", tmp_path / "op", sizing=sizing))
     assert model == pytest.approx(fitted, rel=0.2)
+
+
+def test_chosen_sizing_settles_as_its_vbe1_slews(tmp_path):
+    """With small unit gates the slowest node is VBE1, which one unit current charges (DR-14).
+
+    Hand model: the unit current slews the 1 pF load from the EN-low VBE1 to its DC value,
+    then VBE1 closes the rest with the time constant C*n*VT/I until the reading error falls
+    below 0.1 C at the readout's slope against VBE1.
+    """
+    setup = common.own_setup("ss", tmp_path / "bench")
+    constants = readout.load_constants()
+    result = settling.run(setup, constants)
+    unit = common.unit_currents(common.own_setup("ss", tmp_path / "op"))[0]
+
+    load = 1e-12
+    thermal = 1.018 * 1.380649e-23 * (setup.temp + 273.15) / 1.602176634e-19
+    vbe1, vbe2 = result.waveform.vbe1[-1], result.waveform.vbe2[-1]
+    dvbe = vbe2 - vbe1
+    alpha = design.constants()["alpha"]
+    slope = constants.a * alpha * (vbe1 + dvbe) / (vbe1 + alpha * dvbe) ** 2
+    slew = load * (vbe1 - result.waveform.vbe1[0]) / unit
+    tail = load * thermal / unit * math.log(thermal * slope / BAND)
+    assert result.time_us == pytest.approx((slew + tail) * 1e6, rel=0.3)
