@@ -110,3 +110,27 @@ PYTHONPATH=. .venv/bin/python runs/crossings/crossings.py
 ```
 
 The failures of section 6 were printed by the same script on an export of commit b73d1a6 (`git archive b73d1a6`), where sampled_load, powerdown and dvbe did not yet exist and were not run. The single operating points of section 6 were run with `common.operating_point(setup, {"vbe1": "v(VBE1)"}, selected=1)` and the settling checks with `settling.measure(setup)`, each on `common.own_setup(Corner(...), folder)` with the corner named in the text, on the working tree of b73d1a6 and, for the last sentence, of a828220.
+
+## 8 Chosen Sizing
+
+After the sizing study wrote its chosen point into design/sizing.toml (p = 4, unit
+0.175/1.19 um at 485 nA, see the study report), the same command was run again at commit
+88ace38. No binding row misses at any crossing. The results are given below.
+
+| corner      | error_c (C) | current_ua (uA) | shift_c (C) | time_us (us) | sampled_load error_c (C) | leakage_na (nA) | error_pct (%) |
+|-------------|------------:|----------------:|------------:|-------------:|-------------------------:|----------------:|--------------:|
+| limit       |    +/-0.5   |         6       |    +/-0.5   |      50      |         +/-0.1           |   10 (stretch)  | +/-1 (stretch)|
+| tt          |      0.0000 |           4.546 |     -0.0363 |         1.04 |                 1.90e-07 |           0.175 |         2.431 |
+| ss          |      0.0653 |           3.760 |     -0.0378 |         1.27 |                 1.24e-07 |           0.013 |         2.133 |
+| ff          |      0.0277 |           5.577 |     -0.0377 |         0.82 |                 2.48e-07 |           2.175 |         2.700 |
+| ff_1v08     |     -0.0085 |           5.400 |     -0.0377 |         0.92 |                 1.61e-07 |           1.748 |         2.624 |
+| ss_bcs_cold |     -0.1082 |           4.803 |     -0.0495 |         1.09 |                 1.40e-07 |           0.013 |         2.105 |
+| ss_bcs_hot  |      0.0670 |           5.508 |     -0.0382 |         0.96 |                 1.77e-07 |           0.058 |         2.715 |
+| ff_wcs_cold |      0.0854 |           3.808 |     -0.0385 |         1.06 |                 1.76e-07 |           0.563 |         2.129 |
+| ff_wcs_hot  |     -0.1526 |           4.389 |     -0.0259 |         0.97 |                 2.31e-07 |           2.174 |         2.723 |
+
+The reading error at 20 C, 35 C and 50 C reaches -0.1742 C at ff_wcs_cold, 50 C, against
+-0.1318 C at the locked ss corner, 50 C. The supply current at ss MOS with bcs passives,
+1.32 V, 50 C is 5.508 uA, close to the 5.577 uA of the locked ff corner, so both sit about
+8 % under the 6 uA limit. Two settling runs stalled once on the npn13G2 and passed on the
+first repeat of the bench's retry ladder.
