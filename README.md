@@ -103,11 +103,12 @@ The readout (wimtherm/readout.py) turns the VBE1 and VBE2 of the p+1 rotations o
 into a reading T = A mu + B, after a closed-form alpha trim at 35 C and 1.20 V. The
 constants A and B are fitted by `make constants` on the typical schematic from 20 C to
 50 C and written into the generated part of design/sizing.toml together with a digest of
-the sizing, and the readout refuses constants of another sizing. `make constants` must be
-run and its result committed whenever the sizing changes.
+the sizing, and the readout refuses constants of another sizing. The sizing study writes
+the sizing and its constants together (section 5). After a hand change of the sizing or of
+a cell's netlist, `make constants` must be run and its result committed.
 
-The benches are command benches in wimtherm/benches/, which signoff and the coming sizing
-study share. Each writes its own deck around the model header and netlist that it is
+The benches are command benches in wimtherm/benches/, which signoff and the sizing study
+share. Each writes its own deck around the model header and netlist that it is
 given, runs ngspice once through wimtherm/spice/runner.py and prints one figure.
 
 | bench     | figure     | what one run does                                                                                      |
