@@ -4,7 +4,6 @@
 
 import argparse
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,18 +12,11 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from wimtherm.benches import common, sampled_load   # noqa: E402
+from highest_clock import commit                     # noqa: E402
 
 FOLDER  = ROOT / "build" / "sampled_load_figures"
 TEMPS   = (20, 50)
 SAMPLES = 6
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "wimtherm", "design"], cwd=ROOT,
-                             capture_output=True, text=True)
-    paths = [line[3:] for line in changed.stdout.splitlines()]
-    return head.stdout.strip() + (", uncommitted: " + " ".join(paths) if paths else "")
 
 
 def cpu():
