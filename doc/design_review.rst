@@ -276,7 +276,9 @@ The findings are listed below in the order of their numbers.
        while every unit feeds VBE2 so that all see the same drain voltage.
        ``tests/test_sampled_load.py`` checks the pick in both orders and on a drawn die.
        The study's transient stage checks the ss unit current times 1 - 3 sigma of one
-       unit against 165 nA in every trial and pruned trials on it.
+       unit against 165 nA in every trial and pruned trials on it. Sigma is taken against
+       the nominal current, because the die mean spreads too (10.2 % at ss for the chosen
+       point); ``tests/test_study.py::test_weakest_unit_counts_the_spread_of_the_die_mean``.
    * - DR-22
      - smaller
      - NMOS switch starved at VBE1

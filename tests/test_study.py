@@ -198,3 +198,21 @@ def test_chosen_point_repeats_outside_the_study(tmp_path):
     evaluation.alpha = design.constants()["alpha"]
     assert recorded["constants"]["a"] == evaluation.constants.a
     assert stages.corner_figures(evaluation, "tt") == pytest.approx(recorded["tt"], rel=1e-9, abs=1e-12)
+
+
+def test_weakest_unit_counts_the_spread_of_the_die_mean(tmp_path, monkeypatch):
+    """Four dies whose units match each other but sit 10 % off nominal, two low and two high."""
+    draws = {None: [1.0, 1.0], 1: [0.9, 0.9], 2: [1.1, 1.1], 3: [0.9, 0.9], 4: [1.1, 1.1]}
+
+    class Die:
+        def __init__(self, seed):
+            self.seed = seed
+
+    monkeypatch.setattr(common, "own_setup", lambda corner, folder, sizing=None, seed=None: Die(seed))
+    monkeypatch.setattr(common, "unit_currents", lambda setup: draws[setup.seed])
+    nominal, sigma, weakest = stages.weakest_unit(design.sizing(), tmp_path)
+
+    # eight deviations of -0.1 and +0.1: sample sigma 0.1 * sqrt(8/7)
+    assert nominal == 1.0
+    assert sigma == pytest.approx(0.1 * math.sqrt(8 / 7))
+    assert weakest == pytest.approx(1 - 3 * sigma)

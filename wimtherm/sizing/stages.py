@@ -176,13 +176,18 @@ def stage_corners(evaluation):
 
 
 def weakest_unit(sizing, folder):
-    """Nominal ss unit current, the sigma of one unit from a short ss Monte Carlo, and their floor."""
-    nominal = statistics.mean(common.unit_currents(common.own_setup("ss", folder / "nominal", sizing=sizing)))
+    """Nominal ss unit current, the sigma of one unit from a short ss Monte Carlo, and their floor.
+
+    Each unit is taken against the nominal current, not against its own die's mean, because
+    mismatch of the bias copies and the reference moves every unit of a die together (about
+    10 % at ss for 0.2 um2 copies, against 4 % between the units of one die).
+    """
+    nominal = statistics.mean(common.finite(
+        common.unit_currents(common.own_setup("ss", folder / "nominal", sizing=sizing))))
     deviations = []
     for seed in SIGMA_SEEDS:
         units = common.unit_currents(common.own_setup("ss", folder / f"seed{seed}", sizing=sizing, seed=seed))
-        mean = statistics.mean(common.finite(units))
-        deviations += [unit / mean - 1 for unit in units]
+        deviations += [unit / nominal - 1 for unit in common.finite(units)]
     sigma = statistics.stdev(deviations)
     return nominal, sigma, nominal * (1 - 3 * sigma)
 

@@ -163,3 +163,34 @@ The figures of this section were printed by the commands below, run from the pro
 ```
 
 The runs write their decks and logs under build/, which is not committed. The following were not run: the bench under `signoff run`, the Monte Carlo at tt and ff, the extracted netlist (the front end has no layout), and switch charge injection, which the ideal switches leave out.
+
+## 8 Chosen sizing
+
+The sizing study replaced the starting sizing with p = 4 and 0.175/1.19 um units at
+485 nA (typical). The highest-clock search of section 7.4 was run again on it, with 30
+Monte Carlo samples at ss, and printed the table below for the nominal dies and the
+weakest and strongest samples.
+
+| Die                     | Temp (C) | Unit (nA) | Shortest phase (us) | Highest clock (kHz) | Error at 214 kHz (C) |
+|-------------------------|---------:|----------:|--------------------:|--------------------:|---------------------:|
+| ss nominal              |       20 |    406.32 |              2.0313 |               246.2 |              +0.0006 |
+| ss nominal              |       50 |    452.24 |              1.7812 |               280.7 |              +0.0000 |
+| ss sample 15 (weakest)  |       20 |    294.70 |              2.7969 |               178.8 |             +15.70   |
+| ss sample 15            |       50 |    333.62 |              2.4062 |               207.8 |              +0.2044 |
+| ss sample 16 (strongest)|       20 |    476.19 |              1.7344 |               288.3 |              +0.0000 |
+
+The highest clock at ss is 178.8 kHz, set by sample 15 at 20 C. At the 214 kHz of An
+Implantable RFID Sensor Tag toward Continuous Glucose Monitoring, Section III.H, 53 of the
+60 sampled dies and both nominal dies stay within 0.1 C. Seven dies at 20 C and sample 15
+at 50 C do not. The rule of the sampled_load row (5 us at 100 kHz) holds on every die with
+the phase 1.8 times longer than needed.
+
+Sample 15 is weak as a whole die. Its mean unit current at ss is 325 nA against 406 nA
+nominal, because the bias PMOS copies of the chosen sizing are as small as the units
+(0.2 um2), and their mismatch moves every unit of a die together. Over the 30 samples the
+die mean spreads by 10.2 % (one sigma) and the units of one die by 4.4 % about their mean.
+The weakest unit of the 150 is 294 nA, 27 % under nominal.
+
+The run was `.venv/bin/python runs/sampled_load/highest_clock.py --samples 30 --workers 6`
+at commit 78fa70b. It made 682 bench runs at 3.17 s of CPU each and took 6.4 minutes. The
+spread figures come from the unit currents of the same 30 ss samples.

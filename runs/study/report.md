@@ -158,4 +158,10 @@ design/sizing.toml is held by `tests/test_study.py::test_chosen_point_repeats_ou
 - The stages use 20 C and 50 C only and run the Monte Carlo at tt. The sign-off of section
   5 covers every temperature of the rows and the Monte Carlo of sampled_load at every
   corner for the chosen point only.
-- The sigma of one unit in the weakest-unit check comes from four ss samples.
+- The studies took the sigma of one unit from four ss samples, each unit against its own
+  die's mean. For the chosen point that gave 4.86 % and a weakest unit of 346.5 nA. The
+  mean of a die moves as well (10.2 % at ss over 30 samples, because the bias PMOS copies
+  share the unit's 0.2 um2 size), and the weakest unit of 30 ss samples is 294 nA. The
+  check now takes every unit against the nominal current, which gives 6.6 % and 325 nA
+  for the chosen point, still far above the 165 nA floor (runs/sampled_load/report.md,
+  section 8). The studies of this report ran with the earlier form.
