@@ -181,7 +181,7 @@ weakest and strongest samples.
 
 The highest clock at ss is 178.8 kHz, set by sample 15 at 20 C. At the 214 kHz of An
 Implantable RFID Sensor Tag toward Continuous Glucose Monitoring, Section III.H, 53 of the
-60 sampled dies and both nominal dies stay within 0.1 C. Seven dies at 20 C and sample 15
+60 sampled dies and both nominal dies stay within 0.1 C. Six dies at 20 C and sample 15
 at 50 C do not. The rule of the sampled_load row (5 us at 100 kHz) holds on every die with
 the phase 1.8 times longer than needed.
 
