@@ -25,9 +25,8 @@ def test_worst_in_both_orders(values):
 
 
 @pytest.mark.parametrize("values", [[4.1, 5.2], [5.2, 4.1]])
-def test_greatest_and_least_in_both_orders(values):
+def test_greatest_in_both_orders(values):
     assert stages.greatest(values) == 5.2
-    assert stages.least(values) == 4.1
 
 
 @pytest.mark.parametrize("values", [[], [1.0, math.nan]], ids=["empty", "nan"])

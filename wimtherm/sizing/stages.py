@@ -71,10 +71,6 @@ def greatest(values):
     return common.largest(values)
 
 
-def least(values):
-    return min(common.finite(values))
-
-
 def three_sigma_bounds(values):
     """Mean minus and plus three sigma of a sample."""
     values = common.finite(values)
