@@ -311,7 +311,7 @@ The findings are listed below in the order of their numbers.
      - Included in every run of the schematic benches. The powerdown bench
        (wimtherm/benches/powerdown.py) prints the leakage row, and
        ``tests/test_stretch_benches.py::test_leakage_against_the_off_currents`` sums the
-       channel currents from VDD by hand. With EN low, VP and VPC sit at VDD, so the
+       channel currents of every device whose source is VDD. With EN low, VP and VPC sit at VDD, so the
        bias generator opens the reference branch and the footer of n4 and the start-up
        devices with EN. This brought the leakage at ff, 1.32 V, 50 C from 13.7 nA to
        2.8 nA.

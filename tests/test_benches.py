@@ -4,7 +4,6 @@
 
 import copy
 import resource
-import statistics
 import time
 
 import pytest
@@ -13,9 +12,9 @@ from tests.cases import frontend
 from wimtherm import design, readout
 from wimtherm.benches import accuracy, common, supply, vdd_shift
 from wimtherm.cells import thermal_frontend
+from wimtherm.sizing import stages
 from wimtherm.spice import deck
 
-SAMPLED_LOAD_FLOOR_SS = 165e-9
 
 
 def changed_p(p):
@@ -136,18 +135,10 @@ def test_unit_current_change_at_ss_within_budget(tmp_path):
 
 
 def test_weakest_ss_unit_above_floor(tmp_path):
-    nominal = statistics.mean(common.unit_currents(common.own_setup("ss", tmp_path / "nominal")))
-
-    # sigma of one unit against its die's mean, from a short Monte Carlo at ss
-    deviations = []
-    for seed in (11, 12, 13, 14):
-        units = common.unit_currents(common.own_setup("ss", tmp_path / f"seed{seed}", seed=seed))
-        mean = statistics.mean(units)
-        deviations += [unit / mean - 1 for unit in units]
-    sigma = statistics.stdev(deviations)
+    # the study's own check: sigma of one unit against the nominal current, short ss Monte Carlo
+    nominal, sigma, weakest = stages.weakest_unit(design.sizing(), tmp_path)
     assert sigma > 0
-    weakest = nominal * (1 - 3 * sigma)
-    assert weakest > SAMPLED_LOAD_FLOOR_SS, f"{weakest * 1e9:.1f} nA (sigma {100 * sigma:.2f} %)"
+    assert weakest > stages.FLOOR_SS_A, f"{weakest * 1e9:.1f} nA (sigma {100 * sigma:.2f} %)"
 
 
 # ---------------------------------------------------------------------------

@@ -51,7 +51,7 @@ def printed(output, figure):
 
 def test_leakage_against_the_off_currents(tmp_path):
     # At ss the leakage is about 20 pA, a fifth of it junction and gate current, so ff is
-    # the corner where the channel currents can be summed by hand.
+    # the corner where the summed channel currents account for the leakage.
     setup = common.own_setup("ff", tmp_path)
     figure = powerdown.measure(setup)
 

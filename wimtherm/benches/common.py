@@ -143,6 +143,11 @@ def unit_currents(setup, name="units"):
     return [values[f"unit{k}"] for k in range(p + 1)]
 
 
+def single_die(vbe1, vbe2):
+    """A die from the VBE1 and VBE2 of one rotation, held to the readout's range and sign checks."""
+    return readout.dem_average({"vbe1_0": vbe1, "vbe2_0": vbe2}, 0)
+
+
 def split(values, prefix):
     """The 2(p+1) rotation values printed under one prefix, with the prefix taken off."""
     return {label[len(prefix):]: value for label, value in values.items()

@@ -195,11 +195,6 @@ def typical_alpha(table=None):
     return alpha
 
 
-def die(vbe1, vbe2):
-    """A die from one VBE1 and VBE2, with the readout's range and sign checks."""
-    return readout.dem_average({"vbe1_0": vbe1, "vbe2_0": vbe2}, 0)
-
-
 def value(values, label):
     if label not in values:
         raise common.BenchError(f"{label} is missing from the log")
@@ -224,9 +219,9 @@ def evaluate(values, p, vdd, phases, constants, alpha):
         if abs(start - dc_level) > START_TOLERANCE:
             raise common.BenchError(f"the transient starts VBE{branch} at {start:.9g} V, "
                                     f"{abs(start - dc_level) * 1e6:.3g} uV from its DC point")
-    dc = die(dc_vbe1, dc_vbe2)
+    dc = common.single_die(dc_vbe1, dc_vbe2)
 
-    sampled = [die(dc_vbe1 - value(values, f"shortfall1_{n}"), dc_vbe2 - value(values, f"shortfall2_{n}"))
+    sampled = [common.single_die(dc_vbe1 - value(values, f"shortfall1_{n}"), dc_vbe2 - value(values, f"shortfall2_{n}"))
                for n in range(phases)]
     reference = readout.reading(dc, alpha, constants)
     errors = [readout.reading(each, alpha, constants) - reference for each in sampled]

@@ -147,11 +147,10 @@ def run(setup, constants=None):
     p = setup.sizing["p"]
     alpha = readout.trim(readout.dem_average(common.split(values, "trim_"), p), constants)
     try:
-        dc = readout.Die(values["dc_vbe1"], values["dc_vbe2"] - values["dc_vbe1"])
+        dc = common.single_die(values["dc_vbe1"], values["dc_vbe2"])
         dc_supply = -values["dc_idd"] * 1e6
     except KeyError as error:
         raise common.BenchError(f"{error.args[0]} is missing") from None
-    readout.rotations({"vbe1_0": dc.vbe, "vbe2_0": dc.vbe + dc.dvbe}, 0)
     target = readout.reading(dc, alpha, constants)
 
     waveform = read_waveform(path)
