@@ -2,8 +2,8 @@
 Design review
 =============
 
-The design review of the thermal front end found 27 faults in its architecture, DR-1 to
-DR-27 (Design review of the architecture, sections 1 to 5). This table gives for each of
+The design review of the thermal front end found 36 faults in its architecture, DR-1 to
+DR-36 (Design review of the architecture, sections 1 to 8). This table gives for each of
 them the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Where nothing covers a finding yet, it says not built yet and
 names the part that it waits for.
@@ -11,9 +11,10 @@ names the part that it waits for.
 1 Findings
 ==========
 
-Sixteen findings are serious (DR-1 to DR-13 and DR-19 to DR-21), and each of them must be
-covered by a test or a run. DR-27 was found while the sign-off configuration was checked.
-The findings are listed below in the order of their numbers.
+Twenty findings are serious (DR-1 to DR-13, DR-19 to DR-21 and DR-29 to DR-32), and each of
+them must be covered by a test or a run. DR-27 was found while the sign-off configuration
+was checked, and DR-28 and DR-36 at the review of the chosen sizing. The findings are
+listed below in the order of their numbers.
 
 .. list-table::
    :header-rows: 1
@@ -95,15 +96,17 @@ The findings are listed below in the order of their numbers.
      - The settling target is the DC reading of the same die, and the bench fails unless
        the last reading and the last supply current match their DC values. The fault
        startup_removed must fail settling_corners.
-     - wimtherm/benches/settling.py fails unless the last reading lies within 0.1 C of
-       the DC reading and the last supply current within 2 % of its DC value.
-       ``tests/test_settling.py::test_reference_without_start_up_fails`` (starting
-       sizing at ss, 20 C, VP kick dropped) and the band and supply cases of that file.
-       The fault startup_removed (tests/faults/startup_removed.patch) removes both kick
-       devices and must fail spec:settling_corners in every signoff run. On the chosen
-       sizing the reference then starts through leakage alone and settles in 58.9 us at
-       ss, 20 C, against the 50 us limit. signoff counts a non-zero bench exit as a crash
-       and not as a catch, so the fault is caught by that figure.
+     - wimtherm/benches/settling.py prints the whole 60 us window unless the last reading
+       lies within 0.1 C of the DC reading and the last supply current within 2 % of its
+       DC value (DR-32).
+       ``tests/test_settling.py::test_reference_without_start_up_prints_the_window``
+       (starting sizing at ss, 20 C, VP kick dropped, exit 0) and the band and supply
+       cases of that file. The fault startup_removed (tests/faults/startup_removed.patch)
+       removes both kick devices and must fail spec:settling_corners in every signoff
+       run. On the chosen sizing the reference then starts through leakage alone and
+       settles in 59.2 us at ss, 20 C, against the 50 us limit. With the VP kick alone
+       removed the VPC kick still starts it, in 1.3 us to 3.3 us at tt, ss and ff, so
+       that fault would not be caught and both devices stay removed.
    * - DR-8
      - serious
      - mismatch draw not shared or not repeatable
@@ -125,7 +128,10 @@ The findings are listed below in the order of their numbers.
      - tests/test_runner.py (truncated log, "simulation(s) aborted", error lines, missing
        vector, garbled and non-finite values) and
        ``tests/test_readout.py::test_readout_limits`` (count 2(p+1)-1 and 2(p+1)+1,
-       0.299 V and 0.901 V, 1e32, nan, missing rotation label)
+       0.299 V and 0.901 V, 1e32, nan, missing rotation label). A value of 1e30 or more
+       is ngspice's mark of a failed computation and fails the run, while a finite value
+       outside 0.3 V to 0.9 V is a circuit that gives no reading and prints a failing
+       figure (DR-32).
    * - DR-10
      - serious
      - study far beyond a work unit
@@ -151,11 +157,11 @@ The findings are listed below in the order of their numbers.
      - bias supply sensitivity eats vdd_shift
      - A plain reference at ss changes its current by +7 % to +9 % from 1.08 V to 1.32 V,
        which shifts the reading by -0.44 C to -0.55 C.
-     - The bias generator is cascoded, and the unit current may change by at most 8 %
-       from 1.08 V to 1.32 V.
+     - The bias generator is cascoded, and the unit current may change by at most 6 %
+       from 1.20 V to either end of the supply range (DR-33).
      - ``tests/test_benches.py::test_unit_current_change_at_ss_within_budget`` (unit
-       current change from 1.08 V to 1.32 V at ss and 20 C, at most 8 %) and the rows
-       vdd_shift and vdd_shift_corners in every signoff run.
+       current change from 1.20 V to 1.08 V and to 1.32 V at ss and 20 C, each at most
+       6 %) and the rows vdd_shift and vdd_shift_corners in every signoff run.
        ``tests/test_vdd_shift.py::test_shift_against_unit_current_change`` compares the
        bench with the unit-current change times the reading's slopes.
    * - DR-13
@@ -307,7 +313,7 @@ The findings are listed below in the order of their numbers.
      - At about 1.6 pA per um2 and 0.56 V, 16 units of 400 um2 took 10 nA from the bias
        node and cut the unit current by 11 %.
      - The simulation models carry gate current, so every bench includes it. The unit
-       gates are 8 um2 each.
+       gates are 0.21 um2 each on the chosen sizing (8 um2 on the starting sizing).
      - Included in every run of the schematic benches. The powerdown bench
        (wimtherm/benches/powerdown.py) prints the leakage row, and
        ``tests/test_stretch_benches.py::test_leakage_against_the_off_currents`` sums the
@@ -332,6 +338,102 @@ The findings are listed below in the order of their numbers.
        beside its samples.
      - The twins are in signoff/thermal_frontend.limits.toml and are judged by every
        signoff run. The fault bias_width_doubled must fail supply_current_corners.
+   * - DR-28
+     - found at the review of the chosen sizing
+     - supply current spreads with the bias core's offset
+     - With the bias PMOS copies at the unit's size, the supply current spread by 9.4 %
+       (one sigma) over 300 samples at ff and 50 C, 65 of them drew more than 6 uA, and
+       mean plus three sigma of 30 samples at ff is 6.91 uA.
+     - The locked supply_current row runs its Monte Carlo at tt, ss and ff and is judged
+       as mean plus three sigma, and temp_error runs its Monte Carlo at every corner. The
+       bias core is to be sized apart from the unit.
+     - The locked rows in every signoff run, which hold supply_current unmet in
+       signoff/pending with its figure. The bias-core sizing is not built yet (bias core
+       W and L apart from the unit, and the study's Monte Carlo at ff and ss).
+   * - DR-29
+     - serious
+     - PCell without contacts
+     - The chosen unit and bias PMOS were 0.175 um wide, where the kit's PCell draws no
+       contact, so source and drain float and LVS must fail. The study's widths stepped by
+       5 nm.
+     - The netlist writer (wimtherm/cells/devices.py) refuses a width under 0.3 um off
+       the 10 nm grid. The area stage checks every drawn MOS PCell for a contact on
+       source and drain (kit.check_contacts) and prunes a trial without. The study's
+       widths under 0.3 um step by 10 nm. ``python -m wimtherm.sizing.legal`` moved the
+       committed 0.175 um to 0.18 um and says so in design/sizing.toml's header.
+     - tests/test_devices.py: widths just past each limit and off the grid, the PCell at
+       0.175, 0.185 and 0.295 um and with one side's contacts removed, the area estimate,
+       the study's widths and the committed sizing's record of its changes.
+   * - DR-30
+     - serious
+     - one rotation judged against the DEM average
+     - With p = 4 a +1 sigma unit moves its own rotation's reading by about -8 C against
+       the average, and filling the other rotations with DC values dilutes a 20 uV VBE1
+       shortfall from 0.10 C to 0.02 C.
+     - The settling and sampled_load benches compare the held rotation with its own DC
+       values, read with the die's trimmed alpha. The sampled_load bench trims each die
+       in its own run at 35 C and 1.20 V, as the settling bench does.
+     - ``tests/test_sampled_load.py::test_shortfall_of_one_rotation_is_not_diluted``
+       (20 uV on VBE1 of the held rotation reads within 2 % of the readout's slope times
+       20 uV, about 0.10 C, and more than three times the diluted value).
+   * - DR-31
+     - serious
+     - every sample reads the trim value
+     - The closed-form trim makes every sample's error at tt, 35 C and 1.20 V zero, and
+       signoff refuses a statistic over samples that all gave the same value.
+     - alpha is rounded to an unsigned 16-bit trim code with a step of 1/1024
+       (readout.trim), and the reading uses the rounded value.
+     - tests/test_readout.py: the hand trim and its code, the rounding within half a step
+       times dT/dalpha at six dies (the slope against a finite difference), six distinct
+       errors, codes at both ends of the range and just past them, and no number.
+       ``tests/test_benches.py::test_trim_point_gives_each_sample_its_own_error`` (four tt
+       samples at 35 C, distinct errors, each under 0.01 C).
+   * - DR-32
+     - serious
+     - a failing circuit ends its bench with a non-zero exit
+     - signoff counts a non-zero exit as a crash, which is never a catch, so a dead
+       reference could only be a 'tool:' row.
+     - A circuit that does not work raises common.CircuitFailure with a figure that fails
+       its row, and the bench prints it, says why on stderr and exits 0. A die without a
+       reading is read as absolute zero (accuracy, vdd_shift, sampled_load), settling
+       prints its 60 us window, dvbe prints -100 % and powerdown prints a current into VDD
+       as the negative figure that signoff fails. A failed simulation still exits
+       non-zero.
+     - ``tests/test_settling.py::test_reference_without_start_up_prints_the_window`` and
+       ``::test_truncated_log_still_exits_non_zero``, the failing-figure cases of
+       tests/test_benches.py, tests/test_vdd_shift.py, tests/test_sampled_load.py and
+       tests/test_stretch_benches.py, and the fault startup_removed in every signoff run.
+   * - DR-33
+     - smaller
+     - supply budget too wide
+     - The reading moves 0.07 C to 0.08 C per 1 % of unit current, so an 8 % budget
+       could reach 0.65 C.
+     - At most 6 % from 1.20 V to either end of the supply range.
+     - The test of DR-12.
+   * - DR-34
+     - smaller
+     - devices outside the model's range
+     - The start-up pull-up was 0.15/40 um against the models' 10 um, and the study's
+       ranges reached 20 um.
+     - The netlist writer refuses a MOS outside W 0.15 um to 10 um and L 0.13 um to
+       10 um per finger, the pull-up is four 0.15/10 um devices in series
+       (startup.pullup_stack), and the study's ranges end at 10 um.
+     - tests/test_devices.py (each limit just within and just past, the stack, the
+       40 um pull-up refused, both committed sizings written).
+   * - DR-35
+     - smaller
+     - a fault must rebuild every view its row reads
+     - A patch to a generator must rebuild the GDS, the netlists and, once it exists, the
+       own extraction.
+     - Every [[fault]] has build = "make gds", which writes every GDS and schematic.
+     - The faults in every signoff run. The own extraction is not built yet.
+   * - DR-36
+     - found at the review of the chosen sizing
+     - nothing judges the 0.1 C resolution
+     - The flicker noise of the one branch-1 unit gives 0.167 C rms from 1 Hz to 100 Hz at
+       tt on the first chosen sizing.
+     - The project's own row reading_noise with its noise bench, and the study runs it.
+     - Not built yet (reading-noise bench and row).
 
 2 Sampled load
 ==============

@@ -8,7 +8,7 @@ from collections import Counter
 import pytest
 
 from wimtherm import design, kit
-from wimtherm.cells import npn_array, thermal_frontend
+from wimtherm.cells import devices, npn_array, thermal_frontend
 from wimtherm.cells.devices import um
 from wimtherm.sizing import area
 
@@ -43,7 +43,7 @@ def hand_count(sizing):
     count[mos(nmos, sizing["nmos_diode"]["w"], sizing["nmos_diode"]["l"])] += 2 + k
     count[mos(nmos, bias["nw"], bias["nl"])] += 1
     count[mos(pmos, bias["pw"], bias["pl"])] += 1
-    count[mos(pmos, startup["pullup_w"], startup["pullup_l"])] += 1
+    count[mos(pmos, startup["pullup_w"], startup["pullup_l"])] += startup["pullup_stack"]
     count[mos(nmos, startup["sense_w"], startup["sense_l"])] += 1
     count[mos(nmos, startup["kick_w"], startup["kick_l"])] += 2
     count[mos(pmos, logic["wp"], logic["l"])] += 3
@@ -152,5 +152,7 @@ def test_unknown_netlist_content_fails(sizing, monkeypatch, edit, message):
 
 
 def test_device_below_the_kit_minimum_fails(sizing):
-    with pytest.raises(area.AreaError, match="below the kit minimum"):
+    with pytest.raises(devices.DeviceError):
         area.estimate(resized(sizing, unit={"w": 0.1, "l": 4.0}))
+    with pytest.raises(area.AreaError, match="below the kit minimum"):
+        area.device_box("sg13_lv_pmos", (("w", "0.1u"), ("l", "4u"), ("ng", "1")))

@@ -127,11 +127,14 @@ def test_supply_against_branch_currents(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_unit_current_change_at_ss_within_budget(tmp_path):
-    low = common.unit_currents(common.own_setup("ss", tmp_path / "low", vdd=vdd_shift.VDD_LOW))
-    high = common.unit_currents(common.own_setup("ss", tmp_path / "high", vdd=vdd_shift.VDD_HIGH))
-    change = vdd_shift.unit_change(low, high)
-    assert change > 0
-    assert abs(change) <= vdd_shift.UNIT_CHANGE_BUDGET, f"unit current moves {100 * change:.2f} % at ss"
+    # from 1.20 V to either end of the supply range (DR-33)
+    units = {vdd: common.unit_currents(common.own_setup("ss", tmp_path / f"v{vdd}", vdd=vdd))
+             for vdd in (vdd_shift.VDD_LOW, readout.TRIM_VDD, vdd_shift.VDD_HIGH)}
+    down = vdd_shift.unit_change(units[readout.TRIM_VDD], units[vdd_shift.VDD_LOW])
+    up = vdd_shift.unit_change(units[readout.TRIM_VDD], units[vdd_shift.VDD_HIGH])
+    assert down < 0 < up
+    for change in (down, up):
+        assert abs(change) <= vdd_shift.UNIT_CHANGE_BUDGET, f"unit current moves {100 * change:.2f} % at ss"
 
 
 def test_weakest_ss_unit_above_floor(tmp_path):
@@ -164,10 +167,48 @@ def test_bench_with_a_broken_netlist_fails(tmp_path, capsys, monkeypatch):
     assert "error_c =" not in capsys.readouterr().out
 
 
+def accuracy_values(p, change):
+    values = {}
+    for prefix in ("trim_", "t0_"):
+        for k in range(p + 1):
+            values[f"{prefix}vbe1_{k}"] = 0.6022
+            values[f"{prefix}vbe2_{k}"] = 0.6389
+    change(values)
+    return values
+
+
+@pytest.mark.parametrize("change", [
+    lambda values: values.update(t0_vbe1_1=0.05),
+    lambda values: values.update(trim_vbe2_0=0.95),
+    lambda values: values.update({label: 0.6022 for label in values if label.startswith("t0_vbe2_")}),
+], ids=["VBE1 off at the row's temperature", "VBE2 past the range at the trim", "no dVBE"])
+def test_die_without_a_reading_prints_a_failing_error(tmp_path, monkeypatch, capsys, change):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(deck.model_header("ss"))
+    netlist.write_text(thermal_frontend.netlist(design.sizing()))
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_TEMP": 20,
+                        "SIGNOFF_VDD": 1.08, "SIGNOFF_DIR": tmp_path / "run"}.items():
+        monkeypatch.setenv(name, str(value))
+    values = accuracy_values(design.sizing()["p"], change)
+    monkeypatch.setattr(common, "simulate", lambda *args: dict(values))
+    assert common.main(accuracy.measure, accuracy.FIGURE) == 0
+    output = capsys.readouterr()
+    assert output.out == f"{accuracy.FIGURE} = {common.ABSOLUTE_ZERO_C - 20:.6g}\n"
+    assert "does not work" in output.err
+
+
 def test_accuracy_of_the_typical_die_is_small(tmp_path):
     errors = accuracy.errors(common.own_setup("tt", tmp_path), [20, 35, 50])
-    assert errors[35] == pytest.approx(0.0, abs=1e-9)
+    assert abs(errors[35]) < 0.01
     assert all(abs(value) < 0.05 for value in errors.values())
+
+
+def test_trim_point_gives_each_sample_its_own_error(tmp_path):
+    """The trim code leaves every die its own error at 35 C and 1.20 V, under 0.01 C (DR-31)."""
+    errors = [accuracy.errors(common.own_setup("tt", tmp_path / f"sample{seed}", seed=seed), [35])[35]
+              for seed in (1, 2, 3, 4)]
+    assert len(set(errors)) > 1
+    assert all(0 < abs(error) < 0.01 for error in errors)
 
 
 # ---------------------------------------------------------------------------

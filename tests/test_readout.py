@@ -39,12 +39,75 @@ def test_trim_against_hand_calculation():
     die = readout.dem_average(printed(7), 7)
 
     # mu35 = (35 + 275)/686 = 310/686, so alpha = 310*0.600 / (0.054*376) = 186/20.304
-    alpha = readout.trim(die, HAND)
-    assert alpha == pytest.approx(9.1607565012, rel=1e-6)
-    assert readout.reading(die, alpha, HAND) == pytest.approx(35.0, abs=1e-9)
+    exact = readout.exact_alpha(die, HAND)
+    assert exact == pytest.approx(9.1607565012, rel=1e-9)
+    assert readout.reading(die, exact, HAND) == pytest.approx(35.0, abs=1e-9)
 
-    # same die simulated at 40 C reads 35 C after its own trim
-    assert readout.error(die, die, 40.0, HAND) == pytest.approx(-5.0, abs=1e-9)
+    # 9.1607565012 * 1024 = 9380.61, so the stored code is 9381
+    assert readout.trim_code(exact) == 9381
+    assert readout.trim(die, HAND) == 9381 / 1024
+
+    # same die simulated at 40 C reads its own 35 C reading after its own trim
+    own_35 = readout.reading(die, readout.trim(die, HAND), HAND)
+    assert readout.error(die, die, 40.0, HAND) == pytest.approx(own_35 - 40.0, abs=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Trim code (DR-31)
+# ---------------------------------------------------------------------------
+
+def reading_slope(die, alpha, constants):
+    """dT/dalpha = A * VBE * dVBE / (VBE + alpha dVBE)^2, from the derivative of mu."""
+    return constants.a * die.vbe * die.dvbe / (die.vbe + alpha * die.dvbe) ** 2
+
+
+def test_slope_against_a_finite_difference():
+    die = readout.dem_average(printed(7), 7)
+    step = 1e-6
+    difference = (readout.reading(die, 9.0 + step, HAND) - readout.reading(die, 9.0 - step, HAND)) / (2 * step)
+    assert reading_slope(die, 9.0, HAND) == pytest.approx(difference, rel=1e-6)
+
+
+@pytest.mark.parametrize("vbe2", [0.6500, 0.6523, 0.6540, 0.6561, 0.6588, 0.6612])
+def test_rounding_moves_the_trim_reading_by_at_most_half_a_step(vbe2):
+    die = readout.dem_average(printed(7, vbe2=vbe2), 7)
+    exact = readout.exact_alpha(die, HAND)
+    moved = readout.reading(die, readout.trim(die, HAND), HAND) - readout.TRIM_TEMP
+    bound = 0.5 / readout.TRIM_STEPS * reading_slope(die, exact, HAND)
+    assert abs(moved) <= bound * (1 + 1e-6)
+    assert abs(moved) == pytest.approx(abs(readout.trim(die, HAND) - exact) * reading_slope(die, exact, HAND),
+                                       rel=1e-3)
+
+
+def test_rounding_leaves_dies_their_own_errors():
+    moved = {round(readout.reading(die, readout.trim(die, HAND), HAND) - 35.0, 12)
+             for die in (readout.dem_average(printed(7, vbe2=0.650 + 0.0007 * k), 7) for k in range(6))}
+    assert len(moved) == 6
+
+
+@pytest.mark.parametrize("alpha, code", [
+    ((readout.TRIM_CODE_MAX + 0.499) / readout.TRIM_STEPS, readout.TRIM_CODE_MAX),
+    (0.501 / readout.TRIM_STEPS, readout.TRIM_CODE_MIN),
+    (12.7302, 13036),
+], ids=["top of the range", "bottom of the range", "chosen sizing"])
+def test_trim_code_within_its_range(alpha, code):
+    assert readout.trim_code(alpha) == code
+
+
+@pytest.mark.parametrize("alpha", [
+    (readout.TRIM_CODE_MAX + 0.501) / readout.TRIM_STEPS,
+    0.499 / readout.TRIM_STEPS,
+    -1.0,
+], ids=["just past the top", "just past the bottom", "negative"])
+def test_trim_code_just_past_its_range_is_refused(alpha):
+    with pytest.raises(readout.OutOfRange):
+        readout.trim_code(alpha)
+
+
+@pytest.mark.parametrize("alpha", [math.nan, math.inf, True, "12.7", None])
+def test_trim_code_of_no_number_is_refused(alpha):
+    with pytest.raises(readout.ReadoutError):
+        readout.trim_code(alpha)
 
 
 def test_dem_average_against_hand_calculation():
@@ -61,7 +124,7 @@ def test_dem_average_against_hand_calculation():
 
 
 def test_dvbe_below_zero_is_refused():
-    with pytest.raises(readout.ReadoutError):
+    with pytest.raises(readout.OutOfRange):
         readout.dem_average(printed(3, vbe1=0.654, vbe2=0.600), 3)
 
 
@@ -100,14 +163,19 @@ def test_readout_limits_pass(p, case):
     assert die.dvbe > 0
 
 
+# finite values that the simulation gave, which the circuit put outside the readout's range
+CIRCUIT = {"0.299 V", "0.901 V"}
+
+
 @pytest.mark.parametrize("p", [3, 7])
 @pytest.mark.parametrize("case", FAILING)
 def test_readout_limits(p, case):
     values = printed(p)
     FAILING[case](values, p)
     assert len(values) == 2 * (p + 1) + COUNT.get(case, 0)
-    with pytest.raises(readout.ReadoutError):
+    with pytest.raises(readout.ReadoutError) as raised:
         readout.dem_average(values, p)
+    assert isinstance(raised.value, readout.OutOfRange) == (case in CIRCUIT)
 
 
 # ---------------------------------------------------------------------------

@@ -55,10 +55,14 @@ def test_weakest_unit_tie_keeps_the_first():
     assert sampled_load.weakest([265e-9, 262e-9, 262e-9, 270e-9]) == 1
 
 
-@pytest.mark.parametrize("currents", [[], [265e-9, math.nan], [265e-9, 0.0]], ids=["empty", "nan", "dead unit"])
+@pytest.mark.parametrize("currents", [[], [265e-9, math.nan]], ids=["empty", "nan"])
 def test_weakest_unit_refuses_unusable_currents(currents):
     with pytest.raises(common.BenchError):
         sampled_load.weakest(currents)
+
+
+def test_dead_unit_is_the_weakest():
+    assert sampled_load.weakest([265e-9, 0.0, 262e-9]) == 1
 
 
 # ---------------------------------------------------------------------------
@@ -118,7 +122,8 @@ def labelled(label, text):
 
 
 def clean_values(p, weakest=2):
-    values = {}
+    values = {f"trim_vbe{branch}_{k}": level for branch, level in ((1, "0.6022"), (2, "0.6389"))
+              for k in range(p + 1)}
     for k in range(p + 1):
         values[f"ranked_{k}"] = "2.60e-07" if k == weakest else "2.65e-07"
         values[f"dc_unit_{k}"] = "2.61e-07" if k == weakest else "2.65e-07"
@@ -153,10 +158,6 @@ def swap_weakest(values):
     values["weakest"] = "0"
 
 
-def shortfall_past_range(values):
-    values["shortfall1_1"] = "0.4"
-
-
 def start_off(values):
     values["start_vbe1"] = "0.630705"
 
@@ -170,7 +171,6 @@ DAMAGED = {
     "nan":             lambda values: values.update(shortfall1_0="nan"),
     "garbled":         lambda values: values.update(shortfall1_2="2.9e-0.5"),
     "picks disagree":  swap_weakest,
-    "lost reading":    shortfall_past_range,
     "start off DC":    start_off,
     "select not held": wrong_select,
 }
@@ -198,9 +198,72 @@ def test_failed_measurement_fails(tmp_path, monkeypatch, capsys, lines):
     assert f"{sampled_load.FIGURE} =" not in capsys.readouterr().out
 
 
-def test_missing_alpha_fails():
-    with pytest.raises(common.BenchError):
-        sampled_load.typical_alpha({"a": 685.6, "b": -276.0})
+def test_missing_trim_rotation_fails(tmp_path, monkeypatch, capsys):
+    signoff_environment(tmp_path, monkeypatch, "ss")
+    values = clean_values(design.sizing()["p"])
+    values.pop("trim_vbe2_0")
+    fake_log(monkeypatch, values)
+    assert common.main(sampled_load.measure, sampled_load.FIGURE) == 1
+    assert f"{sampled_load.FIGURE} =" not in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------------------
+# A circuit that does not work (DR-32)
+# ---------------------------------------------------------------------------
+
+def lost_reading(values):
+    values["shortfall1_1"] = "0.4"
+
+
+def dead_unit(values):
+    values["dc_unit_2"] = "0"
+
+
+def untrimmable(values):
+    for key in [key for key in values if key.startswith("trim_vbe2_")]:
+        values[key] = values[key.replace("vbe2", "vbe1")]
+
+
+@pytest.mark.parametrize("damage", [lost_reading, dead_unit, untrimmable],
+                         ids=["VBE1 sampled below the readout's range", "held unit dead", "no dVBE at the trim"])
+def test_circuit_that_gives_no_reading_prints_a_failing_figure(tmp_path, monkeypatch, capsys, damage):
+    signoff_environment(tmp_path, monkeypatch, "ss")
+    values = clean_values(design.sizing()["p"])
+    damage(values)
+    fake_log(monkeypatch, values)
+    assert common.main(sampled_load.measure, sampled_load.FIGURE) == 0
+    output = capsys.readouterr()
+    assert printed(output.out) == pytest.approx(common.ABSOLUTE_ZERO_C - deck.CORNERS["ss"].temp)
+    assert "does not work" in output.err
+
+
+# ---------------------------------------------------------------------------
+# One rotation against its own DC values (DR-30)
+# ---------------------------------------------------------------------------
+
+def test_shortfall_of_one_rotation_is_not_diluted(tmp_path, monkeypatch):
+    """20 uV short on VBE1 of the held rotation reads about 0.10 C, not the 0.02 C of an average.
+
+    The readout's slope against VBE1 alone is A alpha (VBE1 + dVBE) / (VBE1 + alpha dVBE)^2,
+    about 4.9 C/mV on the chosen sizing. Spread over the p+1 rotations of a DEM average the
+    same shortfall would read p+1 times less.
+    """
+    signoff_environment(tmp_path, monkeypatch, "tt")
+    p = design.sizing()["p"]
+    values = clean_values(p)
+    # the held rotation at the trim point itself
+    values.update(dc_sel_2="1.2", dc_vbe1="0.6022", dc_vbe2="0.6389", start_vbe1="0.6022", start_vbe2="0.6389",
+                  **{f"shortfall1_{n}": "2e-05" for n in range(sampled_load.PHASES)})
+    fake_log(monkeypatch, values)
+    result = sampled_load.run(common.from_signoff())
+
+    constants = readout.load_constants()
+    vbe1, dvbe = result.dc.vbe, result.dc.dvbe
+    slope = constants.a * result.alpha * (vbe1 + dvbe) / (vbe1 + result.alpha * dvbe) ** 2
+    assert 4.0e3 < slope < 6.0e3
+    assert result.error_c == pytest.approx(20e-6 * slope, rel=0.02)
+    assert 0.08 < result.error_c < 0.12
+    assert result.error_c > 3 * 20e-6 * slope / (p + 1)
 
 
 # ---------------------------------------------------------------------------
@@ -231,8 +294,8 @@ def test_error_against_the_shortfall_formula(tmp_path):
     phase = 2.4e-6
     setup = common.own_setup("tt", tmp_path, sizing=frontend.starting_sizing())
     constants = frontend.starting_constants()
-    alpha = sampled_load.typical_alpha(design.constants(frontend.STARTING))
-    result = sampled_load.run(setup, phase=phase, period=5e-6, phases=2, constants=constants, alpha=alpha)
+    result = sampled_load.run(setup, phase=phase, period=5e-6, phases=2, constants=constants)
+    alpha = result.alpha
 
     thermal = EMISSION * BOLTZMANN * (setup.temp + 273.15) / CHARGE
     vbe1, dvbe = result.dc.vbe, result.dc.dvbe

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy
 import pytest
@@ -37,7 +38,7 @@ def test_band_edge(offset, settled):
 def test_last_reading_outside_the_band_fails(last):
     time = numpy.array([0.0, 1.0, 2.0])
     reading = numpy.array([numpy.nan, 25.0, last])
-    with pytest.raises(common.BenchError):
+    with pytest.raises(settling.NotSettled):
         settling.settling_time(time, reading, 25.0)
 
 
@@ -52,7 +53,7 @@ def test_reading_always_within_band_settles_at_start():
 
 @pytest.mark.parametrize("ratio", [1.0201, 0.9799], ids=["above", "below"])
 def test_supply_just_past_two_percent_fails(ratio):
-    with pytest.raises(common.BenchError, match="has not started"):
+    with pytest.raises(settling.NotSettled, match="has not started"):
         settling.check_supply(4.0, 4.0 * ratio)
 
 
@@ -61,10 +62,15 @@ def test_supply_just_within_two_percent_passes(ratio):
     settling.check_supply(4.0, 4.0 * ratio)
 
 
-@pytest.mark.parametrize("dc, last", [(math.nan, 4.0), (4.0, math.nan), (0.0, 0.0), (-4.0, -4.0)],
-                         ids=["dc nan", "last nan", "no current", "negative"])
+@pytest.mark.parametrize("dc, last", [(math.nan, 4.0), (4.0, math.nan)], ids=["dc nan", "last nan"])
 def test_unusable_supply_fails(dc, last):
     with pytest.raises(common.BenchError):
+        settling.check_supply(dc, last)
+
+
+@pytest.mark.parametrize("dc, last", [(0.0, 0.0), (-4.0, -4.0)], ids=["no current", "negative"])
+def test_front_end_without_current_has_not_settled(dc, last):
+    with pytest.raises(settling.NotSettled):
         settling.check_supply(dc, last)
 
 
@@ -130,15 +136,85 @@ def test_typical_die_settles_to_its_dc_reading(tmp_path):
     assert result.last_supply_ua == pytest.approx(result.dc_supply_ua, rel=0.02)
 
 
-def test_reference_without_start_up_fails(tmp_path):
-    """The starting sizing at ss with its VP kick dropped from a copy of the netlist never starts."""
-    setup = common.own_setup("ss", tmp_path, sizing=frontend.starting_sizing())
-    lines = setup.netlist.splitlines()
+def without_vp_kick(netlist):
+    lines = netlist.splitlines()
     kick = [line for line in lines if line.split()[:3] == ["Xstartup", "VP", "ST"]]
     assert len(kick) == 1
-    setup.netlist = "\n".join(line for line in lines if line not in kick)
-    with pytest.raises(common.BenchError, match="has not started"):
-        settling.run(setup, frontend.starting_constants())
+    return "\n".join(line for line in lines if line not in kick)
+
+
+def use_starting_sizing(monkeypatch):
+    """The bench's own reads of the sizing and constants give the starting sizing's."""
+    sizing, constants = frontend.starting_sizing(), frontend.starting_constants()
+    monkeypatch.setattr(design, "sizing", lambda path=None: sizing)
+    monkeypatch.setattr(readout, "load_constants", lambda path=None: constants)
+
+
+def signoff_environment(monkeypatch, tmp_path, setup):
+    """The SIGNOFF_* variables of one run of the given setup."""
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(setup.header)
+    netlist.write_text(setup.netlist)
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_TEMP": setup.temp,
+                        "SIGNOFF_VDD": setup.vdd, "SIGNOFF_DIR": tmp_path / "run"}.items():
+        monkeypatch.setenv(name, str(value))
+
+
+def test_reference_without_start_up_prints_the_window(tmp_path, monkeypatch, capsys):
+    """The starting sizing at ss, 20 C with its VP kick dropped never starts (DR-7, DR-32).
+
+    The bench prints the whole window, which fails the row, says why and exits 0.
+    """
+    setup = common.own_setup("ss", tmp_path, sizing=frontend.starting_sizing())
+    assert setup.temp == 20
+    setup.netlist = without_vp_kick(setup.netlist)
+    signoff_environment(monkeypatch, tmp_path, setup)
+    use_starting_sizing(monkeypatch)
+
+    assert common.main(settling.measure, settling.FIGURE) == 0
+    printed = capsys.readouterr()
+    assert printed.out.strip() == f"{settling.FIGURE} = {settling.WINDOW * 1e6:g}"
+    assert "has not started" in printed.err
+
+
+def test_die_without_a_dc_reading_prints_the_window(tmp_path, monkeypatch):
+    setup = common.own_setup("ss", tmp_path)
+    p = setup.sizing["p"]
+    values = {f"trim_vbe{branch}_{k}": level for branch, level in ((1, 0.6022), (2, 0.6389)) for k in range(p + 1)}
+    values.update(dc_vbe1=0.12, dc_vbe2=0.13, dc_idd=-1e-9)
+
+    def simulated(own_setup, bench, control, name):
+        write_waveform(own_setup.folder / settling.WAVEFORM, GOOD_ROWS)
+        return dict(values)
+
+    monkeypatch.setattr(common, "simulate_lines", simulated)
+    with pytest.raises(common.CircuitFailure) as raised:
+        settling.measure(setup)
+    assert raised.value.figure == settling.WINDOW * 1e6
+    assert "no DC reading" in raised.value.reason
+
+
+def test_truncated_log_still_exits_non_zero(tmp_path, monkeypatch, capsys):
+    setup = common.own_setup("ss", tmp_path, sizing=frontend.starting_sizing())
+    setup.netlist = without_vp_kick(setup.netlist)
+    signoff_environment(monkeypatch, tmp_path, setup)
+    use_starting_sizing(monkeypatch)
+
+    # the log of the real run, cut before its last labelled line
+    real_run = common.runner.run
+
+    def truncated(deck, folder, name):
+        real_run(deck, folder, name)
+        log = Path(folder) / f"{name}.log"
+        lines = log.read_text().splitlines()
+        end = max(index for index, line in enumerate(lines) if common.runner.END in line)
+        return common.runner.parse(lines[:end - 1], name)
+
+    monkeypatch.setattr(common.runner, "run", truncated)
+    assert common.main(settling.measure, settling.FIGURE) == 1
+    printed = capsys.readouterr()
+    assert settling.FIGURE not in printed.out
+    assert "truncated" in printed.err
 
 
 # ---------------------------------------------------------------------------

@@ -139,8 +139,16 @@ def test_leakage_conversion_at_the_limit():
     assert powerdown.leakage(2e-12) == pytest.approx(-0.002)
 
 
-@pytest.mark.parametrize("idd", [1e-9, 5e-9, 2e-11, math.nan, math.inf, None, "1e-9"])
-def test_leakage_into_vdd_or_not_a_number_fails(idd):
+@pytest.mark.parametrize("idd", [1e-9, 5e-9, 2e-11])
+def test_leakage_into_vdd_is_a_failing_figure(idd):
+    # signoff fails a negative figure that meets the lone maximum only by its sign
+    with pytest.raises(common.CircuitFailure) as raised:
+        powerdown.leakage(idd)
+    assert raised.value.figure == pytest.approx(-idd * 1e9)
+
+
+@pytest.mark.parametrize("idd", [math.nan, math.inf, None, "1e-9"])
+def test_leakage_of_no_number_fails(idd):
     with pytest.raises(common.BenchError):
         powerdown.leakage(idd)
 
@@ -161,11 +169,15 @@ def test_dvbe_conversion_at_the_limit():
     assert dvbe.error_pct(ideal * 1.018, 35, 7) == pytest.approx(1.8)
 
 
-@pytest.mark.parametrize("value, temp, p", [(math.nan, 35, 7), (-0.05, 35, 7), (0.0, 35, 7), (0.05, 35, 1),
-                                            (0.05, -300, 7), (None, 35, 7)])
+@pytest.mark.parametrize("value, temp, p", [(math.nan, 35, 7), (0.05, 35, 1), (0.05, -300, 7), (None, 35, 7)])
 def test_dvbe_conversion_refuses_unusable_input(value, temp, p):
     with pytest.raises(common.BenchError):
         dvbe.error_pct(value, temp, p)
+
+
+@pytest.mark.parametrize("value, expected", [(0.0, -100.0), (-51.673e-3, -200.0)])
+def test_dvbe_of_a_circuit_without_its_ratio_fails_the_row(value, expected):
+    assert dvbe.error_pct(value, 35, 7) == pytest.approx(expected, rel=1e-4)
 
 
 # ---------------------------------------------------------------------------
@@ -192,7 +204,6 @@ POWERDOWN_LOGS = {
     "unparsed":  [f"{runner.LABEL}_idd -1.2e-8", END],
     "truncated": [labelled("idd", "-1.2e-8")],
     "error":     ["Error: no such vector idd", labelled("idd", "-1.2e-8"), END],
-    "into_vdd":  [labelled("idd", "5e-09"), END],
 }
 
 
@@ -210,6 +221,15 @@ def test_powerdown_with_unusable_output_fails(tmp_path, monkeypatch, capsys, cas
     assert f"{powerdown.FIGURE} =" not in capsys.readouterr().out
 
 
+def test_powerdown_current_into_vdd_prints_its_figure(tmp_path, monkeypatch, capsys):
+    signoff_environment(tmp_path, monkeypatch)
+    fake_log(monkeypatch, [labelled("idd", "5e-09"), END])
+    assert common.main(powerdown.measure, powerdown.FIGURE) == 0
+    output = capsys.readouterr()
+    assert f"{powerdown.FIGURE} = -5\n" in output.out
+    assert "flows into VDD" in output.err
+
+
 def rotation_log(p, change=None):
     values = {}
     for k in range(p + 1):
@@ -225,6 +245,10 @@ DVBE_LOGS = {
     "missing":  lambda values: values.pop("vbe2_3"),
     "nan":      lambda values: values.update(vbe1_0="nan"),
     "garbled":  lambda values: values.update(vbe2_5="0.65.7"),
+}
+
+# finite outputs that give no dVBE: the circuit, not the simulation, failed
+DVBE_CIRCUITS = {
     "range":    lambda values: values.update(vbe1_2="1.2"),
     "swapped":  lambda values: values.update({label: "0.656731" if label.startswith("vbe1") else "0.603800"
                                               for label in values if label.startswith("vbe")}),
@@ -251,3 +275,13 @@ def test_powerdown_with_a_broken_netlist_fails(tmp_path, monkeypatch, capsys):
     signoff_environment(tmp_path, monkeypatch, netlist=broken)
     assert common.main(powerdown.measure, powerdown.FIGURE) == 1
     assert f"{powerdown.FIGURE} =" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", DVBE_CIRCUITS)
+def test_dvbe_of_a_circuit_that_does_not_work_prints_a_failing_figure(tmp_path, monkeypatch, capsys, case):
+    signoff_environment(tmp_path, monkeypatch)
+    fake_log(monkeypatch, rotation_log(design.sizing()["p"], DVBE_CIRCUITS[case]))
+    assert common.main(dvbe.measure, dvbe.FIGURE) == 0
+    output = capsys.readouterr()
+    assert f"{dvbe.FIGURE} = -100\n" in output.out
+    assert "does not work" in output.err

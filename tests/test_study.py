@@ -188,15 +188,30 @@ def test_tuning_reaches_the_unit_current(tmp_path):
 # Chosen point repeats (DR-15)
 # ---------------------------------------------------------------------------
 
-def test_chosen_point_repeats_outside_the_study(tmp_path):
-    """The tt figures of design/sizing.toml's sizing, evaluated again, equal those its study recorded."""
-    record = design.read()["study"]
-    recorded = json.loads(record["figures"])
-    evaluation = stages.Evaluation(design.sizing(), tmp_path)
+def committed_tt_figures(folder):
+    evaluation = stages.Evaluation(design.sizing(), folder)
     evaluation.constants = readout.load_constants()
     evaluation.alpha = design.constants()["alpha"]
-    assert recorded["constants"]["a"] == evaluation.constants.a
-    assert stages.corner_figures(evaluation, "tt") == pytest.approx(recorded["tt"], rel=1e-9, abs=1e-12)
+    return stages.corner_figures(evaluation, "tt")
+
+
+def test_chosen_point_repeats_outside_the_study(tmp_path):
+    """design/sizing.toml's sizing, evaluated twice, gives the same tt figures, near those its study recorded.
+
+    Where the committed sizing is the study's point itself, the figures must equal the record.
+    Where wimtherm.sizing.legal has brought it inside the model range (its record then keeps
+    the study's point), the record belongs to the other point, so the figures are held near it.
+    """
+    record = design.read()["study"]
+    recorded = json.loads(record["figures"])
+    first = committed_tt_figures(tmp_path / "first")
+    assert committed_tt_figures(tmp_path / "again") == first
+    if "point" in record:
+        assert first["current_ua"] == pytest.approx(recorded["tt"]["current_ua"], rel=0.02)
+        assert first["shift_c"] == pytest.approx(recorded["tt"]["shift_c"], abs=0.02)
+        assert abs(first["error_c"]) < 0.05
+    else:
+        assert first == pytest.approx(recorded["tt"], rel=1e-9, abs=1e-12)
 
 
 def test_weakest_unit_counts_the_spread_of_the_die_mean(tmp_path, monkeypatch):

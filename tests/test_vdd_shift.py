@@ -34,8 +34,11 @@ def test_worst_shift_refuses_incomplete_input(shifts):
 
 def test_unit_change_just_past_and_within_budget():
     budget = vdd_shift.UNIT_CHANGE_BUDGET
-    assert vdd_shift.unit_change([300e-9], [300e-9 * 1.0801]) > budget
-    assert vdd_shift.unit_change([300e-9], [300e-9 * 1.0799]) <= budget
+    assert budget == 0.06
+    assert vdd_shift.unit_change([300e-9], [300e-9 * 1.0601]) > budget
+    assert vdd_shift.unit_change([300e-9], [300e-9 * 1.0599]) <= budget
+    assert abs(vdd_shift.unit_change([300e-9], [300e-9 * 0.9399])) > budget
+    assert abs(vdd_shift.unit_change([300e-9], [300e-9 * 0.9401])) <= budget
 
 
 @pytest.mark.parametrize("high", [[1.02, 0.91], [0.91, 1.02]])
@@ -78,6 +81,17 @@ def test_damaged_simulation_value_fails(tmp_path, monkeypatch, damage):
     monkeypatch.setattr(common, "simulate", lambda *args: dict(values))
     with pytest.raises(readout.ReadoutError):
         vdd_shift.shift_table(setup)
+
+
+@pytest.mark.parametrize("vdd", [vdd_shift.VDD_LOW, readout.TRIM_VDD, vdd_shift.VDD_HIGH])
+def test_die_without_a_reading_prints_a_failing_shift(tmp_path, monkeypatch, vdd):
+    setup = common.own_setup("tt", tmp_path, temp=20)
+    values = fake_values(setup)
+    values[vdd_shift.prefix(0, vdd) + "vbe1_2"] = 0.12
+    monkeypatch.setattr(common, "simulate", lambda *args: dict(values))
+    with pytest.raises(common.CircuitFailure) as raised:
+        vdd_shift.measure(setup)
+    assert raised.value.figure == pytest.approx(common.ABSOLUTE_ZERO_C - 20)
 
 
 def test_clean_fake_values_give_no_shift(tmp_path, monkeypatch):

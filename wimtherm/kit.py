@@ -122,6 +122,29 @@ def new_layout():
     return layout
 
 
+class NoContact(KitError):
+    """A PCell drew a source or drain without a contact (DR-29)."""
+
+
+def region(cell, name):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(layer_info(name))))
+
+
+def check_contacts(cell, description):
+    """Every source and drain of a drawn MOS PCell holds at least one contact.
+
+    Source and drain are the pieces of Activ outside the gate poly. The kit's PCell draws
+    them without contacts at some widths and gives no error (DR-29).
+    """
+    terminals = list((region(cell, "Activ") - region(cell, "GatPoly")).merged().each())
+    if len(terminals) < 2:
+        raise NoContact(f"{description}: the PCell drew {len(terminals)} source or drain areas")
+    contacts = region(cell, "Cont")
+    bare = [index for index, terminal in enumerate(terminals) if (contacts & db.Region(terminal)).is_empty()]
+    if bare:
+        raise NoContact(f"{description}: {len(bare)} of {len(terminals)} source and drain areas have no contact")
+
+
 def pcell(layout, name, **parameters):
     """A PCell variant of the kit; parameters are given as the kit's strings ('0.9u')."""
     pcell_library()

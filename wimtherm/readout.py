@@ -12,9 +12,25 @@ VBE_MAX   = 0.9
 TRIM_TEMP = 35.0
 TRIM_VDD  = 1.20
 
+# alpha is stored as an unsigned 16-bit code in steps of 1/1024 (DR-31)
+TRIM_STEPS    = 1024
+TRIM_CODE_MIN = 1
+TRIM_CODE_MAX = 2 ** 16 - 1
+
+
+# ngspice prints 1e32 or more for a value it could not compute
+FAILED_VALUE = 1e30
+
 
 class ReadoutError(ValueError):
     pass
+
+
+class OutOfRange(ReadoutError):
+    """The simulation gave every value, but the die's outputs give no reading.
+
+    A bench turns this into a failing figure, because the circuit and not the simulation failed.
+    """
 
 
 @dataclass(frozen=True)
@@ -72,10 +88,14 @@ def rotations(values, p):
         raise ReadoutError("missing rotation values: " + " ".join(missing))
     for label in expected:
         value = values[label]
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ReadoutError(f"{label} = {value!r} is not a finite number")
+        if abs(value) >= FAILED_VALUE:
+            raise ReadoutError(f"{label} = {value:.6g} is ngspice's value for a failed computation")
+    for label in expected:
+        value = values[label]
         if not VBE_MIN <= value <= VBE_MAX:
-            raise ReadoutError(f"{label} = {value:.6g} V lies outside {VBE_MIN} V to {VBE_MAX} V")
+            raise OutOfRange(f"{label} = {value:.6g} V lies outside {VBE_MIN} V to {VBE_MAX} V")
     return [(values[f"vbe1_{k}"], values[f"vbe2_{k}"]) for k in range(p + 1)]
 
 
@@ -84,7 +104,7 @@ def dem_average(values, p):
     vbe = sum(vbe1 for vbe1, _ in pairs) / len(pairs)
     dvbe = sum(vbe2 - vbe1 for vbe1, vbe2 in pairs) / len(pairs)
     if dvbe <= 0:
-        raise ReadoutError(f"dVBE averages {dvbe:.6g} V; VBE2 must lie above VBE1")
+        raise OutOfRange(f"dVBE averages {dvbe:.6g} V; VBE2 must lie above VBE1")
     return Die(vbe, dvbe)
 
 
@@ -96,12 +116,34 @@ def mu(die, alpha):
     return alpha * die.dvbe / (die.vbe + alpha * die.dvbe)
 
 
-def trim(die, constants, temp=TRIM_TEMP):
+def exact_alpha(die, constants, temp=TRIM_TEMP):
     """alpha for which the die reads exactly temp."""
     target = (temp - constants.b) / constants.a
     if not 0 < target < 1:
         raise ReadoutError(f"trim target mu = {target:.6g} lies outside 0 to 1")
     return target * die.vbe / (die.dvbe * (1 - target))
+
+
+def trim_code(alpha):
+    """The stored code nearest to alpha; a value whose code lies outside the code's range is refused."""
+    if isinstance(alpha, bool) or not isinstance(alpha, (int, float)) or not math.isfinite(alpha):
+        raise ReadoutError(f"alpha = {alpha!r} is not a finite number")
+    code = math.floor(alpha * TRIM_STEPS + 0.5)
+    if not TRIM_CODE_MIN <= code <= TRIM_CODE_MAX:
+        raise OutOfRange(f"alpha = {alpha:.6g} needs trim code {code}, outside {TRIM_CODE_MIN} to {TRIM_CODE_MAX}")
+    return code
+
+
+def code_alpha(code):
+    return code / TRIM_STEPS
+
+
+def trim(die, constants, temp=TRIM_TEMP):
+    """The stored alpha of a die: the closed-form trim to temp, rounded to the trim code.
+
+    The rounding leaves each die an error of its own at the trim point, as a trimmed part has.
+    """
+    return code_alpha(trim_code(exact_alpha(die, constants, temp)))
 
 
 def reading(die, alpha, constants):

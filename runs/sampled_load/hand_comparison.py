@@ -26,15 +26,15 @@ LOAD_F    = 1e-12
 
 def main():
     constants = readout.load_constants()
-    alpha = sampled_load.typical_alpha()
-    print(f"tt, 35 C, {PHASE * 1e6:g} us phase every {PERIOD * 1e6:g} us, alpha {alpha:.4f}, A {constants.a:.2f}")
+    print(f"tt, 35 C, {PHASE * 1e6:g} us phase every {PERIOD * 1e6:g} us, A {constants.a:.2f}")
     print(f"{'step ns':>7} {'unit nA':>8} {'VBE1 mV':>8} {'bench uV':>9} {'VBE2 uV':>8} {'formula uV':>10} "
           f"{'C/mV':>6} {'bench C':>8} {'hand C':>7} {'ratio':>6}")
 
     for step in STEPS:
         sampled_load.MAX_STEP = step
         setup = common.own_setup("tt", FOLDER / f"step{step * 1e9:g}")
-        result = sampled_load.run(setup, phase=PHASE, period=PERIOD, phases=PHASES, constants=constants, alpha=alpha)
+        result = sampled_load.run(setup, phase=PHASE, period=PERIOD, phases=PHASES, constants=constants)
+        alpha = result.alpha
 
         thermal = EMISSION * BOLTZMANN * (setup.temp + 273.15) / CHARGE
         vbe1, dvbe = result.dc.vbe, result.dc.dvbe

@@ -14,7 +14,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from wimtherm import readout                        # noqa: E402
 from wimtherm.benches import common, sampled_load   # noqa: E402
 
 FOLDER    = ROOT / "build" / "highest_clock"
@@ -58,7 +57,7 @@ def trial(die, phase, tag):
     setup = common.own_setup(die.corner, FOLDER / die.name / tag, temp=die.temp, seed=die.seed)
     try:
         result = sampled_load.run(setup, phase=phase, period=2 * phase)
-    except readout.ReadoutError:
+    except common.CircuitFailure:
         return False, None
     return sampled_load.holds(result.errors), result
 

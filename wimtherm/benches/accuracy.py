@@ -40,7 +40,10 @@ def worst(errors_by_temp):
 
 
 def measure(setup):
-    return errors(setup)[setup.temp]
+    try:
+        return errors(setup)[setup.temp]
+    except readout.OutOfRange as error:
+        raise common.no_reading(setup.temp, str(error)) from None
 
 
 if __name__ == "__main__":

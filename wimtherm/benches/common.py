@@ -16,9 +16,30 @@ from wimtherm.spice import deck, runner
 
 LOAD = "1p"
 
+# a die whose outputs give no reading is read as absolute zero
+ABSOLUTE_ZERO_C = -273.15
+
 
 class BenchError(RuntimeError):
     pass
+
+
+class CircuitFailure(Exception):
+    """The simulation ran, but the circuit does not work; figure is what the bench prints instead.
+
+    A non-zero exit is a crash to signoff and never a caught fault, so a circuit that does not
+    work must give a figure that fails its row (DR-32).
+    """
+
+    def __init__(self, figure, reason):
+        self.figure = figure
+        self.reason = reason
+        super().__init__(reason)
+
+
+def no_reading(temp, reason):
+    """The failure of a die that gives no reading at temp: its error as a reading of absolute zero."""
+    return CircuitFailure(ABSOLUTE_ZERO_C - temp, f"{reason}; no reading, taken as {ABSOLUTE_ZERO_C} C")
 
 
 @dataclass
@@ -207,9 +228,16 @@ def own_setup(corner, folder, sizing=None, temp=None, vdd=None, seed=None):
 
 
 def main(measure, figure):
-    """Run one bench under signoff and print its figure; any failure exits non-zero."""
+    """Run one bench under signoff and print its figure.
+
+    A circuit that does not work prints its failing figure and says why on stderr. A simulation
+    that fails, or any other error, exits non-zero without a figure.
+    """
     try:
         value = measure(from_signoff())
+    except CircuitFailure as failure:
+        print(f"{figure}: the circuit does not work: {failure.reason}", file=sys.stderr)
+        value = failure.figure
     except (BenchError, runner.SimulationError, readout.ReadoutError, design.DesignError) as error:
         print(f"{figure}: {error}", file=sys.stderr)
         return 1

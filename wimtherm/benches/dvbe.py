@@ -33,13 +33,17 @@ def ideal(temp, p):
 
 def error_pct(dvbe, temp, p):
     """dVBE above (kT/q)ln(p) in percent."""
-    if not isinstance(dvbe, (int, float)) or not math.isfinite(dvbe) or dvbe <= 0:
-        raise common.BenchError(f"dVBE {dvbe!r} is not a positive number")
+    if not isinstance(dvbe, (int, float)) or not math.isfinite(dvbe):
+        raise common.BenchError(f"dVBE {dvbe!r} is not a number")
     return 100 * (dvbe / ideal(temp, p) - 1)
 
 
 def measure(setup):
-    return error_pct(die(setup).dvbe, setup.temp, setup.sizing["p"])
+    try:
+        return error_pct(die(setup).dvbe, setup.temp, setup.sizing["p"])
+    except readout.OutOfRange as error:
+        # no dVBE at all reads as -100 %
+        raise common.CircuitFailure(-100.0, str(error)) from None
 
 
 if __name__ == "__main__":

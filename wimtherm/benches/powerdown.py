@@ -30,7 +30,8 @@ def leakage(idd):
         raise common.BenchError(f"supply current {idd!r} is not a finite number")
     drawn = -idd * 1e9
     if drawn < -NOISE_NA:
-        raise common.BenchError(f"{-drawn:.4g} nA flows into VDD with EN low")
+        # signoff fails a figure that meets its maximum only by being negative
+        raise common.CircuitFailure(drawn, f"{-drawn:.4g} nA flows into VDD with EN low")
     return drawn
 
 

@@ -2,11 +2,10 @@
 # sampled_load.py   reading error under the ADC's switched 1 pF load
 # ---------------------------------------------------------------------------
 
-import math
 import sys
 from dataclasses import dataclass
 
-from wimtherm import design, readout
+from wimtherm import readout
 from wimtherm.benches import common
 from wimtherm.spice import runner
 
@@ -27,10 +26,11 @@ START_TOLERANCE = 1e-6
 
 @dataclass
 class Result:
-    """One die on its weakest rotation: DC die, sampled die and error of every phase."""
+    """One die on its weakest rotation: its trim, DC die, sampled dies and the error of every phase."""
     rotation: int
     unit_a:   float
     ranked_a: list
+    alpha:    float
     dc:       readout.Die
     sampled:  list
     errors:   list
@@ -87,6 +87,13 @@ def testbench(setup, phase, period):
 
 def unit(k):
     return f"abs({common.device_current(f'xmirror.xunit{k}', 'sg13_lv_pmos')})"
+
+
+def trim_lines(setup):
+    """Every rotation at the trim point, then back to the run's temperature and supply."""
+    p = setup.sizing["p"]
+    lines = common.temperature(readout.TRIM_TEMP) + common.rotation_ops("trim_", p, readout.TRIM_VDD)
+    return lines + common.temperature(setup.temp) + common.supply(setup.vdd)
 
 
 def pick_lines(setup):
@@ -160,8 +167,6 @@ def transient_lines(phase, period, phases):
 def weakest(currents):
     """Index of the unit with the least current; of equal currents the first."""
     currents = common.finite(currents)
-    if any(current <= 0 for current in currents):
-        raise common.BenchError(f"a unit carries no current: {currents}")
     return min(range(len(currents)), key=lambda k: currents[k])
 
 
@@ -179,30 +184,17 @@ def holds(errors, limit=LIMIT_C):
 # Readings
 # ---------------------------------------------------------------------------
 
-def typical_alpha(table=None):
-    """The alpha stored with the readout constants, trimmed on the typical schematic.
-
-    The error is a difference of two readings of one die with one alpha, and the die's own
-    trim would change it by less than the spread of alpha itself.
-    """
-    table = design.constants() if table is None else table
-    try:
-        alpha = float(table["alpha"])
-    except (KeyError, TypeError, ValueError):
-        raise common.BenchError("the readout constants hold no alpha; run `make constants`") from None
-    if not math.isfinite(alpha) or alpha <= 0:
-        raise common.BenchError(f"stored alpha {alpha} is unusable")
-    return alpha
-
-
 def value(values, label):
     if label not in values:
         raise common.BenchError(f"{label} is missing from the log")
     return values[label]
 
 
-def evaluate(values, p, vdd, phases, constants, alpha):
-    """Result of one die from the labelled values of its run."""
+def evaluate(values, p, vdd, temp, phases, constants):
+    """Result of one die from the labelled values of its run.
+
+    The DC and the sampled readings both use the die's own trimmed alpha (DR-30).
+    """
     ranked = [value(values, f"ranked_{k}") for k in range(p + 1)]
     rotation = weakest(ranked)
     if value(values, "weakest") != rotation:
@@ -219,30 +211,32 @@ def evaluate(values, p, vdd, phases, constants, alpha):
         if abs(start - dc_level) > START_TOLERANCE:
             raise common.BenchError(f"the transient starts VBE{branch} at {start:.9g} V, "
                                     f"{abs(start - dc_level) * 1e6:.3g} uV from its DC point")
-    dc = common.single_die(dc_vbe1, dc_vbe2)
+    shortfalls = [(value(values, f"shortfall1_{n}"), value(values, f"shortfall2_{n}")) for n in range(phases)]
 
-    sampled = [common.single_die(dc_vbe1 - value(values, f"shortfall1_{n}"), dc_vbe2 - value(values, f"shortfall2_{n}"))
-               for n in range(phases)]
+    try:
+        if units[rotation] <= 0:
+            raise readout.OutOfRange(f"unit {rotation} carries {units[rotation]:.3g} A")
+        alpha = readout.trim(readout.dem_average(common.split(values, "trim_"), p), constants)
+        dc = common.single_die(dc_vbe1, dc_vbe2)
+        sampled = [common.single_die(dc_vbe1 - short1, dc_vbe2 - short2) for short1, short2 in shortfalls]
+    except readout.OutOfRange as error:
+        raise common.no_reading(temp, str(error)) from None
     reference = readout.reading(dc, alpha, constants)
     errors = [readout.reading(each, alpha, constants) - reference for each in sampled]
-    return Result(rotation, units[rotation], ranked, dc, sampled, errors, worst(errors))
+    return Result(rotation, units[rotation], ranked, alpha, dc, sampled, errors, worst(errors))
 
 
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 
-def run(setup, phase=PHASE, period=PERIOD, phases=PHASES, constants=None, alpha=None):
-    """One die on its weakest rotation, sampled by the ADC for phases of the given length.
-
-    Both readings of a phase use the stored typical alpha, not the die's own trim.
-    """
+def run(setup, phase=PHASE, period=PERIOD, phases=PHASES, constants=None):
+    """One die on its weakest rotation, sampled by the ADC for phases of the given length."""
     check_timing(phase, period, phases)
     constants = readout.load_constants() if constants is None else constants
-    alpha = typical_alpha() if alpha is None else alpha
-    control = pick_lines(setup) + transient_lines(phase, period, phases)
+    control = trim_lines(setup) + pick_lines(setup) + transient_lines(phase, period, phases)
     values = common.simulate_lines(setup, testbench(setup, phase, period), control, "sampled_load")
-    return evaluate(values, setup.sizing["p"], setup.vdd, phases, constants, alpha)
+    return evaluate(values, setup.sizing["p"], setup.vdd, setup.temp, phases, constants)
 
 
 def measure(setup):

@@ -31,7 +31,11 @@ class Waveform:
 
 @dataclass
 class Settling:
-    """One transient with its DC target and the time it takes to stay within the band."""
+    """One transient with its DC target and the time it takes to stay within the band.
+
+    A reference that never reaches its DC reading or supply current gets the whole window as
+    its time, with the reason in failure.
+    """
     time_us:        float
     target_c:       float
     last_c:         float
@@ -39,6 +43,11 @@ class Settling:
     last_supply_ua: float
     waveform:       Waveform
     readings:       numpy.ndarray
+    failure:        str = None
+
+
+class NotSettled(Exception):
+    """The transient ran, but the front end did not reach its DC reading or supply current."""
 
 
 # ---------------------------------------------------------------------------
@@ -121,7 +130,7 @@ def settling_time(time, reading, target, band=BAND_C):
     """Time of the first point after the last one outside the band; NaN counts as outside."""
     inside = numpy.abs(reading - target) <= band
     if not inside[-1]:
-        raise common.BenchError(f"the last reading is {reading[-1] - target:+.4g} C from the DC reading")
+        raise NotSettled(f"the last reading is {reading[-1] - target:+.4g} C from the DC reading")
     outside = numpy.flatnonzero(~inside)
     if outside.size == 0:
         return float(time[0])
@@ -130,11 +139,13 @@ def settling_time(time, reading, target, band=BAND_C):
 
 def check_supply(dc_ua, last_ua, band=SUPPLY_BAND):
     """The supply current at the end of the window must lie within the band of its DC value."""
-    if not (math.isfinite(dc_ua) and math.isfinite(last_ua)) or dc_ua <= 0:
-        raise common.BenchError(f"supply current {dc_ua!r} uA at DC is unusable")
+    if not (math.isfinite(dc_ua) and math.isfinite(last_ua)):
+        raise common.BenchError(f"supply current {dc_ua!r} uA at DC or {last_ua!r} uA at the end is not a number")
+    if dc_ua <= 0:
+        raise NotSettled(f"the front end draws {dc_ua:.4g} uA at DC")
     if abs(last_ua / dc_ua - 1) > band:
-        raise common.BenchError(f"supply current ends at {last_ua:.4g} uA against {dc_ua:.4g} uA at DC; "
-                                "the reference has not started")
+        raise NotSettled(f"supply current ends at {last_ua:.4g} uA against {dc_ua:.4g} uA at DC; "
+                         "the reference has not started")
 
 
 def run(setup, constants=None):
@@ -143,26 +154,38 @@ def run(setup, constants=None):
     if path.exists():
         path.unlink()
     values = common.simulate_lines(setup, testbench(setup), control(setup), "settling")
-
-    p = setup.sizing["p"]
-    alpha = readout.trim(readout.dem_average(common.split(values, "trim_"), p), constants)
+    waveform = read_waveform(path)
+    last_supply = -waveform.idd[-1] * 1e6
     try:
-        dc = common.single_die(values["dc_vbe1"], values["dc_vbe2"])
         dc_supply = -values["dc_idd"] * 1e6
+        dc_values = values["dc_vbe1"], values["dc_vbe2"]
     except KeyError as error:
         raise common.BenchError(f"{error.args[0]} is missing") from None
-    target = readout.reading(dc, alpha, constants)
 
-    waveform = read_waveform(path)
+    p = setup.sizing["p"]
+    nothing = numpy.full(len(waveform.time), numpy.nan)
+    try:
+        alpha = readout.trim(readout.dem_average(common.split(values, "trim_"), p), constants)
+        target = readout.reading(common.single_die(*dc_values), alpha, constants)
+    except readout.OutOfRange as error:
+        return Settling(WINDOW * 1e6, math.nan, math.nan, dc_supply, last_supply, waveform, nothing,
+                        f"the die gives no DC reading: {error}")
+
     reading = readings(waveform, alpha, constants)
-    last_supply = -waveform.idd[-1] * 1e6
-    check_supply(dc_supply, last_supply)
-    time = settling_time(waveform.time, reading, target)
+    try:
+        check_supply(dc_supply, last_supply)
+        time = settling_time(waveform.time, reading, target)
+    except NotSettled as error:
+        return Settling(WINDOW * 1e6, target, float(reading[-1]), dc_supply, last_supply, waveform, reading,
+                        f"{error}, so the whole {WINDOW * 1e6:g} us window is the figure")
     return Settling(time * 1e6, target, float(reading[-1]), dc_supply, last_supply, waveform, reading)
 
 
 def measure(setup):
-    return run(setup).time_us
+    result = run(setup)
+    if result.failure:
+        raise common.CircuitFailure(result.time_us, result.failure)
+    return result.time_us
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from wimtherm.benches import common
 FIGURE             = "shift_c"
 VDD_LOW            = 1.08
 VDD_HIGH           = 1.32
-UNIT_CHANGE_BUDGET = 0.08
+UNIT_CHANGE_BUDGET = 0.06
 
 
 def dies(setup, temps):
@@ -59,14 +59,17 @@ def worst(shift_by_vdd):
     return common.largest_magnitude(shift_by_vdd[vdd] for vdd in (VDD_LOW, VDD_HIGH))
 
 
-def unit_change(low, high):
-    """Relative change of the unit currents from VDD_LOW to VDD_HIGH, largest in magnitude."""
-    low, high = common.finite(low), common.finite(high)
-    if len(low) != len(high):
-        raise common.BenchError(f"{len(low)} units at {VDD_LOW} V against {len(high)} at {VDD_HIGH} V")
-    if any(value <= 0 for value in low):
-        raise common.BenchError("a unit carries no current at the low supply")
-    return common.largest_magnitude(after / before - 1 for before, after in zip(low, high))
+def unit_change(reference, other):
+    """Relative change of the unit currents from the reference supply to another, largest in magnitude.
+
+    The budget (DR-33) holds from 1.20 V to either end of the supply range.
+    """
+    reference, other = common.finite(reference), common.finite(other)
+    if len(reference) != len(other):
+        raise common.BenchError(f"{len(reference)} units at the reference supply against {len(other)}")
+    if any(value <= 0 for value in reference):
+        raise common.BenchError("a unit carries no current at the reference supply")
+    return common.largest_magnitude(after / before - 1 for before, after in zip(reference, other))
 
 
 def shift_table(setup, temps=None, constants=None):
@@ -78,7 +81,10 @@ def shift_table(setup, temps=None, constants=None):
 
 
 def measure(setup):
-    return worst(shift_table(setup)[setup.temp])
+    try:
+        return worst(shift_table(setup)[setup.temp])
+    except readout.OutOfRange as error:
+        raise common.no_reading(setup.temp, str(error)) from None
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 # bias_generator.py   cascoded self-biased reference with start-up and enable
 # ---------------------------------------------------------------------------
 
-from wimtherm.cells.devices import mos, rppd, subckt
+from wimtherm.cells.devices import mos, rppd, stack, subckt
 
 NAME  = "bias_generator"
 PORTS = ["VDD", "VSS", "EN", "VP", "VPC"]
@@ -59,7 +59,8 @@ def netlist(sizing):
         mos("n4", "VPC", "VN", "FOOT", "VSS", "n", diode["w"], diode["l"]),
 
         "* start-up: ST is high until VN rises, and pulls VP and VPC down",
-        mos("startup_pullup", "ST", "ENB", "VDD", "VDD", "p", startup["pullup_w"], startup["pullup_l"]),
+        *stack("startup_pullup", "ST", "ENB", "VDD", "VDD", "p", startup["pullup_w"], startup["pullup_l"],
+               startup["pullup_stack"]),
         mos("startup_sense", "ST", "VN", "VSS", "VSS", "n", startup["sense_w"], startup["sense_l"]),
         mos("startup", "VP", "ST", "FOOT", "VSS", "n", startup["kick_w"], startup["kick_l"]),
         mos("startup_cascode", "VPC", "ST", "FOOT", "VSS", "n", startup["kick_w"], startup["kick_l"]),

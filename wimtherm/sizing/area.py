@@ -197,6 +197,8 @@ def device_box(model, parameters):
     box = cell.bbox()
     if box.empty():
         raise AreaError(f"PCell {name} drew nothing for {kind_name(model, parameters)}")
+    if name in ("nmos", "pmos"):
+        kit.check_contacts(cell, kind_name(model, parameters))
     return box.width(), box.height()
 
 

@@ -6,9 +6,8 @@ import copy
 import math
 from dataclasses import dataclass
 
-MIN_W = 0.15
-MIN_L = 0.13
-MAX_DIMENSION = 20.0
+from wimtherm.cells import devices
+
 GRID = 0.005
 
 
@@ -19,12 +18,12 @@ class Range:
     log:  bool = True
 
 
-# architecture ranges; the unit current starts at 150 nA (DR-26)
+# model ranges (DR-34); the unit current starts at 150 nA (DR-26)
 RANGES = {
-    "unit_w":       Range(MIN_W, MAX_DIMENSION),
-    "unit_l":       Range(MIN_L, MAX_DIMENSION),
+    "unit_w":       Range(devices.MIN_W, devices.MAX_W),
+    "unit_l":       Range(devices.MIN_L, devices.MAX_L),
     "unit_current": Range(150e-9, 1e-6),
-    "diode_l":      Range(MIN_L, MAX_DIMENSION),
+    "diode_l":      Range(devices.MIN_L, devices.MAX_L),
 }
 P_RANGE = (3, 15)
 M_CHOICES = (2, 4)
@@ -33,6 +32,18 @@ M_CHOICES = (2, 4)
 def snap(value):
     """A dimension on the 5 nm manufacturing grid, in um."""
     return round(round(value / GRID) * GRID, 3)
+
+
+def snap_width(value):
+    """A width on the 5 nm grid, or on 10 nm under 0.3 um where the PCell needs it (DR-29).
+
+    A width halfway between two 10 nm steps goes to the wider one, which has the larger gate.
+    """
+    width = snap(value)
+    if width < devices.NARROW_W and not devices.on_grid(width, devices.NARROW_GRID):
+        steps = math.floor(value / devices.NARROW_GRID + 0.5 + 1e-6)
+        width = round(steps * devices.NARROW_GRID, 3)
+    return max(width, devices.MIN_W)
 
 
 def suggest(trial):
@@ -68,7 +79,7 @@ def sizing(base, parameters):
     result = copy.deepcopy(base)
     result["p"] = int(parameters["p"])
     result["m"] = int(parameters["m"])
-    result["unit"] = {"w": snap(parameters["unit_w"]), "l": snap(parameters["unit_l"])}
+    result["unit"] = {"w": snap_width(parameters["unit_w"]), "l": snap(parameters["unit_l"])}
     result["nmos_diode"] = dict(result["nmos_diode"], l=snap(parameters["diode_l"]))
     return result
 

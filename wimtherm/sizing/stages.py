@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from wimtherm import constants as fitting
-from wimtherm import design, readout
+from wimtherm import design, kit, readout
 from wimtherm.benches import accuracy, common, sampled_load, settling, supply, vdd_shift
 from wimtherm.sizing import area, space
 
@@ -130,7 +130,10 @@ def tune_resistor(sizing, target, folder):
 # ---------------------------------------------------------------------------
 
 def stage_area(evaluation, best_area=None):
-    figure = area.area_um2(evaluation.sizing)
+    try:
+        figure = area.area_um2(evaluation.sizing)
+    except kit.NoContact as error:
+        raise Infeasible("area", str(error)) from None
     evaluation.figures["area_um2"] = figure
     if best_area is not None and figure >= best_area:
         raise Infeasible("area", f"{figure:.0f} um2 cannot beat the best feasible {best_area:.0f} um2")
@@ -194,7 +197,7 @@ def stage_transients(evaluation):
     time = settling.run(common.own_setup("ss", folder / "settling", sizing=evaluation.sizing),
                         evaluation.constants).time_us
     sampled = sampled_load.run(common.own_setup("ss", folder / "sampled", sizing=evaluation.sizing),
-                               constants=evaluation.constants, alpha=evaluation.alpha).error_c
+                               constants=evaluation.constants).error_c
     nominal, sigma, weakest = weakest_unit(evaluation.sizing, folder / "units")
     evaluation.figures["transients"] = {"time_us": time, "sampled_error_c": sampled,
                                         "unit_na": nominal * 1e9, "unit_sigma": sigma,
@@ -232,5 +235,9 @@ def evaluate(evaluation, best_area=None, samples=SAMPLES, on_stage=None):
         evaluation.reached = name
         if on_stage is not None:
             on_stage(name)
-        step()
+        try:
+            step()
+        except (common.CircuitFailure, readout.OutOfRange) as failure:
+            # the circuit of this trial does not work, which prunes it like a missed figure
+            raise Infeasible(name, f"the circuit does not work: {failure}") from None
     return evaluation

@@ -100,8 +100,10 @@ guard_ring and guard_ring_pair, which signoff cannot compare because their schem
 hold no device.
 
 The readout (wimtherm/readout.py) turns the VBE1 and VBE2 of the p+1 rotations of one die
-into a reading T = A mu + B, after a closed-form alpha trim at 35 C and 1.20 V. The
-constants A and B are fitted by `make constants` on the typical schematic from 20 C to
+into a reading T = A mu + B. alpha is trimmed in closed form at 35 C and 1.20 V and then
+rounded to the stored trim code, an unsigned 16-bit number in steps of 1/1024 (codes 1 to
+65535). The rounding leaves each die an error of its own at the trim point, under 0.01 C.
+The constants A and B are fitted by `make constants` on the typical schematic from 20 C to
 50 C and written into the generated part of design/sizing.toml together with a digest of
 the sizing, and the readout refuses constants of another sizing. The sizing study writes
 the sizing and its constants together (section 5). After a hand change of the sizing or of
@@ -120,10 +122,23 @@ given, runs ngspice once through wimtherm/spice/runner.py and prints one figure.
 | powerdown | leakage_na | current from VDD with EN low                                                                           |
 | dvbe      | error_pct  | dVBE averaged over the rotations against (kT/q)ln(p)                                                   |
 
-The settling bench exits non-zero when the last reading lies more than 0.1 C from the DC
-reading of the same die or the last supply current more than 2 % from its DC value, so a
-reference that never starts fails. Its transient uses gear integration, because the
-trapezoidal rule stopped with a NaN on the thermal node of the npn13G2 at ss.
+A bench exits non-zero only when the simulation fails: an error in the log, a missing,
+garbled or non-finite value, or a value of 1e30 or more, which is ngspice's mark of a
+failed computation. A circuit that simulates but does not work prints a figure that fails
+its row and says why on stderr, because signoff counts a non-zero exit as a crash and not
+as a caught fault. The failing figures are listed below.
+
+| bench                            | circuit that does not work                                | figure printed                   |
+|----------------------------------|-----------------------------------------------------------|----------------------------------|
+| accuracy, vdd_shift, sampled_load | a VBE outside 0.3 V to 0.9 V, no dVBE, a trim code out of range, a dead held unit | the reading taken as -273.15 C, so the error is -(273.15 + T) C |
+| settling                         | last reading more than 0.1 C or last supply current more than 2 % from DC | the whole 60 us window |
+| dvbe                             | no dVBE                                                   | -100 %                           |
+| powerdown                        | current flowing into VDD                                  | that current, negative           |
+
+The settling and sampled_load benches hold one rotation and compare it with its own DC
+values, read with the die's own trimmed alpha. The settling transient uses gear
+integration, because the trapezoidal rule stopped with a NaN on the thermal node of the
+npn13G2 at ss.
 
 The runner prints every value through an ngspice vector and `print` with twelve digits,
 because `echo` keeps six (1 uV on a VBE, about 0.003 C in a reading).
@@ -138,7 +153,7 @@ below in order and is pruned at the first one it fails.
 
 | stage       | what runs                                                                                          |
 |-------------|----------------------------------------------------------------------------------------------------|
-| area        | resistor tuning and the area estimate of wimtherm/sizing/area.py; pruned unless it beats the best |
+| area        | resistor tuning and the area estimate of wimtherm/sizing/area.py; pruned unless it beats the best, or where a drawn MOS PCell has no contact on its source or drain |
 | corners     | A and B fitted on the typical schematic, then accuracy, supply and vdd_shift at tt, ss and ff     |
 | transients  | settling and sampled_load at ss, 20 C, and the weakest ss unit times 1 - 3 sigma against 165 nA   |
 | monte_carlo | 30 samples at tt, accuracy at 20 C and 50 C and supply at 50 C, each sample in its own processes   |
@@ -146,7 +161,17 @@ below in order and is pruned at the first one it fails.
 The corner stage runs accuracy and supply at 20 C and 50 C and vdd_shift at 50 C only,
 because those ends of the range gave the worst figures in every signoff run so far. The
 chosen sizing is judged by the whole sign-off afterwards. A trial whose bench output is
-missing or garbled fails and never counts as feasible.
+missing or garbled fails and never counts as feasible, and one whose circuit does not work
+is pruned at that stage.
+
+Every MOS lies inside the range of the sg13_lv models, W 0.15 um to 10 um and L 0.13 um to
+10 um per finger, and a width under 0.3 um is a multiple of 10 nm, because the kit's PCell
+draws no contacts otherwise. The netlist writer (wimtherm/cells/devices.py) refuses any
+other device, the study's ranges end at 10 um and its widths under 0.3 um step by 10 nm. A
+longer device is a series stack, as the start-up pull-up is (startup.pullup_stack).
+`python -m wimtherm.sizing.legal` brings a written point inside these rules and lists
+every change, with its reason, in the header of the sizing file. The record of the study
+then keeps the study's own point.
 
 The area estimate grows the bounding box of every device's PCell by 0.9 um on each side
 (half of NW.b1), adds the drawn npn_array, and packs the boxes into shelves, tallest
