@@ -59,7 +59,9 @@ def drawn_area(layout, kind):
     parameters = dict(field.split("=") for field in fields)
     cell = kit.pcell(layout, PCELL_NAMES.get(model, model), **parameters)
     box = cell.dbbox()
-    halo = 2 * area.HALO * kit.DBU
+
+    # half of NW.b1 (1.8 um) on each side
+    halo = 2 * 0.9
     return (box.width() + halo) * (box.height() + halo)
 
 

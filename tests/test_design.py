@@ -36,10 +36,6 @@ def copy(tmp_path):
 # Sizing
 # ---------------------------------------------------------------------------
 
-def test_sizing_of_the_project_reads():
-    assert design.sizing()["p"] >= 1
-
-
 def test_missing_sizing_file(tmp_path):
     with pytest.raises(design.DesignError):
         design.sizing(tmp_path / "nosuch.toml")

@@ -2,15 +2,24 @@
 # test_matching.py   tests of the matching check
 # ---------------------------------------------------------------------------
 
+import klayout.db as db
 import pytest
 
-from tests.cases import layouts
+from tests.cases import layouts, matching_survivors
+from wimtherm import kit
 from wimtherm.cells import npn_array
 from wimtherm.checks import matching
 
 
 def judge(tmp_path, layout, name="case.gds"):
     return matching.check(layouts.write(layout, tmp_path / name))
+
+
+def pair_cut(index, side):
+    layout, cell = layouts.ring_pair()
+    inner = layouts.pair_inners(cell)[index]
+    layouts.cut_ring(cell, layouts.ring_slit(inner, side))
+    return layout
 
 
 # ---------------------------------------------------------------------------
@@ -37,6 +46,12 @@ def test_centroid_against_hand_calculation(tmp_path, m, columns):
 
 def test_drawn_guard_ring_passes(tmp_path):
     result = judge(tmp_path, layouts.ring()[0])
+    assert result.passed, result.faults
+    assert result.figures["ring_net"] == "VSS"
+
+
+def test_drawn_guard_ring_pair_passes(tmp_path):
+    result = judge(tmp_path, layouts.ring_pair()[0])
     assert result.passed, result.faults
     assert result.figures["ring_net"] == "VSS"
 
@@ -116,22 +131,59 @@ def test_moved_q2_is_named_without_extra_dummy_positions(tmp_path, dx, dy):
     assert not any("dummy position" in fault for fault in faults)
 
 
-# A top-row dummy keeps its tie to VSS when moved sideways or up.
-@pytest.mark.parametrize("dx, dy", [(200, 0), (-200, 0), (0, 200), (200, 150), (150, 200)])
-def test_dummy_at_grid_tolerance_passes(tmp_path, dx, dy):
+# A top-row dummy keeps every Metal1 tie when moved sideways.
+@pytest.mark.parametrize("dx", [200, -200])
+def test_dummy_at_grid_tolerance_passes(tmp_path, dx):
     layout, cell = layouts.array(2)
-    layouts.move_device(cell, 1, 3, dx, dy)
+    layouts.move_device(cell, 1, 3, dx, 0)
     result = judge(tmp_path, layout)
     assert result.passed, result.faults
 
 
-@pytest.mark.parametrize("dx, dy", [(201, 0), (-201, 0), (0, 201), (201, 150), (150, 201)])
-def test_dummy_just_past_grid_tolerance_fails(tmp_path, dx, dy):
+@pytest.mark.parametrize("dx", [201, -201])
+def test_dummy_just_past_grid_tolerance_fails(tmp_path, dx):
     layout, cell = layouts.array(2)
-    layouts.move_device(cell, 1, 3, dx, dy)
+    layouts.move_device(cell, 1, 3, dx, 0)
     x, y = npn_array.origin(1, 3)
     assert judge(tmp_path, layout).faults == [
-        f"dummy at {x + dx},{y + dy} dbu is {dx},{dy} dbu off its grid position {x},{y} dbu (tolerance 200 dbu)"]
+        f"dummy at {x + dx},{y} dbu is {dx},0 dbu off its grid position {x},{y} dbu (tolerance 200 dbu)"]
+
+
+# The ties are drawn in the array cell, so a dummy moved up leaves them behind.
+def test_dummy_moved_up_loses_its_base_and_emitter_ties(tmp_path):
+    layout, cell = layouts.array(2)
+    layouts.move_device(cell, 1, 3, 0, 200)
+    x, y = npn_array.origin(1, 3)
+    assert judge(tmp_path, layout).faults == [
+        f"dummy at {x},{y + 200} dbu has its base and emitter on an unnamed net instead of VSS"]
+
+
+# Both Q2 devices of m = 2 move by opposite amounts, so the Q2 centroid stays put.
+def move_q2_apart(cell, dx, dy):
+    layouts.move_device(cell, 2, 1, dx, dy)
+    layouts.move_device(cell, 1, 2, -dx, -dy)
+
+
+# The diagonal cases lie 250 dbu and more from the grid position, past a distance limit.
+@pytest.mark.parametrize("dx, dy", [(200, 0), (-200, 0), (0, 200), (0, -200), (200, 150), (150, 200),
+                                    (200, 200), (-200, -200)])
+def test_grid_tolerance_per_axis_passes(tmp_path, dx, dy):
+    layout, cell = layouts.array(2)
+    move_q2_apart(cell, dx, dy)
+    result = judge(tmp_path, layout)
+    assert result.passed, result.faults
+
+
+@pytest.mark.parametrize("dx, dy", [(201, 0), (-201, 0), (0, 201), (0, -201), (201, 150), (150, 201)])
+def test_grid_tolerance_just_past_on_either_axis_fails(tmp_path, dx, dy):
+    layout, cell = layouts.array(2)
+    move_q2_apart(cell, dx, dy)
+    faults = []
+    for (column, row), sign in [((2, 1), 1), ((1, 2), -1)]:
+        x, y = npn_array.origin(column, row)
+        faults.append(f"Q2 device at {x + sign * dx},{y + sign * dy} dbu is {sign * dx},{sign * dy} dbu "
+                      f"off its grid position {x},{y} dbu (tolerance 200 dbu)")
+    assert judge(tmp_path, layout).faults == faults
 
 
 # ---------------------------------------------------------------------------
@@ -182,6 +234,65 @@ def test_dummies_on_named_net_say_which(tmp_path):
     assert not any("holds no device" in fault for fault in faults)
 
 
+@pytest.mark.parametrize("m", [2, 4])
+@pytest.mark.parametrize("kind", list(matching_survivors.KINDS))
+def test_dummy_with_one_tie_removed_names_dummy_and_terminal(tmp_path, m, kind):
+    layout, _, (x, y), terminals = matching_survivors.build(m, kind)
+    assert judge(tmp_path, layout).faults == [
+        f"dummy at {x},{y} dbu has its {' and '.join(terminals)} on an unnamed net instead of VSS"]
+
+
+# ---------------------------------------------------------------------------
+# Terminals and shorts
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("m", [2, 4])
+def test_drawn_terminals_are_on_their_nets(tmp_path, m):
+    layout, top = matching.read(layouts.write(layouts.array(m)[0], tmp_path / "case.gds"))
+    found = matching.devices(layout, top, matching.Nets(layout, top))
+    roles, _, _ = npn_array.grid(m)
+    expected = {npn_array.origin(*position): {1: "Q1", 2: "Q2", "D": "dummy"}[role]
+                for position, role in roles.items()}
+    assert len(found) == len(expected)
+    for device in found:
+        group = expected[(device.x, device.y)]
+        assert device.nets == matching.GROUP_NETS[group]
+        assert device.group == group
+
+
+def test_base_on_wrong_net_names_the_base(tmp_path):
+    layout, cell = layouts.array(2)
+    layouts.relabel(cell, "Metal3", "B1", "B9")
+    faults = judge(tmp_path, layout).faults
+    for column, row in [(1, 1), (2, 2)]:
+        x, y = npn_array.origin(column, row)
+        assert f"Q1 device at {x},{y} dbu has its base on net 'B9' instead of B1" in faults
+    assert len(faults) == 2
+
+
+# Moved up by 800 dbu, the emitter Metal2 of a Q1 device lands on the C1 track.
+@pytest.mark.parametrize("m", [2, 4])
+def test_emitter_on_collector_track_is_a_short(tmp_path, m):
+    layout, cell = layouts.array(m)
+    layouts.move_device(cell, 1, 1, 0, 800)
+    result = judge(tmp_path, layout)
+    x, y = npn_array.origin(1, 1)
+    assert result.faults[0] == "short between port nets C1 and E"
+    assert f"Q1 device at {x},{y + 800} dbu has its base on an unnamed net instead of B1" in result.faults
+    assert not any("'C1,E'" in fault for fault in result.faults)
+    assert result.figures["q1_devices"] == m
+
+
+@pytest.mark.parametrize("nets, group", [
+    ({"C": "C1,VSS", "B": "B1", "E": "E"}, "Q1"),
+    ({"C": "C1,VSS", "B": "C1,VSS", "E": "C1,VSS"}, "dummy"),
+    ({"C": "C1,C2", "B": "", "E": "E"}, None),
+    ({"C": "", "B": "B1", "E": "E"}, None),
+])
+def test_group_follows_most_terminals_on_a_shorted_collector(nets, group):
+    assert matching.Device(0, 0, nets).group == group
+
+
 # ---------------------------------------------------------------------------
 # Guard ring
 # ---------------------------------------------------------------------------
@@ -190,7 +301,43 @@ def test_ring_with_one_unit_gap_in_metal1_fails(tmp_path):
     layout, cell = layouts.array(2)
     layouts.cut(cell, "Metal1", layouts.left_ring_slit(npn_array.PITCH_Y + 3000))
     result = judge(tmp_path, layout)
-    assert any("guard ring is not closed" in fault for fault in result.faults)
+    assert "guard ring is not closed: cut on the left side" in result.faults
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_ring_cut_names_the_side(tmp_path, side):
+    layout, cell = layouts.ring()
+    layouts.cut_ring(cell, layouts.ring_slit(layouts.g.box(0, 0, 10000, 10000), side))
+    assert judge(tmp_path, layout).faults == [f"guard ring is not closed: cut on the {side} side"]
+
+
+@pytest.mark.parametrize("index, side", [(0, "left"), (0, "top"), (1, "right"), (1, "bottom")])
+def test_pair_with_one_ring_cut_names_ring_and_side(tmp_path, index, side):
+    ring = ["ring 0 (left)", "ring 1 (right)"][index]
+    faults = judge(tmp_path, pair_cut(index, side), "guard_ring_pair.gds").faults
+    assert faults == [f"guard ring is not closed: {ring} is cut on the {side} side"]
+
+
+def test_pair_with_shared_side_cut_fails(tmp_path):
+    faults = judge(tmp_path, pair_cut(0, "right"), "guard_ring_pair.gds").faults
+    assert faults == ["guard ring is not closed: the side shared by rings 0 (left) and 1 (right) is cut or missing"]
+
+
+def test_pair_with_one_ring_fails(tmp_path):
+    layout, cell = layouts.ring_pair()
+    next(cell.each_inst()).delete()
+    faults = judge(tmp_path, layout).faults
+    assert "guard ring is not closed: the side shared by rings 0 (left) and 1 (right) is cut or missing" in faults
+
+
+@pytest.mark.parametrize("column, row, dx, dy", [(0, 1, -2700, 0), (3, 2, 2700, 0), (1, 0, 0, -2700)])
+def test_dummy_moved_out_of_the_ring_is_named(tmp_path, column, row, dx, dy):
+    layout, cell = layouts.array(2)
+    layouts.move_device(cell, column, row, dx, dy)
+    x, y = npn_array.origin(column, row)
+    faults = judge(tmp_path, layout).faults
+    assert [fault for fault in faults if "guard ring" in fault] == [
+        f"dummy at {x + dx},{y + dy} dbu lies outside the guard ring"]
 
 
 def test_ring_with_one_unit_gap_in_activ_fails(tmp_path):
@@ -224,6 +371,23 @@ def test_removed_ring_fails(tmp_path):
     assert any("guard ring is not closed" in fault for fault in result.faults)
 
 
+@pytest.mark.parametrize("make", [layouts.ring, layouts.ring_pair])
+def test_ring_cell_without_ring_fails(tmp_path, make):
+    layout, cell = make()
+    cell.flatten(True)
+    for name in layouts.RING_LAYERS:
+        layouts.cut(cell, name, cell.bbox())
+    assert judge(tmp_path, layout).faults == ["guard ring is not closed: no ring of Activ, pSD and Metal1 is drawn"]
+
+
+def test_ring_cell_with_a_device_fails(tmp_path):
+    layout, cell = layouts.ring()
+    device = kit.pcell(layout, "npn13G2", **npn_array.DEVICE)
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans(5000, 5000)))
+    faults = judge(tmp_path, layout).faults
+    assert faults == ["guard_ring holds 1 npn13G2 emitter window, where its schematic holds no device"]
+
+
 # ---------------------------------------------------------------------------
 # Inputs that can't be judged
 # ---------------------------------------------------------------------------
@@ -252,6 +416,58 @@ def test_empty_gds_fails(tmp_path, capsys):
     path = tmp_path / "empty.gds"
     path.write_bytes(b"")
     assert matching.main([str(path)]) == 1
+
+
+def test_array_without_devices_fails(tmp_path, capsys):
+    layout, cell = layouts.array(2)
+    for instance in list(cell.each_inst()):
+        instance.delete()
+    path = layouts.write(layout, tmp_path / "case.gds")
+    assert matching.main([str(path)]) == 1
+    assert "npn_array_m2: nothing on layer EmWind" in capsys.readouterr().out
+
+
+def test_array_without_terminal_labels_fails(tmp_path, capsys):
+    path = layouts.write(layouts.array(2)[0], tmp_path / "case.gds")
+    layouts.drop_layer(path, "TEXT")
+    assert matching.main([str(path)]) == 1
+    assert "npn_array_m2: nothing on layer TEXT" in capsys.readouterr().out
+
+
+def test_device_without_base_label_fails():
+    labels = [db.Text("C", db.Trans(0, 1130)), db.Text("E", db.Trans(0, -7))]
+    with pytest.raises(matching.MatchingError, match="0 base labels"):
+        matching.terminal_labels(db.Point(0, 0), labels)
+
+
+def labels_with_collector_at(*positions):
+    collectors = [db.Text("C", db.Trans(x, y)) for x, y in positions]
+    return collectors + [db.Text("B", db.Trans(0, -1140)), db.Text("E", db.Trans(0, -7))]
+
+
+@pytest.mark.parametrize("x, y", [(1000, 1000), (-1000, -1000)])
+def test_terminal_label_at_search_limit_is_found(x, y):
+    found = matching.terminal_labels(db.Point(0, 0), labels_with_collector_at((x, y)))
+    assert found["C"] == db.Point(x, y)
+
+
+@pytest.mark.parametrize("x, y", [(1000, 1001), (-1001, 1000)])
+def test_terminal_label_just_past_search_limit_fails(x, y):
+    with pytest.raises(matching.MatchingError, match="0 collector labels"):
+        matching.terminal_labels(db.Point(0, 0), labels_with_collector_at((x, y)))
+
+
+def test_two_collector_labels_fail():
+    with pytest.raises(matching.MatchingError, match="2 collector labels"):
+        matching.terminal_labels(db.Point(0, 0), labels_with_collector_at((0, 1130), (0, 1500)))
+
+
+def test_cell_without_a_rule_fails(tmp_path, capsys):
+    layout, cell = layouts.ring()
+    cell.name = "unit_mirror"
+    path = layouts.write(layout, tmp_path / "case.gds")
+    assert matching.main([str(path)]) == 1
+    assert "unit_mirror: no matching rule" in capsys.readouterr().out
 
 
 def test_unknown_collector_net_fails(tmp_path):

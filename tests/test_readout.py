@@ -128,6 +128,24 @@ def test_dvbe_below_zero_is_refused():
         readout.dem_average(printed(3, vbe1=0.654, vbe2=0.600), 3)
 
 
+def test_dvbe_sign_edge():
+    assert readout.dem_average(printed(3, vbe1=0.600, vbe2=0.600001), 3).dvbe == pytest.approx(1e-6)
+    with pytest.raises(readout.OutOfRange):
+        readout.dem_average(printed(3, vbe1=0.600, vbe2=0.600), 3)
+
+
+@pytest.mark.parametrize("target, refused", [(0.99, False), (1.01, True), (0.01, False), (-0.01, True)])
+def test_trim_target_edge(target, refused):
+    # T = 100 mu + B reads 35 C at mu = target
+    constants = readout.Constants(a=100.0, b=35.0 - 100.0 * target, sizing_digest="hand")
+    die = readout.Die(0.6, 0.05)
+    if refused:
+        with pytest.raises(readout.ReadoutError, match="trim target"):
+            readout.exact_alpha(die, constants)
+    else:
+        assert readout.exact_alpha(die, constants) == pytest.approx(target * 0.6 / (0.05 * (1 - target)))
+
+
 # ---------------------------------------------------------------------------
 # Limits
 # ---------------------------------------------------------------------------
@@ -160,7 +178,11 @@ def test_readout_limits_pass(p, case):
     PASSING[case](values, p)
     assert len(values) == 2 * (p + 1)
     die = readout.dem_average(values, p)
-    assert die.dvbe > 0
+
+    # one rotation changed from 0.600 V / 0.654 V, the other p as they were
+    vbe1, vbe2 = {"all values": (0.600, 0.654), "0.300 V": (0.300, 0.654), "0.900 V": (0.600, 0.900)}[case]
+    assert die.vbe == pytest.approx((vbe1 + p * 0.600) / (p + 1), abs=1e-12)
+    assert die.dvbe == pytest.approx((vbe2 - vbe1 + p * 0.054) / (p + 1), abs=1e-12)
 
 
 # finite values that the simulation gave, which the circuit put outside the readout's range

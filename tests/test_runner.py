@@ -126,3 +126,53 @@ def test_run_of_a_divider(tmp_path):
 def test_run_that_quits_early_is_truncated(tmp_path):
     with pytest.raises(runner.SimulationError, match="truncated"):
         runner.run(divider(control_end=["quit"]), tmp_path, "quits")
+
+
+# ---------------------------------------------------------------------------
+# Fake ngspice: exit code, missing log, hung run
+# ---------------------------------------------------------------------------
+
+GOOD_LOG = "\n".join(GOOD) + "\n"
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    """An ngspice on PATH that runs the shell body with the log file as $LOG."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / runner.NGSPICE
+    script.write_text("#!/bin/sh\n"
+                      "# the log follows -o\n"
+                      'while [ "$#" -gt 0 ]; do [ "$1" = "-o" ] && LOG="$2"; shift; done\n'
+                      + body + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{runner.os.environ['PATH']}")
+    (tmp_path / "good.log").write_text(GOOD_LOG)
+    return tmp_path / "good.log"
+
+
+def test_fake_ngspice_with_a_good_log_passes(tmp_path, monkeypatch):
+    good = fake_ngspice(tmp_path, monkeypatch, 'cp "$GOOD" "$LOG"; exit 0')
+    monkeypatch.setenv("GOOD", str(good))
+    assert runner.run("* deck", tmp_path / "run")["vbe1_0"] == 0.612345
+
+
+@pytest.mark.parametrize("code", [1, 139])
+def test_non_zero_exit_with_a_good_log_fails(tmp_path, monkeypatch, code):
+    good = fake_ngspice(tmp_path, monkeypatch, f'cp "$GOOD" "$LOG"; exit {code}')
+    monkeypatch.setenv("GOOD", str(good))
+    with pytest.raises(runner.SimulationError, match=f"exited with {code}"):
+        runner.run("* deck", tmp_path / "run")
+
+
+def test_missing_log_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo simulated; exit 0")
+    with pytest.raises(runner.SimulationError, match="wrote no log"):
+        runner.run("* deck", tmp_path / "run")
+
+
+def test_hung_run_fails_at_the_bound(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'cp "$GOOD" "$LOG"; exec sleep 30')
+    monkeypatch.setenv("GOOD", str(tmp_path / "good.log"))
+    monkeypatch.setattr(runner, "TIMEOUT_S", 1)
+    with pytest.raises(runner.SimulationError, match="did not finish within 1 s"):
+        runner.run("* deck", tmp_path / "run")

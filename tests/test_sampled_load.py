@@ -74,14 +74,15 @@ def test_worst_phase_in_both_orders(errors):
     assert sampled_load.worst(errors) == -0.07
 
 
-@pytest.mark.parametrize("errors, holds", [
-    ([0.01, LIMIT * 0.999, -LIMIT * 0.999], True),
-    ([0.01, LIMIT * 1.001], False),
-    ([-LIMIT * 1.001, 0.01], False),
+@pytest.mark.parametrize("errors, holds, worst", [
+    ([0.01, 0.0999, -0.0999], True, 0.0999),
+    ([0.01, 0.1001], False, 0.1001),
+    ([-0.1001, 0.01], False, -0.1001),
 ], ids=["just within", "just past above", "just past below"])
-def test_limit_edge(errors, holds):
+def test_limit_edge(errors, holds, worst):
+    assert LIMIT == 0.1
     assert sampled_load.holds(errors) is holds
-    assert abs(sampled_load.worst(errors)) == max(abs(error) for error in errors)
+    assert sampled_load.worst(errors) == worst
 
 
 @pytest.mark.parametrize("errors", [[], [0.01, math.nan]], ids=["empty", "nan"])
@@ -100,6 +101,17 @@ def test_phases_end_one_period_apart():
     times = sampled_load.sample_times(5e-6, 10e-6, 5)
     assert times[0] == pytest.approx(sampled_load.GAP + 5e-6)
     assert [later - earlier for earlier, later in zip(times, times[1:])] == pytest.approx([10e-6] * 4)
+
+
+def test_timing_edges():
+    edge, gap = sampled_load.EDGE, sampled_load.GAP
+    assert (edge, gap) == (1e-9, 100e-9)
+    sampled_load.check_timing(1.01 * 2 * edge, 10e-6, 5)
+    sampled_load.check_timing(5e-6, 5e-6 + 1.01 * 3 * gap, 5)
+    with pytest.raises(common.BenchError):
+        sampled_load.check_timing(0.99 * 2 * edge, 10e-6, 5)
+    with pytest.raises(common.BenchError):
+        sampled_load.check_timing(5e-6, 5e-6 + 0.99 * 3 * gap, 5)
 
 
 @pytest.mark.parametrize("phase, period, phases", [
@@ -196,6 +208,24 @@ def test_failed_measurement_fails(tmp_path, monkeypatch, capsys, lines):
     fake_log(monkeypatch, clean_values(design.sizing()["p"]), after=lines)
     assert common.main(sampled_load.measure, sampled_load.FIGURE) == 1
     assert f"{sampled_load.FIGURE} =" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("branch", [1, 2])
+def test_start_tolerance_edge(tmp_path, monkeypatch, branch):
+    assert sampled_load.START_TOLERANCE == 1e-6
+    p = design.sizing()["p"]
+    dc = float(clean_values(p)[f"dc_vbe{branch}"])
+    within = clean_values(p)
+    within[f"start_vbe{branch}"] = repr(dc + 0.99e-6)
+    sampled_load.evaluate(runner.parse([labelled(key, text) for key, text in within.items()]
+                                       + [labelled(runner.END, "1")]), p, 1.08, 20, sampled_load.PHASES,
+                          readout.load_constants())
+    past = clean_values(p)
+    past[f"start_vbe{branch}"] = repr(dc - 1.01e-6)
+    with pytest.raises(common.BenchError, match="from its DC point"):
+        sampled_load.evaluate(runner.parse([labelled(key, text) for key, text in past.items()]
+                                           + [labelled(runner.END, "1")]), p, 1.08, 20, sampled_load.PHASES,
+                              readout.load_constants())
 
 
 def test_missing_trim_rotation_fails(tmp_path, monkeypatch, capsys):

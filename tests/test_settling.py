@@ -129,11 +129,17 @@ def test_readings_against_the_readout():
 # ---------------------------------------------------------------------------
 
 def test_typical_die_settles_to_its_dc_reading(tmp_path):
-    result = settling.run(common.own_setup("tt", tmp_path))
+    """The end of the window against a separate operating point of rotation 0 with EN high.
+
+    20 uV on VBE1 alone is about 0.1 C, and 1 % of supply current is half the bench's band.
+    """
+    result = settling.run(common.own_setup("tt", tmp_path / "bench"))
     assert 0.3 < result.time_us < 50
-    assert result.target_c == pytest.approx(35.0, abs=0.05)
-    assert abs(result.last_c - result.target_c) <= BAND
-    assert result.last_supply_ua == pytest.approx(result.dc_supply_ua, rel=0.02)
+    op = common.operating_point(common.own_setup("tt", tmp_path / "op"),
+                                {"vbe1": "v(VBE1)", "vbe2": "v(VBE2)", "idd": "i(Vdd)"})
+    assert result.waveform.vbe1[-1] == pytest.approx(op["vbe1"], abs=20e-6)
+    assert result.waveform.vbe2[-1] == pytest.approx(op["vbe2"], abs=20e-6)
+    assert result.last_supply_ua == pytest.approx(-op["idd"] * 1e6, rel=0.01)
 
 
 def without_vp_kick(netlist):

@@ -139,6 +139,13 @@ def test_leakage_conversion_at_the_limit():
     assert powerdown.leakage(2e-12) == pytest.approx(-0.002)
 
 
+def test_noise_floor_edge():
+    assert powerdown.NOISE_NA == 0.01
+    assert powerdown.leakage(0.99 * 0.01e-9) == pytest.approx(-0.0099)
+    with pytest.raises(common.CircuitFailure):
+        powerdown.leakage(1.01 * 0.01e-9)
+
+
 @pytest.mark.parametrize("idd", [1e-9, 5e-9, 2e-11])
 def test_leakage_into_vdd_is_a_failing_figure(idd):
     # signoff fails a negative figure that meets the lone maximum only by its sign

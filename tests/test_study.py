@@ -178,10 +178,51 @@ def test_chosen_is_the_least_area_in_both_orders(values):
 # ---------------------------------------------------------------------------
 
 def test_tuning_reaches_the_unit_current(tmp_path):
+    """The tuned sizing draws 500 nA within 2 % in an operating point of its own."""
     sizing = space.sizing(design.sizing(), dict(PARAMETERS, unit_current=500e-9))
-    tuned, current = stages.tune_resistor(sizing, 500e-9, tmp_path)
-    assert current == pytest.approx(500e-9, rel=stages.CURRENT_TOLERANCE)
-    assert tuned["resistor"]["l"] < design.sizing()["resistor"]["l"]
+    tuned, _ = stages.tune_resistor(sizing, 500e-9, tmp_path / "tune")
+    units = common.unit_currents(common.own_setup("tt", tmp_path / "check", sizing=tuned))
+    assert sum(units) / len(units) == pytest.approx(500e-9, rel=0.02)
+    assert tuned["resistor"]["l"] != sizing["resistor"]["l"]
+
+
+def stub_currents(monkeypatch, law):
+    """unit_current as a function of the rppd segment length, with the lengths tried."""
+    tried = []
+
+    def unit_current(sizing, folder):
+        tried.append(sizing["resistor"]["l"])
+        return law(sizing["resistor"]["l"])
+
+    monkeypatch.setattr(stages, "unit_current", unit_current)
+    return tried
+
+
+def test_tuning_follows_a_hand_law(tmp_path, monkeypatch):
+    # I = 12.6 uA um / l, so 420 nA needs l = 30 um
+    tried = stub_currents(monkeypatch, lambda length: 12.6e-6 / length)
+    tuned, current = stages.tune_resistor(design.sizing(), 420e-9, tmp_path)
+    assert tuned["resistor"]["l"] == pytest.approx(30.0, abs=0.01)
+    assert current == pytest.approx(420e-9, rel=0.02)
+    assert len(tried) <= 2
+
+
+@pytest.mark.parametrize("law, target, reason", [
+    (lambda length: 1e-7 / length, 1e-6, "rppd segment"),
+    (lambda length: 400e-9, 300e-9, "does not follow the resistor"),
+    ("alternating", 420e-9, "after 6 steps"),
+], ids=["segment out of range", "current ignores the resistor", "never within 2 %"])
+def test_tuning_refusals(tmp_path, monkeypatch, law, target, reason):
+    if law == "alternating":
+        # 3 % above and below the target in turn, each step toward it
+        calls = []
+
+        def law(length):
+            calls.append(length)
+            return target * (1.03 if len(calls) % 2 else 0.97)
+    stub_currents(monkeypatch, law)
+    with pytest.raises(stages.Infeasible, match=reason):
+        stages.tune_resistor(design.sizing(), target, tmp_path)
 
 
 # ---------------------------------------------------------------------------
@@ -230,3 +271,122 @@ def test_weakest_unit_counts_the_spread_of_the_die_mean(tmp_path, monkeypatch):
     assert nominal == 1.0
     assert sigma == pytest.approx(0.1 * math.sqrt(8 / 7))
     assert weakest == pytest.approx(1 - 3 * sigma)
+
+
+# ---------------------------------------------------------------------------
+# Exit of the study
+# ---------------------------------------------------------------------------
+
+def stubbed_objective(outcomes):
+    """An objective that gives each trial the next outcome: an area, 'prune' or an exception."""
+    def objective_for(base, folder, samples):
+        def objective(trial):
+            outcome = outcomes[trial.number]
+            if outcome == "prune":
+                trial.set_user_attr("stage", "corners")
+                raise optuna.TrialPruned("planted")
+            if isinstance(outcome, Exception):
+                trial.set_user_attr("failure", str(outcome))
+                raise outcome
+            trial.set_user_attr("figures", {"monte_carlo": {"current_ua": 4.0}, "tt": {"current_ua": 4.0},
+                                            "ss": {"current_ua": 3.0}, "ff": {"current_ua": 5.0}})
+            trial.set_user_attr("stage", "monte_carlo")
+            return outcome
+        return objective
+    return objective_for
+
+
+def run_study(tmp_path, monkeypatch, outcomes, *extra):
+    monkeypatch.setattr(study, "objective_for", stubbed_objective(outcomes))
+    return study.main(["--name", "stub", "--trials", str(len(outcomes)), "--workers", "1",
+                       "--folder", str(tmp_path), *extra])
+
+
+@pytest.mark.parametrize("outcomes", [
+    [common.BenchError("no figure"), common.BenchError("no figure")],
+    [2500.0, common.runner.SimulationError("bench: ngspice exited with 1")],
+    [common.BenchError("no figure"), 2500.0],
+    ["prune", readout.ReadoutError("vbe1_0 = nan is not a finite number")],
+], ids=["every trial failed", "last failed", "first failed", "pruned and failed"])
+def test_study_with_a_failed_trial_exits_non_zero(tmp_path, monkeypatch, outcomes):
+    assert run_study(tmp_path, monkeypatch, outcomes) == 1
+
+
+def test_study_with_every_trial_pruned_exits_zero_unless_it_must_write(tmp_path, monkeypatch):
+    assert run_study(tmp_path / "plain", monkeypatch, ["prune", "prune"]) == 0
+    written = tmp_path / "sizing.toml"
+    assert run_study(tmp_path / "write", monkeypatch, ["prune", "prune"], "--write", str(written)) == 1
+    assert not written.exists()
+
+
+def test_study_with_a_feasible_trial_exits_zero(tmp_path, monkeypatch):
+    assert run_study(tmp_path, monkeypatch, ["prune", 2500.0]) == 0
+    assert (tmp_path / "stub" / "area_supply.svg").is_file()
+
+
+# ---------------------------------------------------------------------------
+# Best feasible area and the stage limits at 0.99 and 1.01 of each
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values", [[2500.0, 2480.0], [2480.0, 2500.0]])
+def test_best_feasible_in_both_orders(values):
+    trial_study = optuna.create_study(direction="minimize")
+    for value in values:
+        trial_study.add_trial(optuna.trial.create_trial(value=value, params={}, distributions={}))
+    trial_study.add_trial(optuna.trial.create_trial(state=optuna.trial.TrialState.PRUNED, params={},
+                                                    distributions={}))
+    assert study.best_feasible(trial_study) == 2480.0
+
+
+def corner_stage(monkeypatch, tmp_path, **changes):
+    figures = {"error_c": 0.1, "current_ua": 4.0, "shift_c": 0.05}
+    figures.update(changes)
+    monkeypatch.setattr(stages, "fit_constants", lambda evaluation: None)
+    monkeypatch.setattr(stages, "corner_figures", lambda evaluation, corner: dict(figures))
+    stages.stage_corners(stages.Evaluation(design.sizing(), tmp_path))
+
+
+@pytest.mark.parametrize("name, limit", [("current_ua", 6.0), ("error_c", 0.5), ("shift_c", 0.5),
+                                         ("error_c", -0.5), ("shift_c", -0.5)])
+def test_corner_stage_limits(tmp_path, monkeypatch, name, limit):
+    corner_stage(monkeypatch, tmp_path, **{name: 0.99 * limit})
+    with pytest.raises(stages.Infeasible, match=name):
+        corner_stage(monkeypatch, tmp_path, **{name: 1.01 * limit})
+
+
+class Figure:
+    def __init__(self, **values):
+        self.__dict__.update(values)
+
+
+def transient_stage(monkeypatch, tmp_path, time_us=1.3, sampled_c=0.0, weakest_a=330e-9):
+    monkeypatch.setattr(stages.settling, "run", lambda setup, constants: Figure(time_us=time_us))
+    monkeypatch.setattr(stages.sampled_load, "run", lambda setup, constants: Figure(error_c=sampled_c))
+    monkeypatch.setattr(stages, "weakest_unit", lambda sizing, folder: (400e-9, 0.05, weakest_a))
+    stages.stage_transients(stages.Evaluation(design.sizing(), tmp_path))
+
+
+@pytest.mark.parametrize("name, within, past", [
+    ("time_us", 0.99 * 50.0, 1.01 * 50.0),
+    ("sampled_c", 0.99 * 0.1, 1.01 * 0.1),
+    ("sampled_c", -0.99 * 0.1, -1.01 * 0.1),
+    ("weakest_a", 1.01 * 165e-9, 0.99 * 165e-9),
+])
+def test_transient_stage_limits(tmp_path, monkeypatch, name, within, past):
+    transient_stage(monkeypatch, tmp_path, **{name: within})
+    with pytest.raises(stages.Infeasible):
+        transient_stage(monkeypatch, tmp_path, **{name: past})
+
+
+def monte_carlo_stage(monkeypatch, tmp_path, error_c=0.1, current_ua=4.0):
+    # equal samples, so that mean plus and minus three sigma is the value itself
+    monkeypatch.setattr(stages.accuracy, "errors", lambda setup, temps, constants: {temp: error_c for temp in temps})
+    monkeypatch.setattr(stages.supply, "currents", lambda setup: [current_ua - 0.5, current_ua])
+    stages.stage_monte_carlo(stages.Evaluation(design.sizing(), tmp_path), samples=3)
+
+
+@pytest.mark.parametrize("name, limit", [("error_c", 0.5), ("error_c", -0.5), ("current_ua", 6.0)])
+def test_monte_carlo_stage_limits(tmp_path, monkeypatch, name, limit):
+    monte_carlo_stage(monkeypatch, tmp_path, **{name: 0.99 * limit})
+    with pytest.raises(stages.Infeasible):
+        monte_carlo_stage(monkeypatch, tmp_path, **{name: 1.01 * limit})

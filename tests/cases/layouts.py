@@ -4,8 +4,11 @@
 
 import klayout.db as db
 
-from wimtherm.cells import guard_ring, npn_array
+from wimtherm import kit
+from wimtherm.cells import guard_ring, npn_array, pair
 from wimtherm.cells import geometry as g
+
+RING_LAYERS = ["Activ", "pSD", "Metal1", "Cont"]
 
 
 def array(m=2):
@@ -16,8 +19,26 @@ def ring():
     return guard_ring.layout()
 
 
+def ring_pair():
+    return pair.guard_ring_pair_layout()
+
+
 def write(layout, path):
     layout.write(str(path))
+    return path
+
+
+def drop_layer(path, name):
+    """Rewrite a GDS without one layer.
+
+    The PCell context is left out, because with it the reader rebuilds the devices from the kit.
+    """
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.delete_layer(layout.find_layer(kit.layer_info(name)))
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
     return path
 
 
@@ -78,3 +99,31 @@ def cut_dummy_tie(cell, m, column, row):
         middle = x + (ring_inner.right + collector.right) // 2
         slit = g.box(middle - 50, y - 200, middle + 50, y + 200)
     cut(cell, "Metal1", slit)
+
+
+def pair_inners(cell):
+    """Inner boxes of the two rings of guard_ring_pair, left one first."""
+    inner = g.box(0, 0, *guard_ring.DEFAULT_INNER)
+    shifts = sorted((instance.trans.disp for instance in cell.each_inst()), key=lambda shift: shift.x)
+    return [inner.moved(shift) for shift in shifts]
+
+
+def ring_slit(inner, side):
+    """A slit one unit wide across the middle of one side of the ring around inner, past its pSD."""
+    reach = guard_ring.PSD_ENCLOSURE + 100
+    outer = inner.enlarged(guard_ring.WIDTH, guard_ring.WIDTH)
+    centre = inner.center()
+    if side == "left":
+        return g.box(outer.left - reach, centre.y, inner.left + reach, centre.y + 1)
+    if side == "right":
+        return g.box(inner.right - reach, centre.y, outer.right + reach, centre.y + 1)
+    if side == "bottom":
+        return g.box(centre.x, outer.bottom - reach, centre.x + 1, inner.bottom + reach)
+    return g.box(centre.x, inner.top - reach, centre.x + 1, outer.top + reach)
+
+
+def cut_ring(cell, slit):
+    """Flatten the cell and cut the slit out of every ring layer."""
+    cell.flatten(True)
+    for name in RING_LAYERS:
+        cut(cell, name, slit)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,30 +14,67 @@ import klayout.db as db
 from wimtherm import kit
 
 CENTROID_LIMIT_DBU = 1
-COLLECTOR_SEARCH   = 2000
+TERMINAL_SEARCH    = 2000
 GRID_TOLERANCE_DBU = 200
-GROUP_NETS         = {"C1": "Q1", "C2": "Q2"}
 DUMMY_NET          = "VSS"
+TERMINALS          = {"C": "collector", "B": "base", "E": "emitter"}
 METALS             = ["Metal1", "Metal2", "Metal3"]
 VIAS               = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
+
+# nets of collector, base and emitter
+GROUP_NETS = {
+    "Q1":    {"C": "C1",  "B": "B1",  "E": "E"},
+    "Q2":    {"C": "C2",  "B": "B2",  "E": "E"},
+    "dummy": {"C": "VSS", "B": "VSS", "E": "VSS"},
+}
+
+ARRAY_LAYERS = ["EmWind", "TEXT", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+PAIR_RINGS   = ["ring 0 (left)", "ring 1 (right)"]
+SIDES        = ["left", "right", "bottom", "top"]
 
 
 class MatchingError(RuntimeError):
     """The layout can't be judged (unreadable, or missing what the rule needs)."""
 
 
+def names(net):
+    """Port labels on one net, which the extractor joins with commas."""
+    return set(net.split(",")) if net else set()
+
+
+def word_list(words):
+    words = list(words)
+    if len(words) < 2:
+        return "".join(words)
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
 @dataclass(eq=False)
 class Device:
     x: int
     y: int
-    net: str
+    nets: dict  # terminal letter to net name, "" when unnamed
 
+    # A short joins two port nets into one net named like 'C1,E'. The group is therefore the one
+    # whose collector net the device is on and whose nets most of its terminals match, or None on
+    # a tie, so that the devices left untouched by a short keep their group.
     @property
     def group(self):
-        """Q1, Q2, dummy, or None for a collector on any other net."""
-        if self.net == DUMMY_NET:
-            return "dummy"
-        return GROUP_NETS.get(self.net)
+        scores = {}
+        for group, expected in GROUP_NETS.items():
+            if expected["C"] in names(self.nets["C"]):
+                scores[group] = sum(expected[terminal] in names(self.nets[terminal]) for terminal in TERMINALS)
+        if not scores:
+            return None
+        best = max(scores.values())
+        leaders = [group for group, score in scores.items() if score == best]
+        return leaders[0] if len(leaders) == 1 else None
+
+    def misplaced(self, group):
+        """(terminal, net, expected net) of every terminal off the nets of group."""
+        expected = GROUP_NETS[group]
+        return [(terminal, self.nets[terminal], expected[terminal]) for terminal in TERMINALS
+                if expected[terminal] not in names(self.nets[terminal])]
 
 
 @dataclass
@@ -69,6 +107,18 @@ def read(path):
     return layout, tops[0]
 
 
+def rule(cell_name):
+    """Whether the cell must hold devices, and how many guard rings, read from its name."""
+    if re.fullmatch(r"npn_array_m\d+", cell_name):
+        return True, 1
+    if cell_name == "guard_ring":
+        return False, 1
+    if cell_name == "guard_ring_pair":
+        return False, 2
+    raise MatchingError(f"{cell_name}: no matching rule for this cell "
+                        "(npn_array_m<m>, guard_ring and guard_ring_pair have one)")
+
+
 def region(layout, top, name):
     index = layout.find_layer(kit.layer_info(name))
     if index is None:
@@ -81,6 +131,13 @@ def texts(layout, top, name):
     if index is None:
         return []
     return list(db.Texts(top.begin_shapes_rec(index)).each())
+
+
+def require(layout, top, layer_names):
+    for name in layer_names:
+        index = layout.find_layer(kit.layer_info(name))
+        if index is None or top.bbox(index).empty():
+            raise MatchingError(f"{top.name}: nothing on layer {name}, which the rule needs")
 
 
 class Nets:
@@ -111,27 +168,48 @@ class Nets:
             return None
         return net.name or ""
 
+    def shorts(self):
+        """Label sets of the nets that carry more than one port name."""
+        found = []
+        for circuit in self.l2n.netlist().each_circuit():
+            for net in circuit.each_net():
+                labels = names(net.name)
+                if len(labels) > 1 and labels not in found:
+                    found.append(labels)
+        return found
+
 
 # ---------------------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------------------
 
+def terminal_labels(centre, labels):
+    """Position of the one C, B and E label of the device whose emitter window is at centre."""
+    found = {}
+    for terminal, terminal_name in TERMINALS.items():
+        near = [text for text in labels if text.string == terminal
+                and abs(text.position().x - centre.x) + abs(text.position().y - centre.y) <= TERMINAL_SEARCH]
+        if len(near) != 1:
+            raise MatchingError(f"emitter at {centre.x},{centre.y} dbu has {len(near)} {terminal_name} labels nearby")
+        found[terminal] = near[0].position()
+    return found
+
+
 def devices(layout, top, nets):
-    """One device per emitter window, with the net of its collector bar."""
+    """One device per emitter window, with the Metal1 net under each terminal label of the PCell."""
     emitters = region(layout, top, "EmWind").merged()
-    collectors = [text for text in texts(layout, top, "TEXT") if text.string == "C"]
+    labels = [text for text in texts(layout, top, "TEXT") if text.string in TERMINALS]
     found = []
     for polygon in emitters.each():
         centre = polygon.bbox().center()
-        near = [text for text in collectors
-                if abs(text.position().x - centre.x) + abs(text.position().y - centre.y) <= COLLECTOR_SEARCH]
-        if len(near) != 1:
-            raise MatchingError(f"emitter at {centre.x},{centre.y} dbu has {len(near)} collector labels nearby")
-        position = near[0].position()
-        net = nets.name_at("Metal1", position.x, position.y)
-        if net is None:
-            raise MatchingError(f"collector of the device at {centre.x},{centre.y} dbu is not on Metal1")
-        found.append(Device(centre.x, centre.y, net))
+        terminal_nets = {}
+        for terminal, position in terminal_labels(centre, labels).items():
+            net = nets.name_at("Metal1", position.x, position.y)
+            if net is None:
+                raise MatchingError(f"{TERMINALS[terminal]} of the device at {centre.x},{centre.y} dbu "
+                                    "is not on Metal1")
+            terminal_nets[terminal] = net
+        found.append(Device(centre.x, centre.y, terminal_nets))
     return found
 
 
@@ -139,12 +217,23 @@ def net_text(net):
     return f"net '{net}'" if net else "an unnamed net"
 
 
-def describe(device):
-    if device.group == "dummy":
+def describe(device, group=None):
+    group = group or device.group
+    if group == "dummy":
         return f"dummy at {device.x},{device.y} dbu"
-    if device.group:
-        return f"{device.group} device at {device.x},{device.y} dbu"
+    if group:
+        return f"{group} device at {device.x},{device.y} dbu"
     return f"device at {device.x},{device.y} dbu"
+
+
+def terminal_fault(device, group, off):
+    """One sentence for the terminals of a device that are off the nets of group."""
+    shared = {}
+    for terminal, net, expected in off:
+        shared.setdefault((net, expected), []).append(TERMINALS[terminal])
+    parts = [f"{word_list(terminals)} on {net_text(net)} instead of {expected}"
+             for (net, expected), terminals in shared.items()]
+    return f"{describe(device, group)} has its " + ", ".join(parts)
 
 
 # ---------------------------------------------------------------------------
@@ -245,8 +334,123 @@ def ring_positions(found, grid):
 
 
 # ---------------------------------------------------------------------------
+# Guard ring
+# ---------------------------------------------------------------------------
+
+def device_cells(layout, top):
+    """Cells that draw an emitter window themselves, the npn13G2 PCell variants."""
+    index = layout.find_layer(kit.layer_info("EmWind"))
+    if index is None:
+        return []
+    return [cell.cell_index() for cell in layout.each_cell()
+            if cell.cell_index() != top.cell_index() and not cell.shapes(index).is_empty()]
+
+
+def ring_layer(layout, top, name, skipped):
+    # The substrate ring inside every npn13G2 PCell is left out, because a moved device would
+    # otherwise add its own Activ and pSD to the guard ring.
+    index = layout.find_layer(kit.layer_info(name))
+    if index is None:
+        return db.Region()
+    shapes = top.begin_shapes_rec(index)
+    if skipped:
+        shapes.unselect_cells(skipped)
+    return db.Region(shapes)
+
+
+def touched_sides(box, frame):
+    edges = [box.left == frame.left, box.right == frame.right, box.bottom == frame.bottom, box.top == frame.top]
+    return [side for side, touches in zip(SIDES, edges) if touches]
+
+
+def sides_text(sides):
+    return f"the {word_list(sides)} side" + ("s" if len(sides) > 1 else "")
+
+
+def ring_openings(spaces, frame, rings):
+    """Faults for the rings that enclose no space of their own."""
+    middle = frame.center().x
+
+    def slot(space):
+        if rings == 1:
+            return 0
+        box = space.bbox()
+        if box.right <= middle:
+            return 0
+        if box.left >= middle:
+            return 1
+        return None
+
+    faults = []
+    shared = [space for space in spaces if slot(space) is None]
+    if shared:
+        outer = sorted({side for space in shared for side in touched_sides(space.bbox(), frame)}, key=SIDES.index)
+        fault = "guard ring is not closed: the side shared by rings 0 (left) and 1 (right) is cut or missing"
+        faults.append(fault + (f", and they are cut on {sides_text(outer)}" if outer else ""))
+        return faults
+
+    for index in range(rings):
+        own = [space for space in spaces if slot(space) == index]
+        if any(not touched_sides(space.bbox(), frame) for space in own):
+            continue
+        sides = sorted({side for space in own for side in touched_sides(space.bbox(), frame)}, key=SIDES.index)
+        detail = f"cut on {sides_text(sides)}" if sides else "encloses nothing"
+        if rings > 1:
+            detail = f"{PAIR_RINGS[index]} " + ("is " if sides else "") + detail
+        faults.append(f"guard ring is not closed: {detail}")
+    return faults
+
+
+def check_ring(layout, top, nets, found, rings, result):
+    skipped = device_cells(layout, top)
+    ring = (ring_layer(layout, top, "Activ", skipped) & ring_layer(layout, top, "pSD", skipped)
+            & ring_layer(layout, top, "Metal1", skipped)).merged()
+    if ring.is_empty():
+        result.faults.append("guard ring is not closed: no ring of Activ, pSD and Metal1 is drawn")
+        return
+
+    # A closed ring leaves a space inside its frame that touches no side; a cut joins it to a side.
+    frame = ring.bbox()
+    spaces = list((db.Region(frame) - ring).merged().each())
+    result.faults += ring_openings(spaces, frame, rings)
+
+    for device in found:
+        if not any(space.inside(db.Point(device.x, device.y)) for space in spaces):
+            result.faults.append(f"{describe(device)} lies outside the guard ring")
+
+    contacts = ring_layer(layout, top, "Cont", skipped)
+    ring_nets = []
+    for polygon in ring.each():
+        cuts = contacts & db.Region(polygon)
+        if cuts.is_empty():
+            if "guard ring has no contacts" not in result.faults:
+                result.faults.append("guard ring has no contacts")
+            continue
+        centre = next(iter(cuts.each())).bbox().center()
+        net = nets.name_at("Metal1", centre.x, centre.y)
+        if net not in ring_nets:
+            ring_nets.append(net)
+    result.figures["ring_net"] = ",".join(net or "unnamed" for net in ring_nets)
+    for net in ring_nets:
+        if DUMMY_NET not in names(net):
+            result.faults.append(f"guard ring is on {net_text(net)}, not {DUMMY_NET}")
+
+
+# ---------------------------------------------------------------------------
 # The rule
 # ---------------------------------------------------------------------------
+
+def check_shorts(nets, result):
+    for labels in nets.shorts():
+        result.faults.append("short between port nets " + word_list(sorted(labels)))
+
+
+def check_no_devices(layout, top, result):
+    windows = region(layout, top, "EmWind").merged().count()
+    if windows:
+        result.faults.append(f"{top.name} holds {windows} npn13G2 emitter window{'s' if windows > 1 else ''}, "
+                             "where its schematic holds no device")
+
 
 def check_grid(found, grid, result):
     result.figures["pitch_dbu"] = (grid.x[1], grid.y[1])
@@ -261,7 +465,7 @@ def check_grid(found, grid, result):
 
 
 def check_dummies(found, grid, result):
-    """Returns the devices reported here, so that check_groups leaves them out."""
+    """Returns the devices judged here, so that check_terminals leaves them out."""
     if not any(device.group in ("Q1", "Q2") for device in found):
         return []
     if grid is None:
@@ -273,29 +477,41 @@ def check_dummies(found, grid, result):
         return []
     result.figures["dummy_positions"] = len(positions)
 
-    missing, wrong, reported = [], {}, []
+    missing, wrong, judged = [], {}, []
     for column, row in positions:
         here = [device for device in found if grid.index(device) == (column, row)]
         x, y = grid.position(column, row)
         spot = f"{x:.0f},{y:.0f}"
         if not here:
             missing.append(spot)
-        elif not any(device.group == "dummy" for device in here):
-            for device in here:
-                wrong.setdefault(device.net, []).append(spot)
-            reported += here
+        for device in here:
+            off = device.misplaced("dummy")
+            off_nets = {net for _, net, _ in off}
+            if len(off) == len(TERMINALS) and len(off_nets) == 1:
+                wrong.setdefault(off_nets.pop(), []).append(spot)
+            elif off:
+                result.faults.append(terminal_fault(device, "dummy", off))
+        judged += here
 
     if missing:
         result.faults.append("dummy position holds no device at " + " ".join(missing) + " dbu")
     for net, spots in wrong.items():
         result.faults.append(f"dummy on {net_text(net)} instead of {DUMMY_NET} at " + " ".join(spots) + " dbu")
-    return reported
+    return judged
 
 
-def check_groups(found, result, reported=()):
+def check_terminals(found, result, judged=()):
     for device in found:
-        if device.group is None and device not in reported:
-            result.faults.append(f"collector of the device at {device.x},{device.y} dbu is on {net_text(device.net)}")
+        if device in judged:
+            continue
+        group = device.group
+        if group is None:
+            result.faults.append(f"collector of the device at {device.x},{device.y} dbu "
+                                 f"is on {net_text(device.nets['C'])}")
+            continue
+        off = device.misplaced(group)
+        if off:
+            result.faults.append(terminal_fault(device, group, off))
 
 
 def check_centroids(found, result):
@@ -321,45 +537,30 @@ def check_centroids(found, result):
                              f"(limit {CENTROID_LIMIT_DBU} dbu)")
 
 
-def check_ring(layout, top, nets, found, result):
-    ring = (region(layout, top, "Activ") & region(layout, top, "pSD") & region(layout, top, "Metal1")).merged()
-    contacts = region(layout, top, "Cont")
-    points = [db.Point(d.x, d.y) for d in found]
-    closed = []
-    for polygon in ring.each():
-        for hole_index in range(polygon.holes()):
-            hole = db.Polygon(list(polygon.each_point_hole(hole_index)))
-            if all(hole.inside(point) for point in points):
-                closed.append(polygon)
-                break
-    if not closed:
-        result.faults.append("guard ring is not closed around the array")
-        return
-    cuts = contacts.interacting(db.Region(closed[0])) & db.Region(closed[0])
-    if cuts.is_empty():
-        result.faults.append("guard ring has no contacts")
-        return
-    centre = next(iter(cuts.each())).bbox().center()
-    net = nets.name_at("Metal1", centre.x, centre.y)
-    result.figures["ring_net"] = net
-    if net != DUMMY_NET:
-        result.faults.append(f"guard ring is on net '{net}', not {DUMMY_NET}")
-
-
 def check(path):
     layout, top = read(path)
+    holds_devices, rings = rule(top.name)
+    if holds_devices:
+        require(layout, top, ARRAY_LAYERS)
     result = Result(top.name)
     nets = Nets(layout, top)
+    check_shorts(nets, result)
+
+    if not holds_devices:
+        result.figures["devices"] = 0
+        check_no_devices(layout, top, result)
+        check_ring(layout, top, nets, [], rings, result)
+        return result
+
     found = devices(layout, top, nets)
     result.figures["devices"] = len(found)
-    check_ring(layout, top, nets, found, result)
-    if found:
-        grid = fit(found)
-        if grid is not None:
-            check_grid(found, grid, result)
-        reported = check_dummies(found, grid, result)
-        check_groups(found, result, reported)
-        check_centroids(found, result)
+    check_ring(layout, top, nets, found, rings, result)
+    grid = fit(found)
+    if grid is not None:
+        check_grid(found, grid, result)
+    judged = check_dummies(found, grid, result)
+    check_terminals(found, result, judged)
+    check_centroids(found, result)
     return result
 
 

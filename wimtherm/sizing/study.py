@@ -71,6 +71,9 @@ def objective_for(base, folder, samples):
             if evaluation is not None:
                 trial.set_user_attr("figures", evaluation.figures)
             raise optuna.TrialPruned(str(infeasible)) from None
+        except BENCH_FAILURES as error:
+            trial.set_user_attr("failure", f"{type(error).__name__}: {str(error)[:400]}")
+            raise
         finally:
             clock.stop()
         trial.set_user_attr("sizing", sizing)
@@ -82,6 +85,10 @@ def objective_for(base, folder, samples):
 # ---------------------------------------------------------------------------
 # Progress
 # ---------------------------------------------------------------------------
+
+def failed_trials(study):
+    return study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.FAIL,))
+
 
 def summary(study):
     trials = study.get_trials(deepcopy=False)
@@ -195,6 +202,14 @@ def main(argv=None):
     start = time.perf_counter()
     study = run(args.name, storage, args.seed, args.trials, args.workers, folder, args.samples)
     print(f"study {args.name}: {summary(study)} in {time.perf_counter() - start:.0f} s", flush=True)
+
+    # A trial whose bench failed is no pruned figure, so it fails the study.
+    failed = failed_trials(study)
+    for trial in failed:
+        print(f"study {args.name}: trial {trial.number} failed: {trial.user_attrs.get('failure', 'no reason recorded')}",
+              file=sys.stderr)
+    if failed:
+        return 1
 
     try:
         trial = chosen(study)

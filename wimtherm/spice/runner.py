@@ -15,6 +15,12 @@ NGSPICE = "ngspice"
 LABEL   = "result"
 END     = "end_of_run"
 
+# Bound on one ngspice process, so that a hung run fails instead of blocking a bench, the
+# study or a test. The slowest bench run (sampled_load, 50 us of transient) takes about
+# 6 s of CPU on the schematic, so 600 s leaves room for extracted netlists and a loaded
+# machine.
+TIMEOUT_S = 600
+
 LABELLED = re.compile(rf"^{LABEL}_(\w+) = (.*)$")
 
 # Any of these in the log voids the run, whatever ngspice's exit code. A "singular matrix"
@@ -86,8 +92,12 @@ def run(deck, folder, name="run"):
         log_path.unlink()
 
     environment = dict(os.environ, PDK=kit.KIT_NAME, OMP_NUM_THREADS="1")
-    completed = subprocess.run([simulator(), "-b", deck_path.name, "-o", log_path.name],
-                               cwd=folder, env=environment, capture_output=True, text=True)
+    try:
+        completed = subprocess.run([simulator(), "-b", deck_path.name, "-o", log_path.name],
+                                   cwd=folder, env=environment, capture_output=True, text=True,
+                                   timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice did not finish within {TIMEOUT_S} s") from None
     if not log_path.is_file():
         raise SimulationError(f"{name}: ngspice wrote no log (exit {completed.returncode})",
                               (completed.stdout + completed.stderr).splitlines())

@@ -92,12 +92,26 @@ sign-off. The tests run ngspice, so they need the kit and ngspice as well.
 ## 4 Own checks and CI
 
 `make check-matching` is the project's own layout rule. It reads the GDS of npn_array_m2,
-npn_array_m4, guard_ring and guard_ring_pair with klayout.db and fails unless the
-centroids of Q1 and Q2 lie within one database unit of each other, every device lies
-within 200 database units of its grid position, every dummy position holds a device on
-VSS, and the guard ring is closed and on VSS. It reports every fault it finds. It also stands in for lvs of
-guard_ring and guard_ring_pair, which signoff cannot compare because their schematics
-hold no device.
+npn_array_m4, guard_ring and guard_ring_pair with klayout.db, and the cell name says what
+the cell must hold. An npn_array_m<m> holds npn13G2 devices inside one guard ring,
+guard_ring holds one ring, and guard_ring_pair holds two rings that share their middle
+side, ring 0 on the left and ring 1 on the right. The ring cells hold no device, and any
+other cell name is an error.
+
+The collector, base and emitter of each device are read on the Metal1 under the C, B and E
+labels that the npn13G2 PCell places on them. The check fails unless all three terminals
+of a dummy are on VSS, the collector, base and emitter of Q1 are on C1, B1 and E and those
+of Q2 on C2, B2 and E, no net carries two port labels, the centroids of Q1 and Q2 lie
+within one database unit of each other, each device lies within 200 database units of its
+grid position, each dummy position holds a device, and each ring is closed, has contacts
+and is on VSS with no device outside it. The 200 units apply to x and y separately and
+not to the distance, so a device 200 units off in both x and y passes. A fault names a
+device by its position and terminal, a cut ring by its side and, in the pair, by its ring,
+and a short by both nets. An array with nothing on EmWind (no device), TEXT, Metal1 to
+Metal3, Via1 or Via2 can't be judged and is an error, as is an unreadable GDS. Errors and
+faults both fail the run, and all faults found are reported. The check also stands in for
+lvs of guard_ring and guard_ring_pair, which signoff cannot compare because their
+schematics hold no device.
 
 The readout (wimtherm/readout.py) turns the VBE1 and VBE2 of the p+1 rotations of one die
 into a reading T = A mu + B. alpha is trimmed in closed form at 35 C and 1.20 V and then
@@ -141,7 +155,9 @@ integration, because the trapezoidal rule stopped with a NaN on the thermal node
 npn13G2 at ss.
 
 The runner prints every value through an ngspice vector and `print` with twelve digits,
-because `echo` keeps six (1 uV on a VBE, about 0.003 C in a reading).
+because `echo` keeps six (1 uV on a VBE, about 0.003 C in a reading). It fails a run that
+exits non-zero, writes no log or has not finished after 600 s. The slowest bench run takes
+about 6 s of CPU on the schematic, so the bound only ends a run that has hung.
 
 ## 5 Sizing study
 
@@ -162,7 +178,8 @@ The corner stage runs accuracy and supply at 20 C and 50 C and vdd_shift at 50 C
 because those ends of the range gave the worst figures in every signoff run so far. The
 chosen sizing is judged by the whole sign-off afterwards. A trial whose bench output is
 missing or garbled fails and never counts as feasible, and one whose circuit does not work
-is pruned at that stage.
+is pruned at that stage. The study exits non-zero when any trial has failed, so a short
+study of failed trials never passes CI.
 
 Every MOS lies inside the range of the sg13_lv models, W 0.15 um to 10 um and L 0.13 um to
 10 um per finger, and a width under 0.3 um is a multiple of 10 nm, because the kit's PCell
