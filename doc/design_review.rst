@@ -432,8 +432,17 @@ listed below in the order of their numbers.
      - nothing judges the 0.1 C resolution
      - The flicker noise of the one branch-1 unit gives 0.167 C rms from 1 Hz to 100 Hz at
        tt on the first chosen sizing.
-     - The project's own row reading_noise with its noise bench, and the study runs it.
-     - Not built yet (reading-noise bench and row).
+     - The project's own row reading_noise, at most 0.1 C rms from 1 Hz to 100 Hz at tt,
+       ss and ff, with its noise bench (wimtherm/benches/noise.py) on the linearised
+       reading of every rotation. The study is to run it in its corner stage.
+     - The row in every signoff run, which holds it unmet in signoff/pending: 0.165 C at
+       tt, 0.176 C at ss and 0.154 C at ff, 81 % of the power at 10 Hz from the branch-1
+       unit (runs/reading_noise/report.md). tests/test_noise.py compares the band integral
+       with S(10 Hz) x 10 Hz x ln(100) and the density at 10 Hz with the branch-1 unit's
+       drain-current noise simulated alone, turned into the reading through VT/I and k1,
+       and checks k1 and k2 against a finite difference of the readout, the band edges,
+       damaged noise output and a figure just past 0.1 C as printed. The study's noise
+       stage is not built yet (the sizing round of the bias core).
 
 2 Sampled load
 ==============

@@ -244,5 +244,6 @@ def main(measure, figure):
     except Exception:  # a crash is never a figure
         traceback.print_exc()
         return 1
-    print(f"{figure} = {value:.6g}")
+    # twelve digits, so that a figure just past its limit is never printed as the limit
+    print(f"{figure} = {value:.12g}")
     return 0

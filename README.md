@@ -135,6 +135,7 @@ given, runs ngspice once through wimtherm/spice/runner.py and prints one figure.
 | settling  | time_us    | one 60 us transient from the EN-low operating point with rotation 0 held, against the DC reading      |
 | powerdown | leakage_na | current from VDD with EN low                                                                           |
 | dvbe      | error_pct  | dVBE averaged over the rotations against (kT/q)ln(p)                                                   |
+| noise     | reading_c  | rms noise of the linearised reading T = k1 VBE1 + k2 VBE2 from 1 Hz to 100 Hz, noisiest rotation       |
 
 A bench exits non-zero only when the simulation fails: an error in the log, a missing,
 garbled or non-finite value, or a value of 1e30 or more, which is ngspice's mark of a
@@ -148,6 +149,14 @@ as a caught fault. The failing figures are listed below.
 | settling                         | last reading more than 0.1 C or last supply current more than 2 % from DC | the whole 60 us window |
 | dvbe                             | no dVBE                                                   | -100 %                           |
 | powerdown                        | current flowing into VDD                                  | that current, negative           |
+
+The noise bench trims the die's alpha, solves the operating point of every rotation and
+places the reading of each, linearised there (k1 = -A alpha VBE2 / D^2 and
+k2 = A alpha VBE1 / D^2, with D = VBE1 + alpha dVBE), as a controlled source beside the front
+end. A noise sweep with 20 points a decade gives each reading's density, which is
+integrated from 1 Hz to 100 Hz on a power law between points, so a 1/f density integrates
+exactly. Its row, reading_noise, is the project's own 0.1 C resolution target at tt, ss
+and ff, and runs/reading_noise/report.md gives the density and its contributors.
 
 The settling and sampled_load benches hold one rotation and compare it with its own DC
 values, read with the die's own trimmed alpha. The settling transient uses gear
