@@ -19,8 +19,7 @@ The figure is the noisiest rotation's, and stderr names it.
 ## 2 Figures
 
 The figures below were printed by `python runs/reading_noise/reading_noise.py` at commit
-09b9671 with the bench of this change (uncommitted then), on the sizing of
-design/sizing.toml (units 0.18/1.19 um). The rotations of the nominal die differ only in
+56f3629, on the sizing of design/sizing.toml (units 0.18/1.19 um). The rotations of the nominal die differ only in
 the last digits, so each corner's figure is that of every rotation.
 
 | corner | temperature | VDD    | k1         | k2         | reading noise |
