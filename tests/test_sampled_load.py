@@ -307,19 +307,16 @@ def test_pick_holds_the_weakest_unit_of_a_drawn_die(tmp_path):
     assert result.rotation == sampled_load.weakest(result.ranked_a)
     assert min(result.ranked_a) < 0.99 * max(result.ranked_a)
 
-    # On VBE1 the unit sees a lower drain voltage than in the ranking, so it carries a
-    # little more, about 0.16 %.
-    assert result.unit_a == pytest.approx(result.ranked_a[result.rotation], rel=5e-3)
-    assert result.unit_a > result.ranked_a[result.rotation]
+    # each unit is ranked in its own rotation, as it is held
+    assert result.unit_a == pytest.approx(result.ranked_a[result.rotation], rel=1e-9)
 
 
 def test_error_against_the_shortfall_formula(tmp_path):
     """A 2.4 us phase at tt, 35 C leaves about 0.1 mV on VBE1 of the starting sizing, about 0.3 C.
 
     The formula leaves out the node capacitance of VBE1 (more shortfall) and the small
-    shortfall of VBE2 (less error), about 10 % each, and the bench's 20 ns step gives about
-    6 % less shortfall than a 1 ns step. They nearly cancel here, and 30 % still catches a
-    factor of 2 either way.
+    shortfall of VBE2 (less error), about 10 % each. They nearly cancel here, and 30 % still
+    catches a factor of 2 either way.
     """
     phase = 2.4e-6
     setup = common.own_setup("tt", tmp_path, sizing=frontend.starting_sizing())
@@ -342,3 +339,21 @@ def test_bench_under_signoff_at_ss(tmp_path, monkeypatch, capsys):
     signoff_environment(tmp_path, monkeypatch, "ss")
     assert common.main(sampled_load.measure, sampled_load.FIGURE) == 0
     assert abs(printed(capsys.readouterr().out)) < LIMIT
+
+
+def test_step_bound_reads_the_shortfall_of_a_1_ns_run(tmp_path, monkeypatch):
+    """The bench's bounded step reads the VBE1 shortfall within 2 % of a run with 1 ns steps.
+
+    Starting sizing, tt, 35 C, 2.4 us phases, where about 0.11 mV is left on VBE1.
+    """
+    setup = common.own_setup("tt", tmp_path / "bench", sizing=frontend.starting_sizing())
+    constants = frontend.starting_constants()
+    bench = sampled_load.run(setup, phase=2.4e-6, period=5e-6, phases=2, constants=constants)
+    monkeypatch.setattr(sampled_load, "MAX_STEP", 1e-9)
+    setup.folder = tmp_path / "fine"
+    fine = sampled_load.run(setup, phase=2.4e-6, period=5e-6, phases=2, constants=constants)
+
+    shortfall = [bench.dc.vbe - sampled.vbe for sampled in bench.sampled]
+    reference = [fine.dc.vbe - sampled.vbe for sampled in fine.sampled]
+    assert all(value > 50e-6 for value in reference)
+    assert shortfall == pytest.approx(reference, rel=0.02)

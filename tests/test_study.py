@@ -12,7 +12,8 @@ from wimtherm import design, readout
 from wimtherm.benches import common
 from wimtherm.sizing import area, space, stages, study
 
-PARAMETERS = {"unit_w": 2.0, "unit_l": 4.0, "unit_current": 315e-9, "diode_l": 4.0, "p": 7, "m": 2}
+PARAMETERS = {"unit_w": 2.0, "unit_l": 4.0, "unit_current": 315e-9, "diode_l": 4.0, "bias_w": 2.0, "bias_l": 4.0,
+              "p": 7, "m": 2}
 
 
 # ---------------------------------------------------------------------------
@@ -233,7 +234,7 @@ def committed_tt_figures(folder):
     evaluation = stages.Evaluation(design.sizing(), folder)
     evaluation.constants = readout.load_constants()
     evaluation.alpha = design.constants()["alpha"]
-    return stages.corner_figures(evaluation, "tt")
+    return dict(stages.corner_figures(evaluation, "tt"), current_ua=stages.corner_current(evaluation, "tt"))
 
 
 def test_chosen_point_repeats_outside_the_study(tmp_path):
@@ -288,7 +289,7 @@ def stubbed_objective(outcomes):
             if isinstance(outcome, Exception):
                 trial.set_user_attr("failure", str(outcome))
                 raise outcome
-            trial.set_user_attr("figures", {"monte_carlo": {"current_ua": 4.0}, "tt": {"current_ua": 4.0},
+            trial.set_user_attr("figures", {"monte_carlo": {"ff_current_3sigma_ua": 5.5}, "tt": {"current_ua": 4.0},
                                             "ss": {"current_ua": 3.0}, "ff": {"current_ua": 5.0}})
             trial.set_user_attr("stage", "monte_carlo")
             return outcome
@@ -339,15 +340,17 @@ def test_best_feasible_in_both_orders(values):
 
 
 def corner_stage(monkeypatch, tmp_path, **changes):
-    figures = {"error_c": 0.1, "current_ua": 4.0, "shift_c": 0.05}
+    figures = {"error_c": 0.1, "current_ua": 4.0, "shift_c": 0.05, "noise_c": 0.05}
     figures.update(changes)
     monkeypatch.setattr(stages, "fit_constants", lambda evaluation: None)
-    monkeypatch.setattr(stages, "corner_figures", lambda evaluation, corner: dict(figures))
+    monkeypatch.setattr(stages, "corner_current", lambda evaluation, corner: figures["current_ua"])
+    monkeypatch.setattr(stages, "corner_figures",
+                        lambda evaluation, corner: {name: value for name, value in figures.items() if name != "current_ua"})
     stages.stage_corners(stages.Evaluation(design.sizing(), tmp_path))
 
 
 @pytest.mark.parametrize("name, limit", [("current_ua", 6.0), ("error_c", 0.5), ("shift_c", 0.5),
-                                         ("error_c", -0.5), ("shift_c", -0.5)])
+                                         ("error_c", -0.5), ("shift_c", -0.5), ("noise_c", 0.1)])
 def test_corner_stage_limits(tmp_path, monkeypatch, name, limit):
     corner_stage(monkeypatch, tmp_path, **{name: 0.99 * limit})
     with pytest.raises(stages.Infeasible, match=name):
@@ -378,15 +381,73 @@ def test_transient_stage_limits(tmp_path, monkeypatch, name, within, past):
         transient_stage(monkeypatch, tmp_path, **{name: past})
 
 
-def monte_carlo_stage(monkeypatch, tmp_path, error_c=0.1, current_ua=4.0):
-    # equal samples, so that mean plus and minus three sigma is the value itself
-    monkeypatch.setattr(stages.accuracy, "errors", lambda setup, temps, constants: {temp: error_c for temp in temps})
-    monkeypatch.setattr(stages.supply, "currents", lambda setup: [current_ua - 0.5, current_ua])
+def monte_carlo_stage(monkeypatch, tmp_path, error_c=0.1, current_ua=4.0, corner="tt"):
+    """Stubbed benches: equal samples everywhere, so that mean plus and minus three sigma is the value."""
+    def errors(setup, temps, constants):
+        return {temp: error_c if setup.folder.parts[-3] == corner else 0.1 for temp in temps}
+
+    def currents(setup):
+        return [current_ua - 0.5, current_ua if setup.folder.parts[-3] == corner else 4.0]
+
+    monkeypatch.setattr(stages.accuracy, "errors", errors)
+    monkeypatch.setattr(stages.supply, "currents", currents)
     stages.stage_monte_carlo(stages.Evaluation(design.sizing(), tmp_path), samples=3)
 
 
-@pytest.mark.parametrize("name, limit", [("error_c", 0.5), ("error_c", -0.5), ("current_ua", 6.0)])
-def test_monte_carlo_stage_limits(tmp_path, monkeypatch, name, limit):
-    monte_carlo_stage(monkeypatch, tmp_path, **{name: 0.99 * limit})
-    with pytest.raises(stages.Infeasible):
-        monte_carlo_stage(monkeypatch, tmp_path, **{name: 1.01 * limit})
+@pytest.mark.parametrize("name, limit, corner", [
+    ("error_c", 0.5, "tt"), ("error_c", -0.5, "tt"), ("error_c", 0.5, "ss"), ("error_c", -0.5, "ss"),
+    ("current_ua", 6.0, "tt"), ("current_ua", 6.0, "ff"),
+])
+def test_monte_carlo_stage_limits(tmp_path, monkeypatch, name, limit, corner):
+    monte_carlo_stage(monkeypatch, tmp_path, corner=corner, **{name: 0.99 * limit})
+    with pytest.raises(stages.Infeasible, match=corner):
+        monte_carlo_stage(monkeypatch, tmp_path, corner=corner, **{name: 1.01 * limit})
+
+
+@pytest.mark.parametrize("values", [[5.0, 5.6, 5.3], [5.6, 5.3, 5.0]])
+def test_mean_plus_three_sigma_in_both_orders(values):
+    # mean 5.3, sample sigma 0.3
+    assert stages.three_sigma_bounds(values)[1] == pytest.approx(6.2)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.1, 0.2, 0.3], 0.5), ([0.3, 0.2, 0.1], 0.5), ([-0.1, -0.2, -0.3], -0.5), ([-0.3, -0.1, -0.2], -0.5),
+], ids=["rising", "falling", "negative rising", "negative mixed"])
+def test_reading_statistic_takes_the_bound_farther_from_zero(values, expected):
+    # mean +-0.2, sample sigma 0.1
+    assert stages.three_sigma_worst(values) == pytest.approx(expected)
+
+
+def test_sample_with_missing_output_fails_the_stage(tmp_path, monkeypatch):
+    def currents(setup):
+        if "sample2" in str(setup.folder):
+            raise common.BenchError("rotation 3 has no supply current")
+        return [4.0, 4.2]
+
+    monkeypatch.setattr(stages.accuracy, "errors", lambda setup, temps, constants: {temp: 0.1 for temp in temps})
+    monkeypatch.setattr(stages.supply, "currents", currents)
+    with pytest.raises(common.BenchError):
+        stages.stage_monte_carlo(stages.Evaluation(design.sizing(), tmp_path), samples=3)
+
+
+# ---------------------------------------------------------------------------
+# First chosen sizing (DR-28)
+# ---------------------------------------------------------------------------
+
+FIRST_CHOSEN = design.ROOT / "tests" / "cases" / "first_chosen_sizing.toml"
+
+
+def test_monte_carlo_stage_rejects_the_first_chosen_sizing_on_its_ff_supply(tmp_path, monkeypatch):
+    """Eight real samples at ff, 50 C already put mean plus three sigma past 6 uA (6.75 uA).
+
+    The reading is stubbed, so that the stage is judged on the supply alone.
+    """
+    sizing = design.sizing(FIRST_CHOSEN)
+    evaluation = stages.Evaluation(sizing, tmp_path)
+    evaluation.constants = readout.constants_for(sizing, design.constants(FIRST_CHOSEN))
+    monkeypatch.setattr(stages.accuracy, "errors", lambda setup, temps, constants: {temp: 0.1 for temp in temps})
+    with pytest.raises(stages.Infeasible, match="ff_current_3sigma_ua"):
+        stages.stage_monte_carlo(evaluation, samples=8)
+    figures = evaluation.figures["monte_carlo"]
+    assert figures["ff_current_3sigma_ua"] > 6.0
+    assert figures["tt_current_3sigma_ua"] < figures["ff_current_3sigma_ua"]

@@ -10,7 +10,8 @@ import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
 
-import klayout.db as db
+# klayout.db is imported in the functions that draw or read layout. Every bench run loads this
+# module for the kit's paths alone, and the import costs about 0.2 s of CPU a run.
 
 KIT_NAME = "ihp-sg13g2"
 PCELL_LIBRARY = "SG13_dev"
@@ -78,6 +79,7 @@ def layer(name, kit=KIT_NAME):
 
 
 def layer_info(name, kit=KIT_NAME):
+    import klayout.db as db
     number, datatype = layer(name, kit)
     return db.LayerInfo(number, datatype)
 
@@ -88,6 +90,7 @@ def layer_info(name, kit=KIT_NAME):
 
 @lru_cache(maxsize=None)
 def pcell_library(kit=KIT_NAME):
+    import klayout.db as db
     existing = db.Library.library_by_name(PCELL_LIBRARY)
     if existing is not None:
         return existing
@@ -115,6 +118,7 @@ def pcell_library(kit=KIT_NAME):
 
 
 def new_layout():
+    import klayout.db as db
     pcell_library()
     layout = db.Layout()
     layout.dbu = DBU
@@ -127,6 +131,7 @@ class NoContact(KitError):
 
 
 def region(cell, name):
+    import klayout.db as db
     return db.Region(cell.begin_shapes_rec(cell.layout().layer(layer_info(name))))
 
 
@@ -136,6 +141,8 @@ def check_contacts(cell, description):
     Source and drain are the pieces of Activ outside the gate poly. The kit's PCell draws
     them without contacts at some widths and gives no error (DR-29).
     """
+    import klayout.db as db
+
     terminals = list((region(cell, "Activ") - region(cell, "GatPoly")).merged().each())
     if len(terminals) < 2:
         raise NoContact(f"{description}: the PCell drew {len(terminals)} source or drain areas")

@@ -5,12 +5,16 @@
 import math
 import sys
 
-from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
 
 from wimtherm import readout
 from wimtherm.benches import common
 
 FIGURE = "error_pct"
+
+# exact in the SI since 2019; scipy.constants would add most of a second to every run
+BOLTZMANN         = 1.380649e-23
+ELEMENTARY_CHARGE = 1.602176634e-19
+ZERO_CELSIUS      = 273.15
 
 
 def die(setup):
@@ -25,10 +29,10 @@ def ideal(temp, p):
     """(kT/q)ln(p) in V, temp in C."""
     if p < 2:
         raise common.BenchError(f"p = {p} gives no dVBE")
-    kelvin = temp + zero_Celsius
+    kelvin = temp + ZERO_CELSIUS
     if not kelvin > 0:
         raise common.BenchError(f"temperature {temp} C is below absolute zero")
-    return Boltzmann * kelvin / elementary_charge * math.log(p)
+    return BOLTZMANN * kelvin / ELEMENTARY_CHARGE * math.log(p)
 
 
 def error_pct(dvbe, temp, p):

@@ -146,16 +146,18 @@ def read_spectrum(path):
 # Bench
 # ---------------------------------------------------------------------------
 
-def run(setup, constants=None):
-    """Reading noise of every rotation of one die, with the die's own trimmed alpha."""
+def run(setup, constants=None, held=None):
+    """Reading noise of the rotations in held (default every one) of one die, with its own trimmed alpha."""
     constants = readout.load_constants() if constants is None else constants
     p = setup.sizing["p"]
+    held = range(p + 1) if held is None else held
     values = operating_points(setup)
     alpha = readout.trim(readout.dem_average(common.split(values, "trim_"), p), constants)
     rotations = []
     for k, (vbe1, vbe2) in enumerate(readout.rotations(common.split(values, "op_"), p)):
         common.single_die(vbe1, vbe2)
-        rotations.append(Rotation(k, vbe1, vbe2, *slopes(vbe1, vbe2, alpha, constants)))
+        if k in held:
+            rotations.append(Rotation(k, vbe1, vbe2, *slopes(vbe1, vbe2, alpha, constants)))
 
     for item in rotations:
         path = setup.folder / noise_file(item.rotation)

@@ -16,7 +16,7 @@ PERIOD   = 10e-6
 PHASES   = 5
 GAP      = 100e-9
 EDGE     = 1e-9
-MAX_STEP = 20e-9
+MAX_STEP = 10e-9
 CONTROL  = 1.0
 
 # The transient starts from the operating point that the DC op of the chosen rotation has
@@ -99,16 +99,14 @@ def trim_lines(setup):
 def pick_lines(setup):
     """Operating points that rank the units, pick the weakest and hold its rotation.
 
-    Every unit is ranked while it feeds VBE2 (units 1 to p at rotation 0, unit 0 at
-    rotation 1), so all of them see the same drain voltage. On VBE1 a unit carries
-    about 0.16 % more, which would otherwise favour unit 0.
+    Every unit is ranked in its own rotation, where it feeds VBE1 as it does when held.
     """
     p, vdd = setup.sizing["p"], setup.vdd
-    lines = common.rotation(0, p, vdd) + ["op"]
-    lines += [f"let ranked_{k} = {unit(k)}" for k in range(1, p + 1)]
-    lines += ["set ranking = $curplot"]
-    lines += common.rotation(1, p, vdd) + ["op", f"let units = vector({p + 1})", f"let units[0] = {unit(0)}"]
-    lines += [f"let units[{k}] = {{$ranking}}.ranked_{k}" for k in range(1, p + 1)]
+    lines = []
+    for k in range(p + 1):
+        lines += common.rotation(k, p, vdd) + ["op", f"let ranked_{k} = {unit(k)}", f"set ranking_{k} = $curplot"]
+    lines += [f"let units = vector({p + 1})"]
+    lines += [f"let units[{k}] = {{$ranking_{k}}}.ranked_{k}" for k in range(p + 1)]
     lines += [runner.echo(f"ranked_{k}", f"units[{k}]") for k in range(p + 1)]
 
     # first of equal currents wins, as in weakest()
@@ -142,7 +140,7 @@ def transient_lines(phase, period, phases):
 
     The step is held to MAX_STEP, because the truncation-error control takes the VBE1 tail
     (time constant about 90 ns) in steps of its own size and misses most of the shortfall.
-    20 ns keeps the shortfall within 7 % of a 1 ns run.
+    10 ns keeps the shortfall within 2 % of a 1 ns run, where 20 ns read it 6 % low.
     """
     times = sample_times(phase, period, phases)
     lines = [f"tran {MAX_STEP:g} {times[-1] + GAP:g} 0 {MAX_STEP:g}",

@@ -21,7 +21,9 @@ def resistor(sizing):
 
 
 def netlist(sizing):
-    unit = sizing["unit"]
+    # The PMOS copies p1, p2 and p3 have their own size, apart from the mirror unit, because
+    # their offset moves the reference current of the whole front end (DR-28).
+    core = sizing["bias_core"]
     pcascode = sizing["pmos_cascode"]
     ncascode = sizing["nmos_cascode"]
     diode = sizing["nmos_diode"]
@@ -37,20 +39,20 @@ def netlist(sizing):
         mos("enable_n", "ENB", "EN", "VSS", "VSS", "n", logic["wn"], logic["l"]),
 
         "* branch 1: PMOS copy into the NMOS diode",
-        mos("p1", "P1", "VP", "VDD", "VDD", "p", unit["w"], unit["l"]),
+        mos("p1", "P1", "VP", "VDD", "VDD", "p", core["w"], core["l"]),
         mos("p1_cascode", "VN", "VPC", "P1", "VDD", "p", pcascode["w"], pcascode["l"]),
         mos("n1_cascode", "VN", "VNC", "N1", "VSS", "n", ncascode["w"], ncascode["l"]),
         mos("diode", "N1", "VN", "VSS", "VSS", "n", diode["w"], diode["l"]),
 
         "* branch 2: PMOS diode over the degenerated NMOS",
-        mos("p2", "P2", "VP", "VDD", "VDD", "p", unit["w"], unit["l"]),
+        mos("p2", "P2", "VP", "VDD", "VDD", "p", core["w"], core["l"]),
         mos("p2_cascode", "VP", "VPC", "P2", "VDD", "p", pcascode["w"], pcascode["l"]),
         mos("n2_cascode", "VPS", "VNC", "N2", "VSS", "n", ncascode["w"], ncascode["l"]),
         mos(REFERENCE, "N2", "VN", "RS", "VSS", "n", diode["w"], diode["l"], m=k),
         *resistor(sizing),
 
         "* NMOS cascode bias",
-        mos("p3", "P3", "VP", "VDD", "VDD", "p", unit["w"], unit["l"]),
+        mos("p3", "P3", "VP", "VDD", "VDD", "p", core["w"], core["l"]),
         mos("p3_cascode", "VNC", "VPC", "P3", "VDD", "p", pcascode["w"], pcascode["l"]),
         mos("nmos_bias", "VNC", "VNC", "VSS", "VSS", "n", bias["nw"], bias["nl"]),
 

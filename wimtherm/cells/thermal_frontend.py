@@ -2,7 +2,7 @@
 # thermal_frontend.py   bias, unit mirror, drivers and HBT array joined
 # ---------------------------------------------------------------------------
 
-from wimtherm.cells import bias_generator, npn_array, select_drivers, unit_mirror
+from wimtherm.cells import bias_generator, select_drivers, unit_mirror
 from wimtherm.cells.devices import subckt
 
 NAME = "thermal_frontend"
@@ -13,6 +13,9 @@ def ports(p):
 
 
 def netlist(sizing):
+    # npn_array is imported here, because its layout part loads klayout, which no bench needs
+    from wimtherm.cells import npn_array
+
     p, m = sizing["p"], sizing["m"]
     select = [f"SEL{k}" for k in range(p + 1)]
     inverted = [f"SELB{k}" for k in range(p + 1)]

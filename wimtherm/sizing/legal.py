@@ -15,11 +15,11 @@ from wimtherm.sizing import space
 COMMAND = "python -m wimtherm.sizing.legal"
 
 # every MOS width and length of a sizing, by table and key
-WIDTHS = [("unit", "w"), ("switch", "w"), ("driver", "wn"), ("driver", "wp"), ("logic", "wn"),
+WIDTHS = [("unit", "w"), ("bias_core", "w"), ("switch", "w"), ("driver", "wn"), ("driver", "wp"), ("logic", "wn"),
           ("logic", "wp"), ("power_down", "w"), ("pmos_cascode", "w"), ("nmos_cascode", "w"),
           ("nmos_diode", "w"), ("cascode_bias", "nw"), ("cascode_bias", "pw"), ("startup", "pullup_w"),
           ("startup", "sense_w"), ("startup", "kick_w")]
-LENGTHS = [("unit", "l"), ("switch", "l"), ("driver", "l"), ("logic", "l"), ("power_down", "l"),
+LENGTHS = [("unit", "l"), ("bias_core", "l"), ("switch", "l"), ("driver", "l"), ("logic", "l"), ("power_down", "l"),
            ("pmos_cascode", "l"), ("nmos_cascode", "l"), ("nmos_diode", "l"), ("cascode_bias", "nl"),
            ("cascode_bias", "pl"), ("startup", "sense_l"), ("startup", "kick_l")]
 
@@ -28,6 +28,13 @@ def legalise(sizing):
     """The sizing with narrow widths on 10 nm and the pull-up as a stack, and what was changed."""
     result = copy.deepcopy(sizing)
     changes = []
+
+    # A point from before the bias core had its own size drew the PMOS copies at the unit's.
+    if "bias_core" not in result:
+        result["bias_core"] = dict(result["unit"])
+        changes.append(f"bias_core w = {result['unit']['w']:g} um, l = {result['unit']['l']:g} um added: the "
+                       "study's point drew the bias PMOS copies at the unit's size, which now has its own "
+                       "entry (DR-28)")
 
     for table, key in WIDTHS:
         value = result[table][key]

@@ -10,10 +10,10 @@ WIDTH, HEIGHT, MARGIN = 640, 420, 60
 
 
 def supply_ua(trial):
-    """Largest supply current of the trial over the corners and the Monte Carlo."""
+    """Largest supply current of the trial over the corners and mean plus three sigma of the Monte Carlo."""
     figures = trial.user_attrs["figures"]
     values = [figures[corner]["current_ua"] for corner in ("tt", "ss", "ff")]
-    values.append(figures["monte_carlo"]["current_ua"])
+    values += [value for name, value in figures["monte_carlo"].items() if name.endswith("current_3sigma_ua")]
     return max(values)
 
 

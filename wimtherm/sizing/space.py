@@ -24,6 +24,8 @@ RANGES = {
     "unit_l":       Range(devices.MIN_L, devices.MAX_L),
     "unit_current": Range(150e-9, 1e-6),
     "diode_l":      Range(devices.MIN_L, devices.MAX_L),
+    "bias_w":       Range(devices.MIN_W, devices.MAX_W),
+    "bias_l":       Range(devices.MIN_L, devices.MAX_L),
 }
 P_RANGE = (3, 15)
 M_CHOICES = (2, 4)
@@ -70,16 +72,17 @@ def check(parameters):
 
 
 def sizing(base, parameters):
-    """The base sizing with the trial's unit, p, m and reference length; the resistor is tuned later.
+    """The base sizing with the trial's unit, bias core, p, m and reference length.
 
-    The bias PMOS copies share the unit's W and L, so the reference current is the unit current.
-    The reference and its diode twin share diode_l.
+    The bias PMOS copies have their own W and L (DR-28). The reference and its diode twin
+    share diode_l. The resistor is tuned afterwards to the trial's unit current.
     """
     check(parameters)
     result = copy.deepcopy(base)
     result["p"] = int(parameters["p"])
     result["m"] = int(parameters["m"])
     result["unit"] = {"w": snap_width(parameters["unit_w"]), "l": snap(parameters["unit_l"])}
+    result["bias_core"] = {"w": snap_width(parameters["bias_w"]), "l": snap(parameters["bias_l"])}
     result["nmos_diode"] = dict(result["nmos_diode"], l=snap(parameters["diode_l"]))
     return result
 

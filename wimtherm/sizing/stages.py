@@ -9,15 +9,16 @@ from pathlib import Path
 
 from wimtherm import constants as fitting
 from wimtherm import design, kit, readout
-from wimtherm.benches import accuracy, common, sampled_load, settling, supply, vdd_shift
+from wimtherm.benches import accuracy, common, noise, sampled_load, settling, supply, vdd_shift
 from wimtherm.sizing import area, space
 
-# limits of the binding rows and of the project's own sampled_load row
-ERROR_LIMIT_C    = 0.5
-SUPPLY_LIMIT_UA  = 6.0
-SHIFT_LIMIT_C    = 0.5
+# limits of the binding rows and of the project's own sampled_load and reading_noise rows
+ERROR_LIMIT_C     = 0.5
+SUPPLY_LIMIT_UA   = 6.0
+SHIFT_LIMIT_C     = 0.5
 SETTLING_LIMIT_US = 50.0
-SAMPLED_LIMIT_C  = 0.1
+SAMPLED_LIMIT_C   = 0.1
+NOISE_LIMIT_C     = 0.1
 
 # sampled-load floor of the weakest unit at ss, 20 C (Design review of the architecture, DR-20)
 FLOOR_SS_A = 165e-9
@@ -29,6 +30,10 @@ SIGMA_SEEDS   = (1, 2, 3, 4)
 SAMPLES       = 30
 SAMPLE_TEMPS  = (20, 50)
 SUPPLY_TEMP   = 50
+
+# Monte Carlo corners: the reading where it bites (ss) and the supply where it bites (ff)
+ERROR_CORNERS  = ("tt", "ss")
+SUPPLY_CORNERS = ("tt", "ff")
 
 # resistor tuning of the reference to the trial's unit current
 CURRENT_TOLERANCE = 0.02
@@ -78,6 +83,11 @@ def three_sigma_bounds(values):
         raise common.BenchError(f"{len(values)} samples give no sigma")
     mean, sigma = statistics.mean(values), statistics.stdev(values)
     return mean - 3 * sigma, mean + 3 * sigma
+
+
+def three_sigma_worst(values):
+    """The bound of mean plus or minus three sigma that lies farther from zero, as the rows judge it."""
+    return worst(three_sigma_bounds(values))
 
 
 def require(stage, name, value, low=None, high=None):
@@ -147,31 +157,47 @@ def fit_constants(evaluation):
     evaluation.figures["constants"] = fitted
 
 
+def corner_current(evaluation, corner):
+    """Largest supply current of one corner over CORNER_TEMPS and the rotations."""
+    drawn = []
+    for temp in CORNER_TEMPS:
+        drawn += supply.currents(common.own_setup(corner, evaluation.folder / corner / f"supply{temp}",
+                                                  sizing=evaluation.sizing, temp=temp))
+    return greatest(drawn)
+
+
 def corner_figures(evaluation, corner):
-    """Reading error, supply current and supply shift of one corner, worst of each."""
+    """Reading error, supply shift and reading noise of one corner, worst of each.
+
+    The nominal die's units are equal, so the noise of rotation 0 stands for every rotation.
+    """
     folder = evaluation.folder / corner
     setup = common.own_setup(corner, folder / "accuracy", sizing=evaluation.sizing)
     errors = accuracy.errors(setup, CORNER_TEMPS, evaluation.constants)
-    drawn = []
-    for temp in CORNER_TEMPS:
-        drawn += supply.currents(common.own_setup(corner, folder / f"supply{temp}",
-                                                  sizing=evaluation.sizing, temp=temp))
     shifts = vdd_shift.shift_table(common.own_setup(corner, folder / "shift", sizing=evaluation.sizing),
                                    SHIFT_TEMPS, evaluation.constants)
+    rotations = noise.run(common.own_setup(corner, folder / "noise", sizing=evaluation.sizing),
+                          evaluation.constants, held=[0])
     return {"error_c": worst(errors.values()),
-            "current_ua": greatest(drawn),
-            "shift_c": worst(value for table in shifts.values() for value in table.values())}
+            "shift_c": worst(value for table in shifts.values() for value in table.values()),
+            "noise_c": noise.worst(rotations).rms_c}
 
 
 def stage_corners(evaluation):
-    """Readout constants, then every operating-point row at tt, ss and ff."""
+    """Supply current at tt, ss and ff first, because it is the cheapest to miss, then readout
+    constants and the reading error, supply shift and reading noise at every corner."""
+    currents = {corner: corner_current(evaluation, corner) for corner in CORNERS}
+    for corner in CORNERS:
+        evaluation.figures[corner] = {"current_ua": currents[corner]}
+        require("corners", f"{corner} current_ua", currents[corner], high=SUPPLY_LIMIT_UA)
+
     fit_constants(evaluation)
     for corner in CORNERS:
         figures = corner_figures(evaluation, corner)
-        evaluation.figures[corner] = figures
+        evaluation.figures[corner].update(figures)
         require("corners", f"{corner} error_c", figures["error_c"], -ERROR_LIMIT_C, ERROR_LIMIT_C)
-        require("corners", f"{corner} current_ua", figures["current_ua"], high=SUPPLY_LIMIT_UA)
         require("corners", f"{corner} shift_c", figures["shift_c"], -SHIFT_LIMIT_C, SHIFT_LIMIT_C)
+        require("corners", f"{corner} noise_c", figures["noise_c"], high=NOISE_LIMIT_C)
 
 
 def weakest_unit(sizing, folder):
@@ -207,22 +233,46 @@ def stage_transients(evaluation):
     require("transients", "ss weakest unit (A)", weakest, low=FLOOR_SS_A)
 
 
-def stage_monte_carlo(evaluation, samples=SAMPLES):
-    """Mismatch at tt, every sample in its own ngspice processes with .option seed=N."""
+def sample_errors(evaluation, corner, samples):
+    """Reading error of every sample at each of SAMPLE_TEMPS, one ngspice process per sample."""
     errors = {temp: [] for temp in SAMPLE_TEMPS}
-    drawn = []
     for seed in range(1, samples + 1):
-        folder = evaluation.folder / "monte_carlo" / f"sample{seed}"
-        setup = common.own_setup("tt", folder / "accuracy", sizing=evaluation.sizing, seed=seed)
+        folder = evaluation.folder / "monte_carlo" / corner / f"sample{seed}"
+        setup = common.own_setup(corner, folder / "accuracy", sizing=evaluation.sizing, seed=seed)
         for temp, error in accuracy.errors(setup, SAMPLE_TEMPS, evaluation.constants).items():
             errors[temp].append(error)
-        drawn.append(greatest(supply.currents(common.own_setup("tt", folder / "supply", sizing=evaluation.sizing,
+    return errors
+
+
+def sample_currents(evaluation, corner, samples):
+    """Largest supply current over the rotations of every sample at SUPPLY_TEMP."""
+    drawn = []
+    for seed in range(1, samples + 1):
+        folder = evaluation.folder / "monte_carlo" / corner / f"sample{seed}"
+        drawn.append(greatest(supply.currents(common.own_setup(corner, folder / "supply", sizing=evaluation.sizing,
                                                                temp=SUPPLY_TEMP, seed=seed))))
-    bounds = [bound for temp in SAMPLE_TEMPS for bound in three_sigma_bounds(errors[temp])]
-    figures = {"error_3sigma_c": worst(bounds), "current_ua": greatest(drawn), "samples": samples}
+    return drawn
+
+
+def stage_monte_carlo(evaluation, samples=SAMPLES):
+    """Mismatch, each sample in its own ngspice processes with .option seed=N.
+
+    The reading runs at tt and ss and the supply at tt and ff, each judged as its row is: the
+    reading as mean plus and minus three sigma, the supply as mean plus three sigma.
+    """
+    figures = {"samples": samples}
+    for corner in ERROR_CORNERS:
+        errors = sample_errors(evaluation, corner, samples)
+        figures[f"{corner}_error_3sigma_c"] = worst(three_sigma_worst(errors[temp]) for temp in SAMPLE_TEMPS)
+    for corner in SUPPLY_CORNERS:
+        figures[f"{corner}_current_3sigma_ua"] = three_sigma_bounds(sample_currents(evaluation, corner, samples))[1]
     evaluation.figures["monte_carlo"] = figures
-    require("monte_carlo", "3 sigma error_c", figures["error_3sigma_c"], -ERROR_LIMIT_C, ERROR_LIMIT_C)
-    require("monte_carlo", "current_ua", figures["current_ua"], high=SUPPLY_LIMIT_UA)
+    for corner in ERROR_CORNERS:
+        name = f"{corner}_error_3sigma_c"
+        require("monte_carlo", name, figures[name], -ERROR_LIMIT_C, ERROR_LIMIT_C)
+    for corner in SUPPLY_CORNERS:
+        name = f"{corner}_current_3sigma_ua"
+        require("monte_carlo", name, figures[name], high=SUPPLY_LIMIT_UA)
 
 
 def evaluate(evaluation, best_area=None, samples=SAMPLES, on_stage=None):
