@@ -234,7 +234,8 @@ def committed_tt_figures(folder):
     evaluation = stages.Evaluation(design.sizing(), folder)
     evaluation.constants = readout.load_constants()
     evaluation.alpha = design.constants()["alpha"]
-    return dict(stages.corner_figures(evaluation, "tt"), current_ua=stages.corner_current(evaluation, "tt"))
+    return dict(stages.corner_figures(evaluation, "tt"), current_ua=stages.corner_current(evaluation, "tt"),
+                noise_c=stages.corner_noise(evaluation, "tt"))
 
 
 def test_chosen_point_repeats_outside_the_study(tmp_path):
@@ -344,8 +345,9 @@ def corner_stage(monkeypatch, tmp_path, **changes):
     figures.update(changes)
     monkeypatch.setattr(stages, "fit_constants", lambda evaluation: None)
     monkeypatch.setattr(stages, "corner_current", lambda evaluation, corner: figures["current_ua"])
+    monkeypatch.setattr(stages, "corner_noise", lambda evaluation, corner: figures["noise_c"])
     monkeypatch.setattr(stages, "corner_figures",
-                        lambda evaluation, corner: {name: value for name, value in figures.items() if name != "current_ua"})
+                        lambda evaluation, corner: {"error_c": figures["error_c"], "shift_c": figures["shift_c"]})
     stages.stage_corners(stages.Evaluation(design.sizing(), tmp_path))
 
 

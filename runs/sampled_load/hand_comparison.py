@@ -10,14 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from wimtherm import readout                        # noqa: E402
+from tests.cases import frontend                   # noqa: E402
 from wimtherm.benches import common, sampled_load   # noqa: E402
 
 FOLDER    = ROOT / "build" / "sampled_load_hand"
 PHASE     = 2.4e-6
 PERIOD    = 5e-6
 PHASES    = 2
-STEPS     = (20e-9, 5e-9, 1e-9)
+STEPS     = (20e-9, 10e-9, 5e-9, 1e-9)
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 EMISSION  = 1.018
@@ -25,14 +25,15 @@ LOAD_F    = 1e-12
 
 
 def main():
-    constants = readout.load_constants()
-    print(f"tt, 35 C, {PHASE * 1e6:g} us phase every {PERIOD * 1e6:g} us, A {constants.a:.2f}")
+    # the starting sizing, whose unit current leaves a shortfall large enough to measure
+    constants = frontend.starting_constants()
+    print(f"starting sizing, tt, 35 C, {PHASE * 1e6:g} us phase every {PERIOD * 1e6:g} us, A {constants.a:.2f}")
     print(f"{'step ns':>7} {'unit nA':>8} {'VBE1 mV':>8} {'bench uV':>9} {'VBE2 uV':>8} {'formula uV':>10} "
           f"{'C/mV':>6} {'bench C':>8} {'hand C':>7} {'ratio':>6}")
 
     for step in STEPS:
         sampled_load.MAX_STEP = step
-        setup = common.own_setup("tt", FOLDER / f"step{step * 1e9:g}")
+        setup = common.own_setup("tt", FOLDER / f"step{step * 1e9:g}", sizing=frontend.starting_sizing())
         result = sampled_load.run(setup, phase=PHASE, period=PERIOD, phases=PHASES, constants=constants)
         alpha = result.alpha
 

@@ -78,10 +78,11 @@ def main(argv=None):
         sizing = trial.user_attrs["sizing"]
         rows.append([name, trial.number, f"{trial.value:.0f}", params["p"], params["m"],
                      f"{sizing['unit']['w']:g}/{sizing['unit']['l']:g}",
+                     f"{sizing['bias_core']['w']:g}/{sizing['bias_core']['l']:g}",
                      f"{trial.user_attrs['unit_current_a'] * 1e9:.1f}",
                      f"{sizing['nmos_diode']['l']:g}", f"{sizing['resistor']['l']:g}"])
-    print(table(rows, ["study", "trial", "area (um2)", "p", "m", "unit W/L (um)", "unit current (nA)",
-                       "reference L (um)", "rppd segment L (um)"]))
+    print(table(rows, ["study", "trial", "area (um2)", "p", "m", "unit W/L (um)", "bias core W/L (um)",
+                       "unit current (nA)", "reference L (um)", "rppd segment L (um)"]))
     print()
 
     rows = []
@@ -93,17 +94,21 @@ def main(argv=None):
         for corner in ("tt", "ss", "ff"):
             each = figures[corner]
             rows.append([name, corner, f"{each['error_c']:+.4f}", f"{each['current_ua']:.3f}",
-                         f"{each['shift_c']:+.4f}", "", ""])
+                         f"{each['shift_c']:+.4f}", f"{each['noise_c']:.4f}", "", ""])
         transient = figures["transients"]
-        rows.append([name, "ss transients", "", "", "", f"{transient['time_us']:.2f}",
+        rows.append([name, "ss transients", "", "", "", "", f"{transient['time_us']:.2f}",
                      f"{transient['sampled_error_c']:+.2e}"])
         monte = figures["monte_carlo"]
-        rows.append([name, f"tt, {monte['samples']} samples", f"{monte['error_3sigma_c']:+.4f} (3 sigma)",
-                     f"{monte['current_ua']:.3f}", "", "", ""])
+        for corner in stages.ERROR_CORNERS:
+            rows.append([name, f"{corner}, {monte['samples']} samples",
+                         f"{monte[f'{corner}_error_3sigma_c']:+.4f} (3 sigma)", "", "", "", "", ""])
+        for corner in stages.SUPPLY_CORNERS:
+            rows.append([name, f"{corner}, {monte['samples']} samples", "",
+                         f"{monte[f'{corner}_current_3sigma_ua']:.3f} (mean + 3 sigma)", "", "", "", ""])
         rows.append([name, "weakest ss unit", f"{transient['weakest_unit_na']:.1f} nA",
-                     f"sigma {100 * transient['unit_sigma']:.2f} %", "", "", ""])
-    print(table(rows, ["study", "where", "error_c (C)", "current_ua (uA)", "shift_c (C)", "time_us (us)",
-                       "sampled error_c (C)"]))
+                     f"sigma {100 * transient['unit_sigma']:.2f} %", "", "", "", ""])
+    print(table(rows, ["study", "where", "error_c (C)", "current_ua (uA)", "shift_c (C)", "noise_c (C rms)",
+                       "time_us (us)", "sampled error_c (C)"]))
     print()
     print(json.dumps({name: (chosen(study).params if chosen(study) else None)
                       for name, study in studies.items()}, indent=1, sort_keys=True))

@@ -166,38 +166,43 @@ def corner_current(evaluation, corner):
     return greatest(drawn)
 
 
-def corner_figures(evaluation, corner):
-    """Reading error, supply shift and reading noise of one corner, worst of each.
+def corner_noise(evaluation, corner):
+    """Reading noise of one corner; the nominal die's units are equal, so rotation 0 stands for all."""
+    setup = common.own_setup(corner, evaluation.folder / corner / "noise", sizing=evaluation.sizing)
+    return noise.worst(noise.run(setup, evaluation.constants, held=[0])).rms_c
 
-    The nominal die's units are equal, so the noise of rotation 0 stands for every rotation.
-    """
+
+def corner_figures(evaluation, corner):
+    """Reading error and supply shift of one corner, worst of each."""
     folder = evaluation.folder / corner
     setup = common.own_setup(corner, folder / "accuracy", sizing=evaluation.sizing)
     errors = accuracy.errors(setup, CORNER_TEMPS, evaluation.constants)
     shifts = vdd_shift.shift_table(common.own_setup(corner, folder / "shift", sizing=evaluation.sizing),
                                    SHIFT_TEMPS, evaluation.constants)
-    rotations = noise.run(common.own_setup(corner, folder / "noise", sizing=evaluation.sizing),
-                          evaluation.constants, held=[0])
     return {"error_c": worst(errors.values()),
-            "shift_c": worst(value for table in shifts.values() for value in table.values()),
-            "noise_c": noise.worst(rotations).rms_c}
+            "shift_c": worst(value for table in shifts.values() for value in table.values())}
 
 
 def stage_corners(evaluation):
-    """Supply current at tt, ss and ff first, because it is the cheapest to miss, then readout
-    constants and the reading error, supply shift and reading noise at every corner."""
-    currents = {corner: corner_current(evaluation, corner) for corner in CORNERS}
+    """Supply current, readout constants, reading noise, then reading error and supply shift.
+
+    Each figure is taken at tt, ss and ff before the next, cheapest and most often missed first.
+    """
     for corner in CORNERS:
-        evaluation.figures[corner] = {"current_ua": currents[corner]}
-        require("corners", f"{corner} current_ua", currents[corner], high=SUPPLY_LIMIT_UA)
+        current = corner_current(evaluation, corner)
+        evaluation.figures[corner] = {"current_ua": current}
+        require("corners", f"{corner} current_ua", current, high=SUPPLY_LIMIT_UA)
 
     fit_constants(evaluation)
+    for corner in CORNERS:
+        evaluation.figures[corner]["noise_c"] = corner_noise(evaluation, corner)
+        require("corners", f"{corner} noise_c", evaluation.figures[corner]["noise_c"], high=NOISE_LIMIT_C)
+
     for corner in CORNERS:
         figures = corner_figures(evaluation, corner)
         evaluation.figures[corner].update(figures)
         require("corners", f"{corner} error_c", figures["error_c"], -ERROR_LIMIT_C, ERROR_LIMIT_C)
         require("corners", f"{corner} shift_c", figures["shift_c"], -SHIFT_LIMIT_C, SHIFT_LIMIT_C)
-        require("corners", f"{corner} noise_c", figures["noise_c"], high=NOISE_LIMIT_C)
 
 
 def weakest_unit(sizing, folder):

@@ -8,6 +8,7 @@ import multiprocessing
 import os
 import sys
 import time
+import warnings
 from collections import Counter
 from pathlib import Path
 
@@ -115,8 +116,12 @@ def progress(study, trial):
 
 def sampler(seed, worker):
     # Each worker draws its own start points; 1000 apart, so that studies of neighbouring
-    # seeds do not share a worker's stream.
-    return optuna.samplers.TPESampler(seed=seed * 1000 + worker, constant_liar=True)
+    # seeds do not share a worker's stream. The multivariate model follows the joint ranges
+    # that the reading noise and the supply leave (a large, narrow unit at a high current),
+    # which independent draws of each parameter rarely hit.
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+        return optuna.samplers.TPESampler(seed=seed * 1000 + worker, constant_liar=True, multivariate=True)
 
 
 def open_study(name, storage, seed, worker=0):

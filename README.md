@@ -125,7 +125,8 @@ a cell's netlist, `make constants` must be run and its result committed.
 
 The benches are command benches in wimtherm/benches/, which signoff and the sizing study
 share. Each writes its own deck around the model header and netlist that it is
-given, runs ngspice once through wimtherm/spice/runner.py and prints one figure.
+given, runs ngspice through wimtherm/spice/runner.py (once, and twice for noise) and prints
+one figure.
 
 | bench     | figure     | what one run does                                                                                      |
 |-----------|------------|--------------------------------------------------------------------------------------------------------|
@@ -135,6 +136,7 @@ given, runs ngspice once through wimtherm/spice/runner.py and prints one figure.
 | settling  | time_us    | one 60 us transient from the EN-low operating point with rotation 0 held, against the DC reading      |
 | powerdown | leakage_na | current from VDD with EN low                                                                           |
 | dvbe      | error_pct  | dVBE averaged over the rotations against (kT/q)ln(p)                                                   |
+| sampled_load | error_c | each unit ranked in its own rotation, the weakest held, five 5 us phases of a discharged 1 pF load at 100 kHz with a 10 ns step, the worst phase against DC |
 | noise     | reading_c  | rms noise of the linearised reading T = k1 VBE1 + k2 VBE2 from 1 Hz to 100 Hz, noisiest rotation       |
 
 A bench exits non-zero only when the simulation fails: an error in the log, a missing,
@@ -171,20 +173,27 @@ about 6 s of CPU on the schematic, so the bound only ends a run that has hung.
 ## 5 Sizing study
 
 `python -m wimtherm.sizing.study` sizes the front end for least area with an Optuna TPE
-study of a fixed seed. Its parameters are the unit W and L, p, the unit current, m and the
-length of the reference NMOS and its diode. The rppd segment length is tuned in each trial
-until the typical unit current lies within 2 % of the drawn value. A trial runs the stages
-below in order and is pruned at the first one it fails.
+study of a fixed seed. Its parameters are the unit W and L, the W and L of the bias PMOS
+copies (bias_core, apart from the unit because their offset moves the reference current),
+p, the unit current, m and the length of the reference NMOS and its diode. The rppd segment
+length is tuned in each trial until the typical unit current lies within 2 % of the drawn
+value. A trial runs the stages below in order and is pruned at the first one it fails.
 
 | stage       | what runs                                                                                          |
 |-------------|----------------------------------------------------------------------------------------------------|
 | area        | resistor tuning and the area estimate of wimtherm/sizing/area.py; pruned unless it beats the best, or where a drawn MOS PCell has no contact on its source or drain |
-| corners     | A and B fitted on the typical schematic, then accuracy, supply and vdd_shift at tt, ss and ff     |
+| corners     | supply at tt, ss and ff, then A and B fitted on the typical schematic, then accuracy, vdd_shift and the reading noise of rotation 0 at each corner |
 | transients  | settling and sampled_load at ss, 20 C, and the weakest ss unit times 1 - 3 sigma against 165 nA   |
-| monte_carlo | 30 samples at tt, accuracy at 20 C and 50 C and supply at 50 C, each sample in its own processes   |
+| monte_carlo | 30 samples, each in its own processes: accuracy at 20 C and 50 C at tt and ss, and supply at 50 C at tt and ff |
+
+The Monte Carlo stage judges each figure with its row's statistic, the reading as mean
+plus and minus three sigma and the supply as mean plus three sigma, at the corners where
+mismatch bites (ss for the reading, ff for the supply).
 
 The corner stage runs accuracy and supply at 20 C and 50 C and vdd_shift at 50 C only,
-because those ends of the range gave the worst figures in every signoff run so far. The
+because those ends of the range gave the worst figures in every signoff run so far. It
+runs the supply first, because a trial that draws too much is the cheapest to find, and
+the reading noise of rotation 0 alone, because the nominal die's units are equal. The
 chosen sizing is judged by the whole sign-off afterwards. A trial whose bench output is
 missing or garbled fails and never counts as feasible, and one whose circuit does not work
 is pruned at that stage. The study exits non-zero when any trial has failed, so a short
