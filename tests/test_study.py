@@ -453,3 +453,41 @@ def test_monte_carlo_stage_rejects_the_first_chosen_sizing_on_its_ff_supply(tmp_
     figures = evaluation.figures["monte_carlo"]
     assert figures["ff_current_3sigma_ua"] > 6.0
     assert figures["tt_current_3sigma_ua"] < figures["ff_current_3sigma_ua"]
+
+
+# ---------------------------------------------------------------------------
+# Pruned trials guide the search
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, low, high, excess", [
+    (6.6, None, 6.0, 0.1), (0.55, -0.5, 0.5, 0.1), (-0.6, -0.5, 0.5, 0.2), (148.5e-9, 165e-9, None, 0.1),
+], ids=["over a maximum", "over the upper bound", "under the lower bound", "under a minimum"])
+def test_excess_is_relative_to_the_limit(value, low, high, excess):
+    with pytest.raises(stages.Infeasible) as raised:
+        stages.require("corners", "figure", value, low, high)
+    assert raised.value.excess == pytest.approx(excess)
+
+
+def test_evaluation_counts_the_checks_passed(tmp_path):
+    evaluation = stages.Evaluation(design.sizing(), tmp_path)
+    evaluation.require("corners", "current_ua", 4.0, high=6.0)
+    evaluation.require("corners", "noise_c", 0.05, high=0.1)
+    with pytest.raises(stages.Infeasible):
+        evaluation.require("corners", "error_c", 0.7, -0.5, 0.5)
+    assert evaluation.passed == 2
+
+
+def test_pruned_trial_reports_its_progress_and_excess(tmp_path, monkeypatch):
+    def stage_corners(evaluation):
+        evaluation.require("corners", "current_ua", 4.0, high=6.0)
+        evaluation.require("corners", "noise_c", 0.13, high=0.1)
+
+    staged(monkeypatch)
+    monkeypatch.setattr(stages, "stage_corners", stage_corners)
+    monkeypatch.setattr(stages, "tune_resistor", lambda sizing, target, folder: (sizing, target))
+    monkeypatch.setattr(area, "area_um2", lambda sizing: 2000.0)
+    trial_study = optuna.create_study(direction="minimize", sampler=optuna.samplers.TPESampler(seed=1))
+    trial_study.optimize(study.objective_for(design.sizing(), tmp_path, samples=2), n_trials=1)
+    trial = trial_study.trials[0]
+    assert trial.state == optuna.trial.TrialState.PRUNED
+    assert trial.intermediate_values == {1: pytest.approx(0.3)}

@@ -64,6 +64,7 @@ BENCHES = [
     Bench("vdd_shift",    "shift_c",    -0.5,      0.5,  ".4f"),
     Bench("settling",     "time_us",    -math.inf, 50.0, ".2f"),
     Bench("sampled_load", "error_c",    -0.1,      0.1,  ".2e"),
+    Bench("noise",        "reading_c",  -math.inf, 0.1,  ".4f"),
     Bench("powerdown",    "leakage_na", -math.inf, 10.0, ".3f", stretch=True),
     Bench("dvbe",         "error_pct",  -1.0,      1.0,  ".3f", stretch=True),
 ]

@@ -45,11 +45,15 @@ STAGES = ("area", "corners", "transients", "monte_carlo")
 
 
 class Infeasible(Exception):
-    """A stage that a sizing cannot pass; the trial is pruned there."""
+    """A stage that a sizing cannot pass; the trial is pruned there.
 
-    def __init__(self, stage, reason):
+    excess is how far the figure lies past its limit, relative to the limit.
+    """
+
+    def __init__(self, stage, reason, excess=1.0):
         self.stage = stage
         self.reason = reason
+        self.excess = excess
         super().__init__(f"{stage}: {reason}")
 
 
@@ -61,6 +65,12 @@ class Evaluation:
     constants: readout.Constants = None
     alpha:     float = None
     reached:   str = None
+    passed:    int = 0
+
+    def require(self, stage, name, value, low=None, high=None):
+        """require(), counting the checks that this sizing has passed."""
+        require(stage, name, value, low, high)
+        self.passed += 1
 
 
 # ---------------------------------------------------------------------------
@@ -94,8 +104,10 @@ def require(stage, name, value, low=None, high=None):
     """Raise Infeasible unless value lies within low and high."""
     if not math.isfinite(value):
         raise common.BenchError(f"{name} = {value} is not finite")
-    if (low is not None and value < low) or (high is not None and value > high):
-        raise Infeasible(stage, f"{name} = {value:.6g} outside {low} to {high}")
+    for limit, past in ((low, low is not None and value < low), (high, high is not None and value > high)):
+        if past:
+            excess = abs(value - limit) / abs(limit) if limit else abs(value - limit)
+            raise Infeasible(stage, f"{name} = {value:.6g} outside {low} to {high}", excess)
 
 
 # ---------------------------------------------------------------------------
@@ -146,7 +158,8 @@ def stage_area(evaluation, best_area=None):
         raise Infeasible("area", str(error)) from None
     evaluation.figures["area_um2"] = figure
     if best_area is not None and figure >= best_area:
-        raise Infeasible("area", f"{figure:.0f} um2 cannot beat the best feasible {best_area:.0f} um2")
+        raise Infeasible("area", f"{figure:.0f} um2 cannot beat the best feasible {best_area:.0f} um2",
+                         figure / best_area - 1)
 
 
 def fit_constants(evaluation):
@@ -191,18 +204,19 @@ def stage_corners(evaluation):
     for corner in CORNERS:
         current = corner_current(evaluation, corner)
         evaluation.figures[corner] = {"current_ua": current}
-        require("corners", f"{corner} current_ua", current, high=SUPPLY_LIMIT_UA)
+        evaluation.require("corners", f"{corner} current_ua", current, high=SUPPLY_LIMIT_UA)
 
     fit_constants(evaluation)
     for corner in CORNERS:
         evaluation.figures[corner]["noise_c"] = corner_noise(evaluation, corner)
-        require("corners", f"{corner} noise_c", evaluation.figures[corner]["noise_c"], high=NOISE_LIMIT_C)
+        evaluation.require("corners", f"{corner} noise_c", evaluation.figures[corner]["noise_c"],
+                           high=NOISE_LIMIT_C)
 
     for corner in CORNERS:
         figures = corner_figures(evaluation, corner)
         evaluation.figures[corner].update(figures)
-        require("corners", f"{corner} error_c", figures["error_c"], -ERROR_LIMIT_C, ERROR_LIMIT_C)
-        require("corners", f"{corner} shift_c", figures["shift_c"], -SHIFT_LIMIT_C, SHIFT_LIMIT_C)
+        evaluation.require("corners", f"{corner} error_c", figures["error_c"], -ERROR_LIMIT_C, ERROR_LIMIT_C)
+        evaluation.require("corners", f"{corner} shift_c", figures["shift_c"], -SHIFT_LIMIT_C, SHIFT_LIMIT_C)
 
 
 def weakest_unit(sizing, folder):
@@ -233,9 +247,9 @@ def stage_transients(evaluation):
     evaluation.figures["transients"] = {"time_us": time, "sampled_error_c": sampled,
                                         "unit_na": nominal * 1e9, "unit_sigma": sigma,
                                         "weakest_unit_na": weakest * 1e9}
-    require("transients", "ss time_us", time, high=SETTLING_LIMIT_US)
-    require("transients", "ss sampled_error_c", sampled, -SAMPLED_LIMIT_C, SAMPLED_LIMIT_C)
-    require("transients", "ss weakest unit (A)", weakest, low=FLOOR_SS_A)
+    evaluation.require("transients", "ss time_us", time, high=SETTLING_LIMIT_US)
+    evaluation.require("transients", "ss sampled_error_c", sampled, -SAMPLED_LIMIT_C, SAMPLED_LIMIT_C)
+    evaluation.require("transients", "ss weakest unit (A)", weakest, low=FLOOR_SS_A)
 
 
 def sample_errors(evaluation, corner, samples):
@@ -274,10 +288,10 @@ def stage_monte_carlo(evaluation, samples=SAMPLES):
     evaluation.figures["monte_carlo"] = figures
     for corner in ERROR_CORNERS:
         name = f"{corner}_error_3sigma_c"
-        require("monte_carlo", name, figures[name], -ERROR_LIMIT_C, ERROR_LIMIT_C)
+        evaluation.require("monte_carlo", name, figures[name], -ERROR_LIMIT_C, ERROR_LIMIT_C)
     for corner in SUPPLY_CORNERS:
         name = f"{corner}_current_3sigma_ua"
-        require("monte_carlo", name, figures[name], high=SUPPLY_LIMIT_UA)
+        evaluation.require("monte_carlo", name, figures[name], high=SUPPLY_LIMIT_UA)
 
 
 def evaluate(evaluation, best_area=None, samples=SAMPLES, on_stage=None):

@@ -71,6 +71,11 @@ def objective_for(base, folder, samples):
             trial.set_user_attr("pruned", infeasible.reason)
             if evaluation is not None:
                 trial.set_user_attr("figures", evaluation.figures)
+
+            # TPE ranks a pruned trial by its last step, later first, then by its value. The
+            # checks passed and the relative excess of the one missed lead the search toward
+            # the feasible region before any trial has reached it.
+            trial.report(infeasible.excess, step=evaluation.passed if evaluation is not None else 0)
             raise optuna.TrialPruned(str(infeasible)) from None
         except BENCH_FAILURES as error:
             trial.set_user_attr("failure", f"{type(error).__name__}: {str(error)[:400]}")
