@@ -412,6 +412,22 @@ def test_mean_plus_three_sigma_in_both_orders(values):
     assert stages.three_sigma_bounds(values)[1] == pytest.approx(6.2)
 
 
+def test_guard_factor_against_the_chi_square_table():
+    # chi-square quantiles at 5 % from the table: 17.708 for 29 degrees of freedom, 0.10259 for 2
+    assert stages.guard_factor(30) == pytest.approx((29 / 17.708) ** 0.5, rel=1e-4)
+    assert stages.guard_factor(3) == pytest.approx((2 / 0.10259) ** 0.5, rel=1e-4)
+    with pytest.raises(common.BenchError):
+        stages.guard_factor(1)
+
+
+@pytest.mark.parametrize("values", [[5.0, 5.6, 5.3], [5.3, 5.0, 5.6]])
+def test_guarded_bounds_in_both_orders(values):
+    # mean 5.3, sample sigma 0.3, guarded sigma 0.3 x 4.415
+    low, high = stages.guarded_bounds(values)
+    assert high == pytest.approx(5.3 + 3 * 0.3 * (2 / 0.10259) ** 0.5, rel=1e-4)
+    assert low == pytest.approx(5.3 - 3 * 0.3 * (2 / 0.10259) ** 0.5, rel=1e-4)
+
+
 @pytest.mark.parametrize("values, expected", [
     ([0.1, 0.2, 0.3], 0.5), ([0.3, 0.2, 0.1], 0.5), ([-0.1, -0.2, -0.3], -0.5), ([-0.3, -0.1, -0.2], -0.5),
 ], ids=["rising", "falling", "negative rising", "negative mixed"])
@@ -448,11 +464,11 @@ def test_monte_carlo_stage_rejects_the_first_chosen_sizing_on_its_ff_supply(tmp_
     evaluation = stages.Evaluation(sizing, tmp_path)
     evaluation.constants = readout.constants_for(sizing, design.constants(FIRST_CHOSEN))
     monkeypatch.setattr(stages.accuracy, "errors", lambda setup, temps, constants: {temp: 0.1 for temp in temps})
-    with pytest.raises(stages.Infeasible, match="ff_current_3sigma_ua"):
+    with pytest.raises(stages.Infeasible, match="ff_current_guarded_ua"):
         stages.stage_monte_carlo(evaluation, samples=8)
     figures = evaluation.figures["monte_carlo"]
     assert figures["ff_current_3sigma_ua"] > 6.0
-    assert figures["tt_current_3sigma_ua"] < figures["ff_current_3sigma_ua"]
+    assert figures["ff_current_guarded_ua"] > figures["ff_current_3sigma_ua"]
 
 
 # ---------------------------------------------------------------------------

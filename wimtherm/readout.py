@@ -92,6 +92,9 @@ def rotations(values, p):
             raise ReadoutError(f"{label} = {value!r} is not a finite number")
         if abs(value) >= FAILED_VALUE:
             raise ReadoutError(f"{label} = {value:.6g} is ngspice's value for a failed computation")
+
+    # Every value is a number before any is judged against the range, so that a failed
+    # computation is never taken for a circuit that does not work.
     for label in expected:
         value = values[label]
         if not VBE_MIN <= value <= VBE_MAX:

@@ -101,10 +101,12 @@ def main(argv=None):
         monte = figures["monte_carlo"]
         for corner in stages.ERROR_CORNERS:
             rows.append([name, f"{corner}, {monte['samples']} samples",
-                         f"{monte[f'{corner}_error_3sigma_c']:+.4f} (3 sigma)", "", "", "", "", ""])
+                         f"{monte[f'{corner}_error_3sigma_c']:+.4f} (3 sigma), "
+                         f"{monte[f'{corner}_error_guarded_c']:+.4f} (guarded)", "", "", "", "", ""])
         for corner in stages.SUPPLY_CORNERS:
             rows.append([name, f"{corner}, {monte['samples']} samples", "",
-                         f"{monte[f'{corner}_current_3sigma_ua']:.3f} (mean + 3 sigma)", "", "", "", ""])
+                         f"{monte[f'{corner}_current_3sigma_ua']:.3f} (mean + 3 sigma), "
+                         f"{monte[f'{corner}_current_guarded_ua']:.3f} (guarded)", "", "", "", ""])
         rows.append([name, "weakest ss unit", f"{transient['weakest_unit_na']:.1f} nA",
                      f"sigma {100 * transient['unit_sigma']:.2f} %", "", "", "", ""])
     print(table(rows, ["study", "where", "error_c (C)", "current_ua (uA)", "shift_c (C)", "noise_c (C rms)",

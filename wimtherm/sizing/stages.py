@@ -7,6 +7,8 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from scipy.stats import chi2
+
 from wimtherm import constants as fitting
 from wimtherm import design, kit, readout
 from wimtherm.benches import accuracy, common, noise, sampled_load, settling, supply, vdd_shift
@@ -32,8 +34,14 @@ SAMPLE_TEMPS  = (20, 50)
 SUPPLY_TEMP   = 50
 
 # Monte Carlo corners: the reading where it bites (ss) and the supply where it bites (ff)
-ERROR_CORNERS  = ("tt", "ss")
-SUPPLY_CORNERS = ("tt", "ff")
+ERROR_CORNERS  = ("ss", "tt")
+SUPPLY_CORNERS = ("ff", "tt")
+
+# Thirty samples see about two sigma, and a point chosen for least area sits on the edge of
+# its rows, so the stage takes sigma at its 95 % upper confidence limit (1.28 times the sample
+# sigma for 30 samples). The first point chosen this way drew 5.93 uA at ff on samples 1 to 30
+# with the plain sigma and 6.02 uA on samples 1 to 300.
+SIGMA_CONFIDENCE = 0.95
 
 # resistor tuning of the reference to the trial's unit current
 CURRENT_TOLERANCE = 0.02
@@ -98,6 +106,20 @@ def three_sigma_bounds(values):
 def three_sigma_worst(values):
     """The bound of mean plus or minus three sigma that lies farther from zero, as the rows judge it."""
     return worst(three_sigma_bounds(values))
+
+
+def guard_factor(count, confidence=SIGMA_CONFIDENCE):
+    """Ratio of sigma's one-sided upper confidence limit to the sample sigma, from chi-square."""
+    if count < 2:
+        raise common.BenchError(f"{count} samples give no sigma")
+    return math.sqrt((count - 1) / chi2.ppf(1 - confidence, count - 1))
+
+
+def guarded_bounds(values):
+    """Mean minus and plus three times the upper confidence limit of sigma."""
+    values = common.finite(values)
+    mean, sigma = statistics.mean(values), statistics.stdev(values) * guard_factor(len(values))
+    return mean - 3 * sigma, mean + 3 * sigma
 
 
 def require(stage, name, value, low=None, high=None):
@@ -276,22 +298,25 @@ def sample_currents(evaluation, corner, samples):
 def stage_monte_carlo(evaluation, samples=SAMPLES):
     """Mismatch, each sample in its own ngspice processes with .option seed=N.
 
-    The reading runs at tt and ss and the supply at tt and ff, each judged as its row is: the
-    reading as mean plus and minus three sigma, the supply as mean plus three sigma.
+    The supply runs at ff and tt and the reading at ss and tt, each judged with its row's
+    statistic at the guarded sigma: the supply as mean plus three sigma, the reading as mean
+    plus and minus three sigma. The cheaper supply runs first, and each figure is judged as
+    soon as it is known.
     """
     figures = {"samples": samples}
+    evaluation.figures["monte_carlo"] = figures
+    for corner in SUPPLY_CORNERS:
+        drawn = sample_currents(evaluation, corner, samples)
+        figures[f"{corner}_current_3sigma_ua"] = three_sigma_bounds(drawn)[1]
+        name = f"{corner}_current_guarded_ua"
+        figures[name] = guarded_bounds(drawn)[1]
+        evaluation.require("monte_carlo", name, figures[name], high=SUPPLY_LIMIT_UA)
     for corner in ERROR_CORNERS:
         errors = sample_errors(evaluation, corner, samples)
         figures[f"{corner}_error_3sigma_c"] = worst(three_sigma_worst(errors[temp]) for temp in SAMPLE_TEMPS)
-    for corner in SUPPLY_CORNERS:
-        figures[f"{corner}_current_3sigma_ua"] = three_sigma_bounds(sample_currents(evaluation, corner, samples))[1]
-    evaluation.figures["monte_carlo"] = figures
-    for corner in ERROR_CORNERS:
-        name = f"{corner}_error_3sigma_c"
+        name = f"{corner}_error_guarded_c"
+        figures[name] = worst(worst(guarded_bounds(errors[temp])) for temp in SAMPLE_TEMPS)
         evaluation.require("monte_carlo", name, figures[name], -ERROR_LIMIT_C, ERROR_LIMIT_C)
-    for corner in SUPPLY_CORNERS:
-        name = f"{corner}_current_3sigma_ua"
-        evaluation.require("monte_carlo", name, figures[name], high=SUPPLY_LIMIT_UA)
 
 
 def evaluate(evaluation, best_area=None, samples=SAMPLES, on_stage=None):

@@ -111,7 +111,8 @@ def summary(study):
 def progress(study, trial):
     state = trial.state.name.lower()
     where = trial.user_attrs.get("stage", "?")
-    value = f" {trial.value:.0f} um2" if trial.value is not None else ""
+    # a pruned trial's value is the excess it reported, not an area
+    value = f" {trial.value:.0f} um2" if trial.state == optuna.trial.TrialState.COMPLETE else ""
     print(f"trial {trial.number}: {state} at {where}{value} | {summary(study)}", flush=True)
 
 

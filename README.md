@@ -190,6 +190,13 @@ The Monte Carlo stage judges each figure with its row's statistic, the reading a
 plus and minus three sigma and the supply as mean plus three sigma, at the corners where
 mismatch bites (ss for the reading, ff for the supply).
 
+A pruned trial reports the number of checks it passed as its step and the relative excess
+of the figure it missed as its value. Optuna's TPE ranks pruned trials by their last step
+and then by that value, so the search is led toward the feasible region before any trial
+has reached it. The sampler is multivariate, because the feasible region is a joint one (a
+large unit, for the reading noise, at a current that p + 4 branches can carry within the
+supply row).
+
 The corner stage runs accuracy and supply at 20 C and 50 C and vdd_shift at 50 C only,
 because those ends of the range gave the worst figures in every signoff run so far. It
 runs the supply first, because a trial that draws too much is the cheapest to find, and
