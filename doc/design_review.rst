@@ -278,13 +278,15 @@ listed below in the order of their numbers.
        weakest. The ss unit current times 1 - 3 sigma of one unit must meet the ss floor.
      - ``tests/test_benches.py::test_weakest_ss_unit_above_floor`` (ss unit current times
        1 - 3 sigma, sigma from a short Monte Carlo at ss, against 165 nA). The sampled_load
-       row runs each of its 30 samples on the rotation whose unit is the weakest, ranked
-       while every unit feeds VBE2 so that all see the same drain voltage.
+       row runs each of its 30 samples on the rotation whose unit is the weakest, each unit
+       ranked in its own rotation, where it feeds VBE1 as it does when held.
        ``tests/test_sampled_load.py`` checks the pick in both orders and on a drawn die.
        The study's transient stage checks the ss unit current times 1 - 3 sigma of one
        unit against 165 nA in every trial and pruned trials on it. Sigma is taken against
-       the nominal current, because the die mean spreads too (10.2 % at ss for the chosen
-       point); ``tests/test_study.py::test_weakest_unit_counts_the_spread_of_the_die_mean``.
+       the nominal current, because the die mean spreads too (10.2 % at ss for the first
+       chosen point, whose bias copies shared the unit's size);
+       ``tests/test_study.py::test_weakest_unit_counts_the_spread_of_the_die_mean``. The
+       second round's point gives 250.5 nA with a sigma of 6.63 %.
    * - DR-22
      - smaller
      - NMOS switch starved at VBE1
@@ -346,10 +348,19 @@ listed below in the order of their numbers.
        mean plus three sigma of 30 samples at ff is 6.91 uA.
      - The locked supply_current row runs its Monte Carlo at tt, ss and ff and is judged
        as mean plus three sigma, and temp_error runs its Monte Carlo at every corner. The
-       bias core is to be sized apart from the unit.
-     - The locked rows in every signoff run, which hold supply_current unmet in
-       signoff/pending with its figure. The bias-core sizing is not built yet (bias core
-       W and L apart from the unit, and the study's Monte Carlo at ff and ss).
+       bias PMOS copies have their own W and L (bias_core), which the study sizes. The
+       study's Monte Carlo stage runs the supply at ff and tt and the reading at ss and
+       tt, each with its row's statistic at sigma's 95 % upper confidence limit, because
+       a point chosen for least area sits on the edge of its rows.
+     - The locked rows in every signoff run. The second sizing round (runs/study/report.md,
+       section 7) chose bias_core 1.245/5.67 um. Over samples 1 to 300 at ff, 50 C its
+       supply current is 5.83 uA as mean plus three sigma, with no sample over 6 uA, and
+       its reading at ss, 50 C lies within -0.224 C to +0.106 C (three sigma). The point
+       that the same round chose before the guard band drew 6.02 uA over 300 samples
+       against 5.93 uA over the first 30. ``tests/test_study.py`` holds the first chosen
+       sizing (tests/cases/first_chosen_sizing.toml) rejected by the Monte Carlo stage on
+       its ff supply with eight real samples, the guard factor against the chi-square
+       table, the statistics in both orders and a sample with missing output.
    * - DR-29
      - serious
      - PCell without contacts
@@ -435,14 +446,15 @@ listed below in the order of their numbers.
      - The project's own row reading_noise, at most 0.1 C rms from 1 Hz to 100 Hz at tt,
        ss and ff, with its noise bench (wimtherm/benches/noise.py) on the linearised
        reading of every rotation. The study is to run it in its corner stage.
-     - The row in every signoff run, which holds it unmet in signoff/pending: 0.165 C at
-       tt, 0.176 C at ss and 0.154 C at ff, 81 % of the power at 10 Hz from the branch-1
-       unit (runs/reading_noise/report.md). tests/test_noise.py compares the band integral
-       with S(10 Hz) x 10 Hz x ln(100) and the density at 10 Hz with the branch-1 unit's
+     - The row in every signoff run. On the first chosen sizing it gave 0.165 C at tt,
+       0.176 C at ss and 0.154 C at ff, 81 % of the power at 10 Hz from the branch-1 unit
+       (runs/reading_noise/report.md). The study's corner stage runs the bench at tt, ss
+       and ff, and the second round's point (units 0.58/3.965 um) gives 0.062 C, 0.066 C
+       and 0.057 C. tests/test_noise.py compares the band integral with
+       S(10 Hz) x 10 Hz x ln(100) and the density at 10 Hz with the branch-1 unit's
        drain-current noise simulated alone, turned into the reading through VT/I and k1,
        and checks k1 and k2 against a finite difference of the readout, the band edges,
-       damaged noise output and a figure just past 0.1 C as printed. The study's noise
-       stage is not built yet (the sizing round of the bias core).
+       damaged noise output and a figure just past 0.1 C as printed.
 
 2 Sampled load
 ==============

@@ -128,28 +128,34 @@ def test_study_width_is_legal(value, width):
     devices.check_mos("trial", space.snap_width(value), 1.0)
 
 
+FIRST_CHOSEN = design.ROOT / "tests" / "cases" / "first_chosen_sizing.toml"
+
+
 def json_point():
-    return json.loads(design.read()["study"]["point"])
+    """The first round's chosen point as its study wrote it, kept in the record of its legal copy."""
+    return json.loads(design.read(FIRST_CHOSEN)["study"]["point"])
 
 
 def test_study_point_is_brought_inside():
     point = json_point()
+    assert point["unit"]["w"] == 0.175 and "bias_core" not in point
     sizing, changes = legal.legalise(point)
     assert sizing["unit"]["w"] == 0.18
+    assert sizing["bias_core"] == {"w": 0.18, "l": 1.19}
     assert (sizing["startup"]["pullup_l"], sizing["startup"]["pullup_stack"]) == (10.0, 4)
-    assert len(changes) == 2
+    assert len(changes) == 4
     thermal_frontend.netlist(sizing)
     assert legal.legalise(sizing) == (sizing, [])
 
 
-def test_committed_sizing_records_its_changes():
-    text = design.SIZING.read_text()
+def test_legal_copy_records_its_changes():
+    text = FIRST_CHOSEN.read_text()
     assert f"Changed from the study's point by {legal.COMMAND}" in text
     sizing, changes = legal.legalise(json_point())
-    assert sizing == design.sizing()
+    assert sizing == design.sizing(FIRST_CHOSEN)
     for change in changes:
         assert change in text
 
 
-def json_point():
-    return json.loads(design.read()["study"]["point"])
+def test_chosen_sizing_of_the_study_needs_no_change():
+    assert legal.legalise(design.sizing()) == (design.sizing(), [])

@@ -63,6 +63,26 @@ def test_singular_matrix_warning_alone_passes():
     assert values["vbe1_0"] == 0.612345
 
 
+# The operating point of a settling run at tt, 20 C (sample 28 of the second sizing round)
+# found after dynamic gmin stepping failed, as ngspice 45 printed it.
+RESCUED = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+           "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+
+# An operating point that no method finds, as ngspice 45 printed it for a deck without one.
+LOST = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+        "Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+        "Note: Starting source stepping", "Warning: source stepping failed",
+        "Note: Transient op started", "Error: Transient op failed, timestep too small",
+        "Error: The operating point could not be simulated successfully.",
+        'doAnalyses: OP:  Timestep too small; trouble with node "x"', "op simulation(s) aborted"]
+
+
+def test_operating_point_found_after_a_failed_step_passes():
+    lines = list(GOOD)
+    lines[2:2] = RESCUED
+    assert runner.parse(lines)["vbe1_0"] == 0.612345
+
+
 # ---------------------------------------------------------------------------
 # Failed logs
 # ---------------------------------------------------------------------------
@@ -76,7 +96,7 @@ FAILED = {
     "checkvalid":          with_line("Warning from checkvalid: vector nosuch is not available "
                                      "or has zero length."),
     "timestep":            with_line("doAnalyses: TRAN:  Timestep too small"),
-    "gmin stepping":       with_line("gmin stepping failed"),
+    "no operating point":  GOOD[:3] + LOST + GOOD[3:],
     "text value":          with_line("result_x = abc"),
     "empty value":         with_line("result_x = "),
     "nan":                 with_line("result_x = nan"),

@@ -23,8 +23,10 @@ TIMEOUT_S = 600
 
 LABELLED = re.compile(rf"^{LABEL}_(\w+) = (.*)$")
 
-# Any of these in the log voids the run, whatever ngspice's exit code. A "singular matrix"
-# warning is left out because ngspice goes on to gmin stepping, whose failure is listed.
+# Any of these in the log voids the run, whatever ngspice's exit code. The warnings of a
+# failed step on the way to an operating point (singular matrix, dynamic or true gmin
+# stepping, source stepping) are left out, because ngspice goes on to the next method and
+# reports an error and an aborted analysis only when the last one, the transient op, fails.
 FATAL = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"\berror\b",
     r"aborted",
@@ -35,8 +37,6 @@ FATAL = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"could not find",
     r"unknown (subckt|model|device|parameter)",
     r"\bfatal\b",
-    r"gmin stepping failed",
-    r"source stepping failed",
 )]
 
 

@@ -134,3 +134,34 @@ The reading error at 20 C, 35 C and 50 C reaches -0.1742 C at ff_wcs_cold, 50 C,
 1.32 V, 50 C is 5.508 uA, close to the 5.577 uA of the locked ff corner, so both sit about
 8 % under the 6 uA limit. Two settling runs stalled once on the npn13G2 and passed on the
 first repeat of the bench's retry ladder.
+
+## 9 Second Sizing Round
+
+The second sizing round chose p = 3, units 0.58/3.965 um at 381 nA and bias PMOS copies
+of their own size, 1.245/5.67 um (study report, section 7). The same command, with the
+noise bench added to its list, was run again at commit 44e1c61. No binding row and
+neither own row misses at any crossing, and every run completed. The results are given
+below.
+
+| corner      | error_c (C) | current_ua (uA) | shift_c (C) | time_us (us) | sampled_load error_c (C) | reading_c (C) | leakage_na (nA) | error_pct (%) |
+|-------------|------------:|----------------:|------------:|-------------:|-------------------------:|--------------:|----------------:|--------------:|
+| limit       |    +/-0.5   |         6       |    +/-0.5   |      50      |         +/-0.1           |     0.1       |   10 (stretch)  | +/-1 (stretch)|
+| tt          |      0.0039 |           3.874 |     -0.0148 |         1.21 |                 7.98e-08 |        0.0615 |           0.164 |         2.436 |
+| ss          |      0.0860 |           3.160 |     -0.0115 |         1.60 |                 2.06e-07 |        0.0658 |           0.012 |         2.157 |
+| ff          |     -0.0315 |           4.872 |     -0.0194 |         1.02 |                 1.30e-07 |        0.0569 |           2.000 |         2.701 |
+| ff_1v08     |     -0.0080 |           4.632 |     -0.0194 |         1.20 |                 8.05e-08 |        0.0571 |           1.598 |         2.655 |
+| ss_bcs_cold |     -0.1087 |           3.894 |     -0.0130 |         1.41 |                 4.00e-08 |        0.0612 |           0.012 |         2.138 |
+| ss_bcs_hot  |      0.0999 |           4.479 |     -0.0243 |         1.24 |                 7.46e-08 |        0.0608 |           0.056 |         2.710 |
+| ff_wcs_cold |      0.1655 |           3.396 |     -0.0093 |         1.24 |                 1.48e-07 |        0.0614 |           0.517 |         2.154 |
+| ff_wcs_hot  |     -0.2362 |           3.965 |     -0.0191 |         1.07 |                 2.67e-07 |        0.0608 |           1.999 |         2.720 |
+
+The reading error at 20 C, 35 C and 50 C reaches -0.2362 C at ff_wcs_hot, 50 C, and
++0.1672 C at ff_wcs_hot, 20 C, against 0.0860 C at the locked ss corner, 20 C. It uses
+47 % of the limit, where the first chosen sizing used 35 %. With p = 3 the dVBE is smaller
+and alpha larger (16.2 against 12.7), so a change of dVBE with the corner moves the reading
+more. The supply current stays below the locked ff corner at
+every crossing (4.632 uA at ff_1v08 against 4.872 uA), with 19 % of margin on the nominal
+die. The reading noise moves by at most 16 % over the crossings, because it is set by the
+unit's flicker noise, which follows the MOS corner and the temperature little. Three
+settling runs stalled once on the npn13G2 and passed on the first repeat of the bench's
+retry ladder. The run took 131 s on the shared 8 cores.

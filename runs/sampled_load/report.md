@@ -194,3 +194,47 @@ The weakest unit of the 150 is 294 nA, 27 % under nominal.
 The run was `.venv/bin/python runs/sampled_load/highest_clock.py --samples 30 --workers 6`
 at commit 78fa70b. It made 682 bench runs at 3.17 s of CPU each and took 6.4 minutes. The
 spread figures come from the unit currents of the same 30 ss samples.
+
+## 9 Second sizing round
+
+Two repairs were made to the bench before the second sizing round. Each unit is now ranked
+in its own rotation, where it feeds VBE1 as it does when held, instead of while it feeds
+VBE2. The step bound is now 10 ns instead of 20 ns. `hand_comparison.py`, now on the
+starting sizing (tests/cases/starting_sizing.toml) at tt, 35 C with a 2.4 us phase every
+5 us, printed the table below. Each row's alpha is the die's own trim.
+
+| Step bound | VBE1 shortfall (uV) | VBE2 shortfall (uV) | Error (C) | Against 1 ns |
+|-----------:|--------------------:|--------------------:|----------:|-------------:|
+| 20 ns      | 105.62              | 9.71                | 0.3373    | -6.2 %       |
+| 10 ns      | 110.99              | 9.71                | 0.3561    | -1.5 %       |
+| 5 ns       | 112.24              | 9.71                | 0.3604    | -0.4 %       |
+| 1 ns       | 112.64              | 9.71                | 0.3618    |              |
+
+The 10 ns bound reads the shortfall 1.5 % low against 1 ns, and
+`tests/test_sampled_load.py::test_step_bound_reads_the_shortfall_of_a_1_ns_run` holds it
+within 2 %. A bench run at the default timing takes about 8 s of CPU instead of 6 s.
+
+The second round chose p = 3 and 0.58/3.965 um units at 381 nA (typical). The
+highest-clock search of section 7.4 was run on it with 30 Monte Carlo samples at ss, and
+printed the table below for the nominal dies and the weakest and strongest samples.
+
+| Die                      | Temp (C) | Unit (nA) | Shortest phase (us) | Highest clock (kHz) | Error at 214 kHz (C) |
+|--------------------------|---------:|----------:|--------------------:|--------------------:|---------------------:|
+| ss nominal               |       20 |    313.01 |              2.6406 |               189.3 |              +3.6964 |
+| ss nominal               |       50 |    343.95 |              2.3437 |               213.3 |              +0.1025 |
+| ss sample 22 (weakest)   |       20 |    251.87 |              3.2344 |               154.6 |            +146.72   |
+| ss sample 22             |       50 |    282.95 |              2.7969 |               178.8 |              +8.4125 |
+| ss sample 13 (strongest) |       50 |    373.22 |              2.1562 |               231.9 |              +0.0088 |
+
+The highest clock at ss is 154.6 kHz, set by sample 22 at 20 C, against 178.8 kHz for the
+first chosen sizing. At the 214 kHz of An Implantable RFID Sensor Tag toward Continuous
+Glucose Monitoring, Section III.H, 10 of the 60 sampled dies stay within 0.1 C, all of them
+at 50 C, and neither nominal die does. The rule of the sampled_load row (5 us at 100 kHz)
+holds on every die with the phase 1.55 times longer than needed. The lower clock follows
+the lower unit current, which the study chose for area, because the sampled_load row is
+judged at 100 kHz and not at the reference paper's 214 kHz. The ADC's own specification
+will set the clock that the unit current must carry.
+
+The run was `.venv/bin/python runs/sampled_load/highest_clock.py --samples 30 --workers 4`
+at commit 44e1c61. It made 682 bench runs at 6.44 s of CPU each and took 24 minutes on a
+machine shared with other runs.
