@@ -188,7 +188,11 @@ value. A trial runs the stages below in order and is pruned at the first one it 
 
 The Monte Carlo stage judges each figure with its row's statistic, the reading as mean
 plus and minus three sigma and the supply as mean plus three sigma, at the corners where
-mismatch bites (ss for the reading, ff for the supply).
+mismatch bites (ss for the reading, ff for the supply). It takes sigma at its 95 % upper
+confidence limit from the chi-square distribution (1.28 times the sample sigma for 30
+samples), because a point chosen for least area sits on the edge of its rows and 30
+samples see about two sigma. The supply runs first, and each figure is judged as soon as
+it is known.
 
 A pruned trial reports the number of checks it passed as its step and the relative excess
 of the figure it missed as its value. Optuna's TPE ranks pruned trials by their last step
