@@ -12,11 +12,14 @@ from wimtherm.cells import bias_generator, guard_ring, npn_array, pair, select_d
 MULTIPLICITIES = (2, 4)
 
 
-def cells():
-    """Cell name to (layout builder, netlist builder)."""
+def cells(sizing):
+    """Cell name to (layout builder, netlist builder); the mirror is drawn for the sizing."""
     table = {
         guard_ring.NAME: (guard_ring.layout, guard_ring.netlist),
         pair.name(guard_ring.NAME): (pair.guard_ring_pair_layout, pair.guard_ring_pair_netlist),
+        unit_mirror.NAME: (lambda: unit_mirror.layout(sizing), lambda: unit_mirror.netlist(sizing)),
+        pair.name(unit_mirror.NAME): (lambda: pair.unit_mirror_pair_layout(sizing),
+                                      lambda: pair.unit_mirror_pair_netlist(sizing)),
     }
     for m in MULTIPLICITIES:
         table[npn_array.name(m)] = (lambda m=m: npn_array.layout(m), lambda m=m: npn_array.netlist(m))
@@ -29,7 +32,6 @@ def cells():
 SCHEMATICS = {
     thermal_frontend.NAME: thermal_frontend.netlist,
     bias_generator.NAME:   bias_generator.netlist,
-    unit_mirror.NAME:      unit_mirror.netlist,
     select_drivers.NAME:   select_drivers.netlist,
 }
 
@@ -41,8 +43,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to write (default: all)")
     args = parser.parse_args(argv)
 
-    table = cells()
     sizing = design.sizing(args.sizing)
+    table = cells(sizing)
     unknown = [name for name in args.cells if name not in table and name not in SCHEMATICS]
     if unknown:
         print("unknown cells: " + " ".join(unknown), file=sys.stderr)

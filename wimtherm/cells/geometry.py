@@ -11,6 +11,7 @@ CONT_SPACE   = 180
 VIA_SIZE     = 190
 VIA_SPACE    = 220
 LABEL_HEIGHT = 200
+GRID         = 5
 
 
 def box(left, bottom, right, top):
@@ -33,7 +34,9 @@ def row_positions(start, stop, size, space, margin):
     if count < 1:
         return []
     span = count * size + (count - 1) * space
-    first = start + (stop - start - span) // 2 + size // 2
+
+    # the group's start on the 5 nm drawing grid, a few nm off centre at most
+    first = GRID * ((start + (stop - start - span) // 2) // GRID) + size // 2
     return [first + index * (size + space) for index in range(count)]
 
 

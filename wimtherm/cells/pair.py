@@ -6,7 +6,7 @@ import klayout.db as db
 
 from wimtherm import kit
 from wimtherm.cells import geometry as g
-from wimtherm.cells import guard_ring, npn_array
+from wimtherm.cells import guard_ring, npn_array, unit_mirror
 
 SHARED_PORTS = {"VSS"}
 
@@ -15,30 +15,34 @@ def name(cell_name):
     return f"{cell_name}_pair"
 
 
-def abut(cell_name, draw):
-    """Two unlabelled copies whose guard rings share one side; ports get suffixes _0 and _1."""
+def abut(cell_name, draw, offset=guard_ring.shared_side_offset, shared=SHARED_PORTS):
+    """Two unlabelled copies whose rings share one side; ports get suffixes _0 and _1.
+
+    offset gives the shift of the second copy from the extent of the first, and shared names
+    the ports of the common ring, which are labelled once.
+    """
     layout = kit.new_layout()
     top = layout.create_cell(name(cell_name))
     copy = layout.create_cell(cell_name)
     extent, ports = draw(copy)
-    offset = guard_ring.shared_side_offset(extent)
+    shift = offset(extent)
     top.insert(db.CellInstArray(copy.cell_index(), db.Trans(0, 0)))
-    top.insert(db.CellInstArray(copy.cell_index(), db.Trans(offset, 0)))
+    top.insert(db.CellInstArray(copy.cell_index(), db.Trans(shift, 0)))
 
-    for index, shift in enumerate((0, offset)):
-        moved = {port: (metal, pin_box.moved(shift, 0)) for port, (metal, pin_box) in ports.items()
-                 if port not in SHARED_PORTS}
+    for index, move in enumerate((0, shift)):
+        moved = {port: (metal, pin_box.moved(move, 0)) for port, (metal, pin_box) in ports.items()
+                 if port not in shared}
         g.label_ports(top, moved, suffix=f"_{index}")
-    g.label_ports(top, {port: ports[port] for port in SHARED_PORTS if port in ports})
+    g.label_ports(top, {port: ports[port] for port in shared if port in ports})
     return layout, top
 
 
-def pair_netlist(cell_name, ports, inner_netlist):
-    own = [port for port in ports if port not in SHARED_PORTS]
-    pins = [f"{port}_{index}" for index in (0, 1) for port in own] + [p for p in ports if p in SHARED_PORTS]
+def pair_netlist(cell_name, ports, inner_netlist, shared=SHARED_PORTS):
+    own = [port for port in ports if port not in shared]
+    pins = [f"{port}_{index}" for index in (0, 1) for port in own] + [p for p in ports if p in shared]
     lines = [inner_netlist.rstrip(), f".subckt {name(cell_name)} " + " ".join(pins)]
     for index in (0, 1):
-        nets = [f"{port}_{index}" if port not in SHARED_PORTS else port for port in ports]
+        nets = [f"{port}_{index}" if port not in shared else port for port in ports]
         lines.append(f"X{index} " + " ".join(nets) + f" {cell_name}")
     lines += [f".ends {name(cell_name)}", ""]
     return "\n".join(lines)
@@ -63,3 +67,12 @@ def npn_array_pair_layout(m):
 
 def npn_array_pair_netlist(m):
     return pair_netlist(npn_array.name(m), npn_array.PORTS, npn_array.netlist(m))
+
+
+def unit_mirror_pair_layout(sizing):
+    return abut(unit_mirror.NAME, lambda cell: unit_mirror.draw(cell, sizing, with_labels=False),
+                offset=unit_mirror.shared_side_offset, shared={"VDD"})
+
+
+def unit_mirror_pair_netlist(sizing):
+    return pair_netlist(unit_mirror.NAME, unit_mirror.ports(sizing["p"]), unit_mirror.netlist(sizing), {"VDD"})
