@@ -292,7 +292,8 @@ listed below in the order of their numbers.
      - NMOS switch starved at VBE1
      - An NMOS switch with its source at VBE1 has about 0.42 V of gate drive.
      - unit_mirror uses PMOS switches (wimtherm/cells/unit_mirror.py).
-     - Done in the schematic of unit_mirror.
+     - Done in the schematic and the layout of unit_mirror, whose two switches of a unit are
+       one two-finger PMOS PCell with a gate of its own on each finger.
    * - DR-23
      - smaller
      - SEL change late in a phase

@@ -33,8 +33,12 @@ def test_ports_follow_p(p):
 
 def test_signoff_ports_match_the_sizing():
     config = tomllib.loads(open(design.ROOT / "signoff" / "thermal_frontend.toml").read())
-    cell = next(cell for cell in config["cell"] if cell["name"] == thermal_frontend.NAME)
-    assert cell["ports"].split() == thermal_frontend.ports(design.sizing()["p"])
+    cells = {cell["name"]: cell["ports"].split() for cell in config["cell"] if "ports" in cell}
+    p = design.sizing()["p"]
+    assert cells[thermal_frontend.NAME] == thermal_frontend.ports(p)
+    assert cells[unit_mirror.NAME] == unit_mirror.ports(p)
+    own = [port for port in unit_mirror.ports(p) if port != "VDD"]
+    assert cells[f"{unit_mirror.NAME}_pair"] == [f"{port}_{index}" for index in (0, 1) for port in own] + ["VDD"]
 
 
 def test_no_ideal_element_in_any_cell():

@@ -464,10 +464,10 @@ def test_two_collector_labels_fail():
 
 def test_cell_without_a_rule_fails(tmp_path, capsys):
     layout, cell = layouts.ring()
-    cell.name = "unit_mirror"
+    cell.name = "nokit_cell"
     path = layouts.write(layout, tmp_path / "case.gds")
     assert matching.main([str(path)]) == 1
-    assert "unit_mirror: no matching rule" in capsys.readouterr().out
+    assert "nokit_cell: no matching rule" in capsys.readouterr().out
 
 
 def test_unknown_collector_net_fails(tmp_path):

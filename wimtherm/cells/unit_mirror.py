@@ -70,6 +70,10 @@ def on_grid(value):
     return GRID * round(value / GRID)
 
 
+def up_to_grid(value):
+    return GRID * -(-value // GRID)
+
+
 @dataclass(frozen=True)
 class Footprint:
     """A kit PCell as drawn, unturned: Activ box, gate poly boxes and Metal1 stripes, left to right."""
@@ -143,7 +147,7 @@ class Plan:
     def pitch(self):
         units = self.unit_width + self.gate_pad_offset + POLY_PAD + POLY_SPACE + self.endcap
         pairs = self.pair_length + ACTIV_GAP
-        return on_grid(max(units, pairs) + GRID - 1)
+        return up_to_grid(max(units, pairs))
 
     def unit_x(self, column):
         """Left Activ edge of column 0 (dummy), 1 to p+1 (units) and p+2 (dummy)."""
@@ -196,7 +200,7 @@ class Plan:
     def switch_y(self):
         """Bottom of the switch Activ, with its poly end caps clear of the unit Activ."""
         endcap = self.switch.activ[1] - self.switch.gates[0][1]
-        return on_grid(max(self.bus_vbe2 + M2_WIRE // 2 + 100, self.unit_height + endcap + 70) + GRID - 1)
+        return up_to_grid(max(self.bus_vbe2 + M2_WIRE // 2 + 100, self.unit_height + endcap + 70))
 
     def pair_left(self, k):
         """Left Activ edge of the switch pair of unit k, its middle stripe over the unit."""

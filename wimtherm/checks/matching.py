@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# matching.py   common-centroid, dummy and guard-ring layout rule
+# matching.py   common-centroid, mirror, dummy and ring layout rules
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -31,6 +31,13 @@ GROUP_NETS = {
 ARRAY_LAYERS = ["EmWind", "TEXT", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
 PAIR_RINGS   = ["ring 0 (left)", "ring 1 (right)"]
 SIDES        = ["left", "right", "bottom", "top"]
+
+MIRROR               = "unit_mirror"
+MIRROR_TOLERANCE_DBU = 4
+SUPPLY_NET           = "VDD"
+BIAS_NET             = "VP"
+MIRROR_LAYERS        = ["Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Via1", "Metal2",
+                        "Metal1.text", "Metal2.text"]
 
 
 class MatchingError(RuntimeError):
@@ -116,7 +123,7 @@ def rule(cell_name):
     if cell_name == "guard_ring_pair":
         return False, 2
     raise MatchingError(f"{cell_name}: no matching rule for this cell "
-                        "(npn_array_m<m>, guard_ring and guard_ring_pair have one)")
+                        f"(npn_array_m<m>, {MIRROR}, guard_ring and guard_ring_pair have one)")
 
 
 def region(layout, top, name):
@@ -539,6 +546,8 @@ def check_centroids(found, result):
 
 def check(path):
     layout, top = read(path)
+    if top.name == MIRROR:
+        return check_mirror(layout, top)
     holds_devices, rings = rule(top.name)
     if holds_devices:
         require(layout, top, ARRAY_LAYERS)
@@ -561,6 +570,409 @@ def check(path):
     judged = check_dummies(found, grid, result)
     check_terminals(found, result, judged)
     check_centroids(found, result)
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Unit mirror
+# ---------------------------------------------------------------------------
+
+@dataclass(eq=False)
+class Transistor:
+    """One extracted PMOS, placed by the centre of its channel."""
+    x:      float
+    y:      float
+    w:      int
+    l:      int
+    axis:   str    # "vertical" when source and drain lie below and above the gate
+    nets:   dict   # gate, source (below or left) and drain (above or right) to (name, key)
+    role:   str = ""
+
+    def __str__(self):
+        return f"{self.role or 'PMOS device'} at {self.x:g},{self.y:g} dbu"
+
+    @property
+    def size(self):
+        return self.w, self.l
+
+    def name(self, terminal):
+        return self.nets[terminal][0]
+
+    def key(self, terminal):
+        return self.nets[terminal][1]
+
+
+@dataclass(eq=False)
+class SwitchPair:
+    """The two switches of one unit, drawn on one Activ with a shared middle diffusion."""
+    left:  Transistor
+    right: Transistor
+    unit:  int = -1     # index of the unit below
+    role:  str = ""
+
+    @property
+    def x(self):
+        return (self.left.x + self.right.x) / 2
+
+    @property
+    def y(self):
+        return (self.left.y + self.right.y) / 2
+
+    def __str__(self):
+        return f"{self.role or 'switch pair'} at {self.x:g},{self.y:g} dbu"
+
+
+class MirrorNets(Nets):
+    """PMOS devices and their nets, with the port labels as net names, on a flat layout."""
+
+    def __init__(self, layout, top):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.dbu = layout.dbu
+
+        def polygons(name):
+            return self.l2n.make_polygon_layer(layout.layer(kit.layer_info(name)), name)
+
+        def labels(name):
+            return self.l2n.make_text_layer(layout.layer(kit.layer_info(name)), name)
+
+        activ, poly, select, well = (polygons(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
+        contact, via = polygons("Cont"), polygons("Via1")
+        self.layers = {"Metal1": polygons("Metal1"), "Metal2": polygons("Metal2")}
+        self.p_active = activ & select & well
+        tap = (activ - select) & well
+        gate = self.p_active & poly
+        diffusion = self.p_active - poly
+        for layer, name in ((self.p_active, "p_active"), (tap, "tap"), (gate, "gate"), (diffusion, "diffusion")):
+            self.l2n.register(layer, name)
+
+        # The gate terminal is taken on the poly, so that a gate reaches its contact.
+        extractor = db.DeviceExtractorMOS4Transistor("PMOS")
+        self.l2n.extract_devices(extractor, {"SD": diffusion, "G": gate, "P": poly, "W": well})
+
+        for layer in (diffusion, poly, tap, well, contact, via, *self.layers.values()):
+            self.l2n.connect(layer)
+        for lower, upper in ((diffusion, contact), (poly, contact), (tap, contact), (tap, well),
+                             (contact, self.layers["Metal1"]), (self.layers["Metal1"], via),
+                             (via, self.layers["Metal2"])):
+            self.l2n.connect(lower, upper)
+        for metal in ("Metal1", "Metal2"):
+            self.l2n.connect(self.layers[metal], labels(f"{metal}.text"))
+        self.l2n.extract_netlist()
+
+    def terminal_box(self, device, terminal):
+        ref = device.terminal_ref(device.device_class().terminal_id(terminal))
+        shapes = db.Region()
+        for region in self.l2n.shapes_of_terminal(ref).values():
+            shapes += region
+        return shapes.bbox()
+
+    def transistors(self):
+        found = []
+        for circuit in self.l2n.netlist().each_circuit():
+            for device in circuit.each_device():
+                found.append(self.transistor(device))
+        return found
+
+    def transistor(self, device):
+        gate = self.terminal_box(device, "G")
+        x, y = (gate.left + gate.right) / 2, (gate.bottom + gate.top) / 2
+
+        # source and drain are told apart by where they lie, because the extractor names them at random
+        sides = []
+        for terminal in ("S", "D"):
+            box = self.terminal_box(device, terminal)
+            net = device.net_for_terminal(device.device_class().terminal_id(terminal))
+            sides.append((box, (net.name or "", net.expanded_name())))
+        (first, first_net), (second, second_net) = sides
+        dx = (first.left + first.right) / 2 - (second.left + second.right) / 2
+        dy = (first.bottom + first.top) / 2 - (second.bottom + second.top) / 2
+        axis, along = ("vertical", dy) if abs(dy) > abs(dx) else ("horizontal", dx)
+        source, drain = (first_net, second_net) if along < 0 else (second_net, first_net)
+
+        gate_net = device.net_for_terminal(device.device_class().terminal_id("G"))
+        nets = {"gate": (gate_net.name or "", gate_net.expanded_name()), "source": source, "drain": drain}
+        return Transistor(x, y, round(device.parameter("W") / self.dbu), round(device.parameter("L") / self.dbu),
+                          axis, nets)
+
+
+def consensus(values, tolerance=MIRROR_TOLERANCE_DBU):
+    """The value that most of the others lie within the tolerance of, the least one on a tie."""
+    return min(values, key=lambda value: (-sum(abs(other - value) <= tolerance for other in values), value))
+
+
+def fit_row(values):
+    """Origin and pitch of one row of positions, or None when no pitch stands out."""
+    values = sorted(values)
+    if len(values) < 2:
+        return None
+    step = consensus([b - a for a, b in zip(values, values[1:])])
+    if step <= MIRROR_TOLERANCE_DBU:
+        return None
+
+    def agreeing(origin):
+        return sum(abs(offset(value - origin, step)) <= MIRROR_TOLERANCE_DBU for value in values)
+
+    return max(values, key=agreeing), step
+
+
+def selection_lines(layout, top):
+    """Number of SEL<k> port labels the mirror is drawn for, which is p + 1."""
+    found = {int(match.group(1)) for text in texts(layout, top, "Metal2.text")
+             if (match := re.fullmatch(r"SEL(\d+)", text.string))}
+    if not found:
+        raise MatchingError(f"{top.name}: no SEL<k> port label, so the number of units is unknown")
+    return max(found) + 1
+
+
+def by_activ(found, nets):
+    """Devices alone on their P+ Activ, switch pairs, and faults for Activ holding more gates."""
+    islands = list(nets.p_active.merged().each())
+    sharing = {}
+    for device in found:
+        centre = db.Point(round(device.x), round(device.y))
+        index = next((index for index, island in enumerate(islands) if island.inside(centre)), None)
+        if index is None:
+            raise MatchingError(f"the channel centre of the {device} lies on no P+ Activ")
+        sharing.setdefault(index, []).append(device)
+    singles, pairs, faults = [], [], []
+    for members in sharing.values():
+        members.sort(key=lambda device: device.x)
+        if len(members) == 1:
+            singles.append(members[0])
+        elif len(members) == 2:
+            pairs.append(SwitchPair(*members))
+        else:
+            faults.append(f"one P+ Activ holds {len(members)} gates, from {members[0]} to {members[-1]}, "
+                          "where the mirror draws one or two")
+    return singles, sorted(pairs, key=lambda pair: pair.x), faults
+
+
+def commonest(devices, attribute):
+    """The value most devices share, or None on a tie."""
+    counts = {}
+    for device in devices:
+        value = getattr(device, attribute)
+        counts[value] = counts.get(value, 0) + 1
+    best = max(counts.values())
+    leaders = [value for value, count in counts.items() if count == best]
+    return leaders[0] if len(leaders) == 1 else None
+
+
+def size_text(size):
+    w, l = size
+    return f"W {w / 1000:g} um and L {l / 1000:g} um"
+
+
+def check_row_likeness(row, result):
+    if not row:
+        return
+    size = commonest(row, "size")
+    if size is None:
+        sizes = sorted({device.size for device in row})
+        result.faults.append("the unit row holds devices of " + word_list([size_text(s) for s in sizes])
+                             + " in equal numbers")
+    else:
+        result.figures["unit_w_um"] = size[0] / 1000
+        result.figures["unit_l_um"] = size[1] / 1000
+        for device in row:
+            if device.size != size:
+                result.faults.append(f"{device} is {size_text(device.size)}, where the unit row's other "
+                                     f"devices are {size_text(size)}")
+    axis = commonest(row, "axis")
+    if axis is None:
+        result.faults.append("the unit row holds as many vertical as horizontal devices")
+    else:
+        for device in row:
+            if device.axis != axis:
+                result.faults.append(f"{device} is turned {device.axis}, where the unit row's other devices "
+                                     f"are turned {axis}")
+
+
+def pitch_fault(thing, dx, dy, x, y, where="pitch position"):
+    return (f"{thing} is {dx:g},{dy:g} dbu off its {where} {x:g},{y:g} dbu "
+            f"(tolerance {MIRROR_TOLERANCE_DBU} dbu)")
+
+
+def place_mirror(singles, pairs, result):
+    """Roles of the unit row and of the switch pairs; returns units, dummies and the row's devices."""
+    fitted = fit_row([device.x for device in singles])
+    if fitted is None:
+        result.faults.append(f"no pitch can be found in the unit row of {len(singles)} PMOS device"
+                             f"{'' if len(singles) == 1 else 's'}")
+        return [], [], singles
+    origin, step = fitted
+    row_y = consensus([device.y for device in singles])
+    result.figures["pitch_dbu"] = f"{step:g}"
+
+    def column(x):
+        return round((x - origin) / step)
+
+    if not pairs:
+        result.faults.append("no switch pair is drawn, so the unit positions are unknown")
+        return [], [], singles
+
+    # every switch pair marks the unit below it
+    columns = [column(pair.x) for pair in pairs]
+    first, last = min(columns), max(columns)
+    for pair, position in zip(pairs, columns):
+        pair.unit = position - first
+        pair.role = f"switch pair {pair.unit}"
+    for position in range(first, last + 1):
+        count = columns.count(position)
+        where = f"unit {position - first} at {origin + position * step:g} dbu"
+        if count == 0:
+            result.faults.append(f"no switch pair stands over {where}")
+        elif count > 1:
+            result.faults.append(f"{count} switch pairs stand over {where}")
+
+    at = {}
+    for device in singles:
+        at.setdefault(column(device.x), []).append(device)
+
+    units, dummies = [], []
+    for position in range(first - 1, last + 2):
+        here = at.pop(position, [])
+        x = origin + position * step
+        if position < first or position > last:
+            end = "left" if position < first else "right"
+            if not here:
+                result.faults.append(f"dummy position holds no device at {x:g},{row_y:g} dbu, "
+                                     f"the {end} end of the unit row")
+            for device in here:
+                device.role = f"{end} dummy"
+            dummies += here
+        else:
+            if not here:
+                result.faults.append(f"unit position holds no device at {x:g},{row_y:g} dbu, "
+                                     f"below switch pair {position - first}")
+            for device in here:
+                device.role = f"unit {position - first}"
+            units += here
+        if len(here) > 1:
+            result.faults.append(f"position {x:g},{row_y:g} dbu of the unit row holds {len(here)} devices")
+
+    for devices in at.values():
+        for device in devices:
+            result.faults.append(f"{device} stands in the unit row beyond its dummies")
+
+    # positions, each axis on its own
+    for device in units + dummies:
+        x = origin + column(device.x) * step
+        dx, dy = device.x - x, device.y - row_y
+        if max(abs(dx), abs(dy)) > MIRROR_TOLERANCE_DBU:
+            result.faults.append(pitch_fault(device, dx, dy, x, row_y))
+    shift = consensus([pair.x - (origin + position * step) for pair, position in zip(pairs, columns)])
+    pair_y = consensus([pair.y for pair in pairs])
+    for pair, position in zip(pairs, columns):
+        x = origin + position * step + shift
+        dx, dy = pair.x - x, pair.y - pair_y
+        if max(abs(dx), abs(dy)) > MIRROR_TOLERANCE_DBU:
+            result.faults.append(pitch_fault(pair, dx, dy, x, pair_y, "position in the switch row"))
+    return units, dummies, units + dummies + [device for devices in at.values() for device in devices]
+
+
+def mirror_terminal_fault(device, off):
+    """One sentence for the terminals of a device that are off their nets, as (terminal, net, expected)."""
+    shared = {}
+    for terminal, net, expected in off:
+        shared.setdefault((net, expected), []).append(terminal)
+    parts = [f"{word_list(terminals)} on {net_text(net)} instead of {expected}"
+             for (net, expected), terminals in shared.items()]
+    return f"{device} has its " + ", ".join(parts)
+
+
+def check_mirror_terminals(units, dummies, pairs, result):
+    for device in dummies:
+        off = [(terminal, device.name(terminal), SUPPLY_NET) for terminal in ("gate", "source", "drain")
+               if SUPPLY_NET not in names(device.name(terminal))]
+        if off:
+            result.faults.append(mirror_terminal_fault(device, off))
+
+    for device in units:
+        expected = {"gate": BIAS_NET, "source": SUPPLY_NET}
+        off = [(terminal, device.name(terminal), net) for terminal, net in expected.items()
+               if net not in names(device.name(terminal))]
+        if off:
+            result.faults.append(mirror_terminal_fault(device, off))
+
+    units_by_role = {device.role: device for device in units}
+    for pair in pairs:
+        expected = {"left gate":       (pair.left, "gate",   f"SELB{pair.unit}"),
+                    "right gate":      (pair.right, "gate",  f"SEL{pair.unit}"),
+                    "left diffusion":  (pair.left, "source", "VBE1"),
+                    "right diffusion": (pair.right, "drain", "VBE2")}
+        off = [(terminal, device.name(side), net) for terminal, (device, side, net) in expected.items()
+               if net not in names(device.name(side))]
+        if off:
+            result.faults.append(mirror_terminal_fault(pair, off))
+        unit = units_by_role.get(f"unit {pair.unit}")
+        if pair.left.key("drain") != pair.right.key("source"):
+            result.faults.append(f"{pair} has no middle diffusion shared by its two switches")
+        elif unit is not None and unit.key("drain") != pair.left.key("drain"):
+            result.faults.append(f"{pair} is not on the drain of {unit}")
+
+
+def check_tap_ring(layout, top, nets, found, result):
+    ring = ((region(layout, top, "Activ") - region(layout, top, "pSD")) & region(layout, top, "Metal1")).merged()
+    if ring.is_empty():
+        result.faults.append("tap ring is not closed: no N+ tap ring of Activ and Metal1 outside pSD is drawn")
+        return
+
+    # closed when a space inside the frame touches none of its sides
+    frame = ring.bbox()
+    spaces = list((db.Region(frame) - ring).merged().each())
+    if all(touched_sides(space.bbox(), frame) for space in spaces):
+        sides = sorted({side for space in spaces for side in touched_sides(space.bbox(), frame)}, key=SIDES.index)
+        detail = f"cut on {sides_text(sides)}" if sides else "encloses nothing"
+        result.faults.append(f"tap ring is not closed: {detail}")
+
+    for device in found:
+        centre = db.Point(round(device.x), round(device.y))
+        if not any(space.inside(centre) for space in spaces):
+            result.faults.append(f"{device} lies outside the tap ring")
+
+    contacts = region(layout, top, "Cont")
+    ring_nets = []
+    for polygon in ring.each():
+        cuts = contacts & db.Region(polygon)
+        if cuts.is_empty():
+            if "tap ring has no contacts" not in result.faults:
+                result.faults.append("tap ring has no contacts")
+            continue
+        centre = next(iter(cuts.each())).bbox().center()
+        net = nets.name_at("Metal1", centre.x, centre.y)
+        if net not in ring_nets:
+            ring_nets.append(net)
+    result.figures["ring_net"] = ",".join(net or "unnamed" for net in ring_nets)
+    for net in ring_nets:
+        if SUPPLY_NET not in names(net):
+            result.faults.append(f"tap ring is on {net_text(net)}, not {SUPPLY_NET}")
+
+
+def check_mirror(layout, top):
+    # Flattened first, because the extractor otherwise places each device in its PCell's own frame.
+    top.flatten(True)
+    require(layout, top, MIRROR_LAYERS)
+    nets = MirrorNets(layout, top)
+    found = nets.transistors()
+    if not found:
+        raise MatchingError(f"{top.name}: no PMOS device (gate poly over P+ Activ in the NWell) is drawn")
+    units_wanted = selection_lines(layout, top)
+
+    result = Result(top.name)
+    result.figures["devices"] = len(found)
+    check_shorts(nets, result)
+
+    singles, pairs, faults = by_activ(found, nets)
+    result.faults += faults
+    if len(pairs) != units_wanted:
+        result.faults.append(f"the ports SEL0 to SEL{units_wanted - 1} need {units_wanted} switch pairs, "
+                             f"and {len(pairs)} are drawn")
+    units, dummies, row = place_mirror(singles, pairs, result)
+    result.figures["units"] = len(units)
+    check_row_likeness(row, result)
+    check_tap_ring(layout, top, nets, found, result)
+    check_mirror_terminals(units, dummies, pairs, result)
     return result
 
 

@@ -20,10 +20,22 @@ number of devices per group.
 | npn_array_m2_pair | two npn_array_m2 abutted with one shared guard-ring side                                     | see below         |
 | npn_array_m4_pair | two npn_array_m4 abutted with one shared guard-ring side                                     | see below         |
 | guard_ring_pair   | two guard_ring abutted with one shared side                                                  | VSS               |
+| unit_mirror       | the p+1 PMOS units of the front end in one row at one pitch with a dummy at each end, their switch pairs above, one NWell in a closed N+ tap ring | VDD VP SEL0 .. SELp SELB0 .. SELBp VBE1 VBE2 |
+| unit_mirror_pair  | two unit_mirror abutted with one shared tap-ring side                                        | see below         |
 
 The ports of the arrays are described in the table below. In a pair every port except VSS
 is repeated for each copy with the suffix _0 or _1 (C1_0 .. E_0, C1_1 .. E_1), and VSS is
-shared.
+shared. In unit_mirror_pair VDD is shared in the same way.
+
+unit_mirror is drawn for the p and the unit and switch sizes of design/sizing.toml. Each
+unit is a kit pmos turned so that its source faces the tap ring below and its drain the
+switch pair above, and each has its gate contact in the gap to its right, where a Metal2
+line joins the units' contacts as VP. The two switches of a unit are one two-finger pmos
+PCell whose fingers have gates of their own (SELBk on the left, SELk on the right) and
+share the unit's drain in the middle diffusion. Every position is read from the PCells as
+drawn, because the kit widens source and drain to 0.3 um on a narrower device. At the chosen
+sizing (p = 3, units 0.58/3.965 um) the cell measures 11.965 um by 9.745 um (116.6 um2), and
+30.745 um by 9.745 um (299.6 um2) at p = 15.
 
 | port   | description                                                              |
 |--------|--------------------------------------------------------------------------|
@@ -40,7 +52,7 @@ sizing of design/sizing.toml.
 | block          | content                                                                                               |
 |----------------|-------------------------------------------------------------------------------------------------------|
 | bias_generator | cascoded self-biased reference with an rppd resistor, start-up and power-down, bias VP for the units |
-| unit_mirror    | p+1 PMOS unit sources, each with a PMOS switch to VBE1 and one to VBE2, and two dummies               |
+| unit_mirror    | p+1 PMOS unit sources, each with a PMOS switch to VBE1 and one to VBE2, and two dummies (drawn, above) |
 | select_drivers | one inverter per SEL line, giving the complement for the switch pair                                 |
 
 The ports of `thermal_frontend` are listed below. The number of SEL lines follows p.
@@ -92,8 +104,9 @@ sign-off. The tests run ngspice, so they need the kit and ngspice as well.
 ## 4 Own checks and CI
 
 `make check-matching` is the project's own layout rule. It reads the GDS of npn_array_m2,
-npn_array_m4, guard_ring and guard_ring_pair with klayout.db, and the cell name says what
-the cell must hold. An npn_array_m<m> holds npn13G2 devices inside one guard ring,
+npn_array_m4, unit_mirror, guard_ring and guard_ring_pair with klayout.db, and the cell
+name says what the cell must hold. An npn_array_m<m> holds npn13G2 devices inside one guard
+ring, unit_mirror holds the PMOS unit row and its switch pairs inside one N+ tap ring,
 guard_ring holds one ring, and guard_ring_pair holds two rings that share their middle
 side, ring 0 on the left and ring 1 on the right. The ring cells hold no device, and any
 other cell name is an error.
@@ -112,6 +125,39 @@ Metal3, Via1 or Via2 can't be judged and is an error, as is an unreadable GDS. E
 faults both fail the run, and all faults found are reported. The check also stands in for
 lvs of guard_ring and guard_ring_pair, which signoff cannot compare because their
 schematics hold no device.
+
+In unit_mirror the PMOS devices are found by the MOS4 extractor of klayout.db (gate poly
+over Activ under pSD in the NWell) on the flattened cell, and the port labels on Metal1 and
+Metal2 name their nets. A device alone on its Activ stands in the unit row, and the two
+devices on one Activ are the switch pair of the unit below them. The source of a device is
+the diffusion below its gate. The check fails unless the conditions below hold.
+
+- Every unit and dummy has the same W, L and orientation, and lies within 4 database units
+  of its position at the row's pitch.
+- A dummy stands at each end of the row, with gate, source and drain on VDD.
+- Every unit has its gate on VP and its source on VDD.
+- One switch pair stands over each unit, within 4 database units of its position in the
+  row above. The pair of unit k has its gates on SELBk and SELk, its outer diffusions on
+  VBE1 and VBE2 and its middle diffusion on the drain of unit k, and there are as many
+  pairs as SEL ports.
+- The N+ tap ring (Activ and Metal1 outside pSD) is closed around every device, has
+  contacts and is on VDD.
+
+The 4 units apply to x and y separately. They lie below the 5 nm drawing grid, so every
+displacement that can be drawn fails. A device is named by its role and position (left
+dummy, unit k, right dummy or switch pair k), and the messages of unit_mirror begin as
+listed below.
+
+| fault                              | message begins with                                   |
+|------------------------------------|-------------------------------------------------------|
+| dummy missing                      | dummy position holds no device                        |
+| tap ring cut, missing or empty     | tap ring is not closed (then the cut side)            |
+| terminal off its net               | the device, then "has its" and the terminal           |
+| device off its position            | the device, then "is" and its offset in dbu           |
+
+A unit_mirror without a PMOS device or a SEL port label, or with nothing on Activ, GatPoly,
+pSD, NWell, Cont, Metal1, Via1, Metal2 or the text layers of Metal1 and Metal2, can't be
+judged and is an error.
 
 The readout (wimtherm/readout.py) turns the VBE1 and VBE2 of the p+1 rotations of one die
 into a reading T = A mu + B. alpha is trimmed in closed form at 35 C and 1.20 V and then
