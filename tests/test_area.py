@@ -49,7 +49,8 @@ def hand_count(sizing):
     count[mos(pmos, logic["wp"], logic["l"])] += 3
     count[mos(nmos, logic["wn"], logic["l"])] += 4
     count[mos(nmos, gate["w"], gate["l"])] += 2
-    count[f"rppd w={um(resistor['w'])} l={um(resistor['l'])} b=0"] += resistor["segments"]
+    # the rppd_array's segments and its two dummies
+    count[f"rppd w={um(resistor['w'])} l={um(resistor['l'])} b=0"] += resistor["segments"] + 2
     return count
 
 

@@ -8,7 +8,7 @@ import tomllib
 import pytest
 
 from wimtherm import constants, design, readout
-from wimtherm.cells import bias_generator, select_drivers, thermal_frontend, unit_mirror
+from wimtherm.cells import bias_generator, rppd_array, select_drivers, thermal_frontend, unit_mirror
 from wimtherm.spice import deck
 
 KIT_SUBCIRCUITS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "npn13G2"}
@@ -57,8 +57,8 @@ def test_reference_transistor_is_the_degenerated_nmos():
     assert reference[3] == "RS" and diode[3] == "VSS"
     assert reference[2] == diode[2] == "VN"
     assert f"m={design.sizing()['reference']['k']}" in reference
-    resistors = [fields for fields in lines if fields and fields[-5:] and "rppd" in fields]
-    assert resistors[0][1] == "RS" and resistors[-1][2] == "VSS"
+    resistor = next(fields for fields in lines if fields and fields[0] == "Xresistor")
+    assert resistor[1:] == ["RS", "VSS", "VSS", rppd_array.NAME]
 
 
 def test_committed_constants_belong_to_the_committed_sizing():

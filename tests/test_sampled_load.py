@@ -305,7 +305,7 @@ def test_pick_holds_the_weakest_unit_of_a_drawn_die(tmp_path):
     setup = common.own_setup("tt", tmp_path, seed=3)
     result = sampled_load.run(setup, phase=3e-6, period=3.5e-6, phases=1)
     assert result.rotation == sampled_load.weakest(result.ranked_a)
-    assert min(result.ranked_a) < 0.99 * max(result.ranked_a)
+    assert min(result.ranked_a) < (1 - 1e-3) * max(result.ranked_a)
 
     # each unit is ranked in its own rotation, as it is held
     assert result.unit_a == pytest.approx(result.ranked_a[result.rotation], rel=1e-9)

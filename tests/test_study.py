@@ -241,7 +241,7 @@ def committed_tt_figures(folder):
 def test_chosen_point_repeats_outside_the_study(tmp_path):
     """design/sizing.toml's sizing, evaluated twice, gives the same tt figures, near those its study recorded.
 
-    Where the committed sizing is the study's point itself, the figures must equal the record.
+    Where the committed sizing is the study's point itself, the figures must agree with the record.
     Where wimtherm.sizing.legal has brought it inside the model range (its record then keeps
     the study's point), the record belongs to the other point, so the figures are held near it.
     """
@@ -254,7 +254,9 @@ def test_chosen_point_repeats_outside_the_study(tmp_path):
         assert first["shift_c"] == pytest.approx(recorded["tt"]["shift_c"], abs=0.02)
         assert abs(first["error_c"]) < 0.05
     else:
-        assert first == pytest.approx(recorded["tt"], rel=1e-9, abs=1e-12)
+        # The rppd_array's dummy segments, drawn after the study, move the figures in the
+        # seventh digit; the exact repeat is the one just above.
+        assert first == pytest.approx(recorded["tt"], rel=1e-5, abs=1e-6)
 
 
 def test_weakest_unit_counts_the_spread_of_the_die_mean(tmp_path, monkeypatch):

@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from wimtherm import design
-from wimtherm.cells import bias_generator, guard_ring, npn_array, pair, select_drivers, thermal_frontend, unit_mirror
+from wimtherm.cells import (bias_generator, cmim_array, guard_ring, npn_array, pair, rppd_array, select_drivers,
+                            thermal_frontend, unit_mirror)
 
 MULTIPLICITIES = (2, 4)
 
@@ -20,6 +21,11 @@ def cells(sizing):
         unit_mirror.NAME: (lambda: unit_mirror.layout(sizing), lambda: unit_mirror.netlist(sizing)),
         pair.name(unit_mirror.NAME): (lambda: pair.unit_mirror_pair_layout(sizing),
                                       lambda: pair.unit_mirror_pair_netlist(sizing)),
+        rppd_array.NAME: (lambda: rppd_array.layout(sizing), lambda: rppd_array.netlist(sizing)),
+        pair.name(rppd_array.NAME): (lambda: pair.rppd_array_pair_layout(sizing),
+                                     lambda: pair.rppd_array_pair_netlist(sizing)),
+        cmim_array.NAME: (cmim_array.layout, cmim_array.netlist),
+        pair.name(cmim_array.NAME): (pair.cmim_array_pair_layout, pair.cmim_array_pair_netlist),
     }
     for m in MULTIPLICITIES:
         table[npn_array.name(m)] = (lambda m=m: npn_array.layout(m), lambda m=m: npn_array.netlist(m))

@@ -20,8 +20,9 @@ def devices(sizing):
         if header:
             block = header.group(1)
             continue
-        if block in INSTANCES and line.startswith("X"):
-            name, drain, gate, source, _bulk, model = line.split()[:6]
+        fields = line.split()
+        if block in INSTANCES and line.startswith("X") and len(fields) >= 6:
+            name, drain, gate, source, _bulk, model = fields[:6]
             if model.startswith("sg13_lv_"):
                 found.append((f"{INSTANCES[block]}.{name.lower()}", model, drain, gate, source))
     return found

@@ -2,22 +2,14 @@
 # bias_generator.py   cascoded self-biased reference with start-up and enable
 # ---------------------------------------------------------------------------
 
-from wimtherm.cells.devices import mos, rppd, stack, subckt
+from wimtherm.cells import rppd_array
+from wimtherm.cells.devices import mos, stack, subckt
 
 NAME  = "bias_generator"
 PORTS = ["VDD", "VSS", "EN", "VP", "VPC"]
 
 # the degenerated NMOS whose width ratio to its diode twin sets the current
 REFERENCE = "reference"
-
-
-def resistor(sizing):
-    """Series rppd segments from the reference source (RS) to VSS."""
-    resistor = sizing["resistor"]
-    segments = resistor["segments"]
-    nodes = ["RS"] + [f"R{index}" for index in range(1, segments)] + ["VSS"]
-    return [rppd(f"R{index}", nodes[index], nodes[index + 1], "VSS", resistor["w"], resistor["l"])
-            for index in range(segments)]
 
 
 def netlist(sizing):
@@ -49,7 +41,7 @@ def netlist(sizing):
         mos("p2_cascode", "VP", "VPC", "P2", "VDD", "p", pcascode["w"], pcascode["l"]),
         mos("n2_cascode", "VPS", "VNC", "N2", "VSS", "n", ncascode["w"], ncascode["l"]),
         mos(REFERENCE, "N2", "VN", "RS", "VSS", "n", diode["w"], diode["l"], m=k),
-        *resistor(sizing),
+        f"Xresistor RS VSS VSS {rppd_array.NAME}",
 
         "* NMOS cascode bias",
         mos("p3", "P3", "VP", "VDD", "VDD", "p", core["w"], core["l"]),
@@ -77,4 +69,4 @@ def netlist(sizing):
         mos("off_vn", "VN", "ENB", "VSS", "VSS", "n", logic["wn"], logic["l"]),
         mos("off_vnc", "VNC", "ENB", "VSS", "VSS", "n", logic["wn"], logic["l"]),
     ]
-    return subckt(NAME, PORTS, body)
+    return rppd_array.netlist(sizing) + subckt(NAME, PORTS, body)

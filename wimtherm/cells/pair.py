@@ -6,7 +6,7 @@ import klayout.db as db
 
 from wimtherm import kit
 from wimtherm.cells import geometry as g
-from wimtherm.cells import guard_ring, npn_array, unit_mirror
+from wimtherm.cells import cmim_array, guard_ring, npn_array, rppd_array, unit_mirror
 
 SHARED_PORTS = {"VSS"}
 
@@ -76,3 +76,20 @@ def unit_mirror_pair_layout(sizing):
 
 def unit_mirror_pair_netlist(sizing):
     return pair_netlist(unit_mirror.NAME, unit_mirror.ports(sizing["p"]), unit_mirror.netlist(sizing), {"VDD"})
+
+
+def rppd_array_pair_layout(sizing):
+    return abut(rppd_array.NAME, lambda cell: rppd_array.draw(cell, sizing, with_labels=False))
+
+
+def rppd_array_pair_netlist(sizing):
+    return pair_netlist(rppd_array.NAME, rppd_array.PORTS, rppd_array.netlist(sizing))
+
+
+def cmim_array_pair_layout():
+    return abut(cmim_array.NAME, lambda cell: cmim_array.draw(cell, with_labels=False),
+                offset=cmim_array.shared_side_offset)
+
+
+def cmim_array_pair_netlist():
+    return pair_netlist(cmim_array.NAME, cmim_array.PORTS, cmim_array.netlist())

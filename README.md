@@ -22,6 +22,10 @@ number of devices per group.
 | guard_ring_pair   | two guard_ring abutted with one shared side                                                  | VSS               |
 | unit_mirror       | the p+1 PMOS units of the front end in one row at one pitch with a dummy at each end, their switch pairs above, one NWell in a closed N+ tap ring | VDD VP SEL0 .. SELp SELB0 .. SELBp VBE1 VBE2 |
 | unit_mirror_pair  | two unit_mirror abutted with one shared tap-ring side                                        | see below         |
+| rppd_array        | the bias resistor's rppd segments in series at one pitch, a dummy at each end, in a guard ring | PLUS MINUS VSS  |
+| rppd_array_pair   | two rppd_array abutted with one shared guard-ring side                                       | see below         |
+| cmim_array        | cap_cmim units on a grid in a ring of dummy units, 4 x 4 units of 6.4 um (1 pF) as drawn     | TOP BOTTOM VSS    |
+| cmim_array_pair   | two cmim_array abutted with one shared Metal5 ring side                                      | see below         |
 
 The ports of the arrays are described in the table below. In a pair every port except VSS
 is repeated for each copy with the suffix _0 or _1 (C1_0 .. E_0, C1_1 .. E_1), and VSS is
@@ -34,8 +38,25 @@ line joins the units' contacts as VP. The two switches of a unit are one two-fin
 PCell whose fingers have gates of their own (SELBk on the left, SELk on the right) and
 share the unit's drain in the middle diffusion. Every position is read from the PCells as
 drawn, because the kit widens source and drain to 0.3 um on a narrower device. At the chosen
-sizing (p = 3, units 0.58/3.965 um) the cell measures 11.965 um by 9.745 um (116.6 um2), and
-30.745 um by 9.745 um (299.6 um2) at p = 15.
+sizing (p = 3, units 0.58/3.965 um) the cell measures 11.94 um by 9.74 um (116.3 um2), and
+30.66 um by 9.74 um (298.6 um2) at p = 15.
+
+rppd_array holds the bias generator's resistor: the segments of design/sizing.toml upright
+at one pitch (eight of 0.5/20.7 um), joined in series in Metal1 at alternate ends from PLUS
+to MINUS, with a dummy segment at each end whose heads run to a substrate guard ring on
+VSS. The segments' SalBlock, EXTBlock and pSD merge into one region across the row. The
+array measures 12.4 um by 25.32 um (314.0 um2). A DC run of its netlist at 27 C gives
+85.21 kOhm, against 86.21 kOhm from 260 Ohm per square on the width plus 6 nm and
+35 Ohm um of end resistance per head (tests/test_arrays.py).
+
+cmim_array holds cap_cmim units of one size on a grid inside one ring of dummy units. One
+Metal5 plate joins the units' bottom plates (BOTTOM) and one TopMetal1 plate their top
+plates (TOP), and each dummy's TopMetal1 runs out to a TopVia1 on a Metal5 ring (VSS) that
+also holds every dummy's bottom plate. The instance drawn for sign-off is the ADC's 1 pF
+sampling capacitor, four by four units of 6.4 um in a ring of 20 dummies, 54.55 um square
+(2975.7 um2). The kit's model gives it 999.4 fF (1.5 fF/um2 over 655.4 um2 of MIM and
+40 aF/um over 409.6 um of edge), which an AC run at 1 MHz reproduces, so the capacitor
+uses 22 % of its area as MIM.
 
 | port   | description                                                              |
 |--------|--------------------------------------------------------------------------|
@@ -51,7 +72,7 @@ sizing of design/sizing.toml.
 
 | block          | content                                                                                               |
 |----------------|-------------------------------------------------------------------------------------------------------|
-| bias_generator | cascoded self-biased reference with an rppd resistor, start-up and power-down, bias VP for the units |
+| bias_generator | cascoded self-biased reference with an rppd_array resistor, start-up and power-down, bias VP for the units |
 | unit_mirror    | p+1 PMOS unit sources, each with a PMOS switch to VBE1 and one to VBE2, and two dummies (drawn, above) |
 | select_drivers | one inverter per SEL line, giving the complement for the switch pair                                 |
 
@@ -104,12 +125,13 @@ sign-off. The tests run ngspice, so they need the kit and ngspice as well.
 ## 4 Own checks and CI
 
 `make check-matching` is the project's own layout rule. It reads the GDS of npn_array_m2,
-npn_array_m4, unit_mirror, guard_ring and guard_ring_pair with klayout.db, and the cell
-name says what the cell must hold. An npn_array_m<m> holds npn13G2 devices inside one guard
-ring, unit_mirror holds the PMOS unit row and its switch pairs inside one N+ tap ring,
-guard_ring holds one ring, and guard_ring_pair holds two rings that share their middle
-side, ring 0 on the left and ring 1 on the right. The ring cells hold no device, and any
-other cell name is an error.
+npn_array_m4, unit_mirror, rppd_array, cmim_array, guard_ring and guard_ring_pair with
+klayout.db, and the cell name says what the cell must hold. An npn_array_m<m> holds npn13G2
+devices inside one guard ring, unit_mirror holds the PMOS unit row and its switch pairs
+inside one N+ tap ring, rppd_array holds one row of rppd segments inside one guard ring,
+cmim_array holds a grid of cmim units inside a ring of dummies, guard_ring holds one ring,
+and guard_ring_pair holds two rings that share their middle side, ring 0 on the left and
+ring 1 on the right. The ring cells hold no device, and any other cell name is an error.
 
 The collector, base and emitter of each device are read on the Metal1 under the C, B and E
 labels that the npn13G2 PCell places on them. The check fails unless all three terminals
@@ -157,6 +179,54 @@ listed below.
 
 A unit_mirror without a PMOS device or a SEL port label, or with nothing on Activ, GatPoly,
 pSD, NWell, Cont, Metal1, Via1, Metal2 or the text layers of Metal1 and Metal2, can't be
+judged and is an error.
+
+rppd_array and cmim_array are also read on the flattened cell. A segment of rppd_array is
+one PolyRes body, and its heads are the GatPoly shapes that touch the body at either end.
+The net of a head is traced through Cont and Metal1 and named by the port labels on
+Metal1. A unit of cmim_array is one MIM shape. Its top plate is the net that the MIM reaches
+through Vmim, and its bottom plate is the Metal5 under the MIM. These nets are traced
+through TopMetal1, TopVia1 and Metal5 and named by the labels on TopMetal1 and Metal5.
+Segment 1 is the one whose head is on PLUS and segment n the one whose head is on MINUS,
+and the units are the devices with a plate on TOP or BOTTOM. rppd_array passes when the
+conditions below hold.
+
+- Every segment and dummy has the same W, L and orientation, lies wholly under SalBlock
+  and lies within 4 database units of its position at the row's pitch.
+- Every position from segment 1 to segment n holds one segment, and a dummy stands at each
+  end of the row with both heads on VSS.
+- Neighbouring segments are joined in Metal1 at alternate ends, segment 1 has its free head
+  on PLUS and segment n on MINUS, and each joint reaches only its own two heads and carries
+  no port label.
+- The guard ring is closed around every segment, has contacts and is on VSS, as in an npn
+  array.
+
+cmim_array passes when the conditions below hold.
+
+- Every unit and dummy has the same W and L and lies within the same 4 database units of
+  its position on the grid, which has one pitch in x and one in y.
+- Every position of the ring around the units holds a dummy with both plates on VSS.
+- Every position inside the ring holds a unit with its top plate on TOP and its bottom
+  plate on BOTTOM.
+
+The 4 units apply to x and y separately, as in unit_mirror, so a move of one drawing grid
+step fails. A device is named by its role and position (left dummy, segment k, right
+dummy, unit or dummy), and the messages of both arrays begin as listed below.
+
+| fault                              | message begins with                                        |
+|------------------------------------|------------------------------------------------------------|
+| dummy missing                      | dummy position holds no device (then the end or ring side) |
+| segment or unit missing            | segment position or unit position holds no device          |
+| head or plate off its net          | the device, then "has its" and the head or plate           |
+| joint cut                          | both segments, then "are not joined"                       |
+| joint on a port or another head    | the joint of segments k and k+1                            |
+| device off its position            | the device, then "is" and its offset in dbu                |
+| device of another size or turn     | the device, then "is" and its W and L or its orientation   |
+
+A row without a head on PLUS or MINUS, or an array without a plate on TOP or BOTTOM,
+fails because its positions are unknown. An rppd_array with nothing on PolyRes, SalBlock,
+GatPoly, Cont, Metal1, Metal1.text, Activ or pSD, and a cmim_array with nothing on MIM,
+Vmim, TopMetal1, TopVia1, Metal5 or the text layers of TopMetal1 and Metal5, can't be
 judged and is an error.
 
 The readout (wimtherm/readout.py) turns the VBE1 and VBE2 of the p+1 rotations of one die
