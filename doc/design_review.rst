@@ -437,8 +437,13 @@ listed below in the order of their numbers.
      - a fault must rebuild every view its row reads
      - A patch to a generator must rebuild the GDS, the netlists and, once it exists, the
        own extraction.
-     - Every [[fault]] has build = "make gds", which writes every GDS and schematic.
-     - The faults in every signoff run. The own extraction is not built yet.
+     - Every [[fault]] has build = "make gds", which writes every GDS and schematic. The
+       bias generator's schematic and layout are drawn from one device table, so
+       bias_width_doubled and startup_removed change both.
+     - The faults in every signoff run. Both bias faults were also built in a copy and
+       their faulted bias_generator layouts ran clean in drc and lvs. Their rows still
+       simulate the front end's schematic, because its layout is not drawn yet. The own
+       extraction is not built yet.
    * - DR-36
      - found at the review of the chosen sizing
      - nothing judges the 0.1 C resolution

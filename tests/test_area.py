@@ -36,11 +36,11 @@ def hand_count(sizing):
     count[mos(pmos, driver["wp"], driver["l"])] += p + 1
     count[mos(nmos, driver["wn"], driver["l"])] += p + 1
 
-    # bias generator, its three PMOS copies sized apart
-    count[mos(pmos, sizing["bias_core"]["w"], sizing["bias_core"]["l"])] += 3
+    # bias generator, its three PMOS copies sized apart, each matched row with two dummies
+    count[mos(pmos, sizing["bias_core"]["w"], sizing["bias_core"]["l"])] += 3 + 2
     count[mos(pmos, sizing["pmos_cascode"]["w"], sizing["pmos_cascode"]["l"])] += 3
     count[mos(nmos, sizing["nmos_cascode"]["w"], sizing["nmos_cascode"]["l"])] += 2
-    count[mos(nmos, sizing["nmos_diode"]["w"], sizing["nmos_diode"]["l"])] += 2 + k
+    count[mos(nmos, sizing["nmos_diode"]["w"], sizing["nmos_diode"]["l"])] += 2 + k + 2
     count[mos(nmos, bias["nw"], bias["nl"])] += 1
     count[mos(pmos, bias["pw"], bias["pl"])] += 1
     count[mos(pmos, startup["pullup_w"], startup["pullup_l"])] += startup["pullup_stack"]

@@ -254,9 +254,12 @@ def test_chosen_point_repeats_outside_the_study(tmp_path):
         assert first["shift_c"] == pytest.approx(recorded["tt"]["shift_c"], abs=0.02)
         assert abs(first["error_c"]) < 0.05
     else:
-        # The rppd_array's dummy segments, drawn after the study, move the figures in the
-        # seventh digit; the exact repeat is the one just above.
-        assert first == pytest.approx(recorded["tt"], rel=1e-5, abs=1e-6)
+        # The dummies of the rppd_array and of the bias core's matched rows, drawn after the
+        # study, move the figures in the seventh digit, and the readout constants fitted again
+        # for them move the error by about 2e-4 C. The exact repeat is the one just above.
+        assert first["error_c"] == pytest.approx(recorded["tt"]["error_c"], abs=5e-4)
+        others = {key: value for key, value in first.items() if key != "error_c"}
+        assert others == pytest.approx({key: recorded["tt"][key] for key in others}, rel=1e-5, abs=1e-6)
 
 
 def test_weakest_unit_counts_the_spread_of_the_die_mean(tmp_path, monkeypatch):

@@ -26,6 +26,8 @@ def cells(sizing):
                                      lambda: pair.rppd_array_pair_netlist(sizing)),
         cmim_array.NAME: (cmim_array.layout, cmim_array.netlist),
         pair.name(cmim_array.NAME): (pair.cmim_array_pair_layout, pair.cmim_array_pair_netlist),
+        bias_generator.NAME: (lambda: bias_generator.layout(sizing), lambda: bias_generator.netlist(sizing)),
+        select_drivers.NAME: (lambda: select_drivers.layout(sizing), lambda: select_drivers.netlist(sizing)),
     }
     for m in MULTIPLICITIES:
         table[npn_array.name(m)] = (lambda m=m: npn_array.layout(m), lambda m=m: npn_array.netlist(m))
@@ -37,8 +39,6 @@ def cells(sizing):
 # cells with a schematic and no layout yet, written at the sizing of design/sizing.toml
 SCHEMATICS = {
     thermal_frontend.NAME: thermal_frontend.netlist,
-    bias_generator.NAME:   bias_generator.netlist,
-    select_drivers.NAME:   select_drivers.netlist,
 }
 
 

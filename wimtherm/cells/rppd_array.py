@@ -39,6 +39,7 @@ def netlist(sizing):
 # guard ring on VSS. PLUS is the bottom head of the first segment.
 
 RING_GAP = 1000    # from the row's blocking layers to the guard ring
+GRID     = 5
 
 
 @lru_cache(maxsize=None)
@@ -129,12 +130,32 @@ def draw(cell, sizing, with_labels=True):
 
     inner = g.box(*row.ring_inner)
     extent, ports = guard_ring.draw(cell, inner, with_label=False)
-    # the last segment is free at the top when the count is odd
-    last_top = row.count % 2 == 1
-    ports.update(PLUS=("Metal1", g.box(*row.head(1, False))), MINUS=("Metal1", g.box(*row.head(row.count, last_top))))
+    ports.update(PLUS=("Metal1", port_head(sizing, "PLUS")), MINUS=("Metal1", port_head(sizing, "MINUS")))
     if with_labels:
         g.label_ports(cell, ports)
     return extent, ports
+
+
+def port_head(sizing, port):
+    """Metal1 head of PLUS (bottom of the first segment) or MINUS; the last is free at the top when the count is odd."""
+    from wimtherm.cells import geometry as g
+
+    row = plan(sizing)
+    if port == "PLUS":
+        return g.box(*row.head(1, False))
+    return g.box(*row.head(row.count, row.count % 2 == 1))
+
+
+def minus_tie(sizing):
+    """Metal1 from the MINUS head straight out to the guard ring, for a resistor whose MINUS is VSS."""
+    from wimtherm.cells import geometry as g
+
+    row = plan(sizing)
+    minus = port_head(sizing, "MINUS")
+    _, bottom, _, top = row.ring_inner
+    if row.count % 2 == 1:
+        return g.box(minus.left, minus.top - GRID, minus.right, top + GRID)
+    return g.box(minus.left, bottom - GRID, minus.right, minus.bottom + GRID)
 
 
 def layout(sizing):

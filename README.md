@@ -26,6 +26,8 @@ number of devices per group.
 | rppd_array_pair   | two rppd_array abutted with one shared guard-ring side                                       | see below         |
 | cmim_array        | cap_cmim units on a grid in a ring of dummy units, 4 x 4 units of 6.4 um (1 pF) as drawn     | TOP BOTTOM VSS    |
 | cmim_array_pair   | two cmim_array abutted with one shared Metal5 ring side                                      | see below         |
+| bias_generator    | the front end's bias block: an NMOS row, a routing channel and a PMOS row, with its rppd_array under the VSS rail | VDD VSS EN VP VPC |
+| select_drivers    | p+1 inverters in one row at one pitch, SEL inputs on Metal2 at the top edge, SELB outputs at the bottom edge, Metal1 VDD and VSS rails over an N+ tap and a substrate tap | VDD VSS SEL0 .. SELp SELB0 .. SELBp |
 
 The ports of the arrays are described in the table below. In a pair every port except VSS
 is repeated for each copy with the suffix _0 or _1 (C1_0 .. E_0, C1_1 .. E_1), and VSS is
@@ -72,9 +74,9 @@ sizing of design/sizing.toml.
 
 | block          | content                                                                                               |
 |----------------|-------------------------------------------------------------------------------------------------------|
-| bias_generator | cascoded self-biased reference with an rppd_array resistor, start-up and power-down, bias VP for the units |
+| bias_generator | cascoded self-biased reference with an rppd_array resistor, start-up and power-down, bias VP for the units (drawn, above) |
 | unit_mirror    | p+1 PMOS unit sources, each with a PMOS switch to VBE1 and one to VBE2, and two dummies (drawn, above) |
-| select_drivers | one inverter per SEL line, giving the complement for the switch pair                                 |
+| select_drivers | one inverter per SEL line, giving the complement for the switch pair (drawn, above)                  |
 
 The ports of `thermal_frontend` are listed below. The number of SEL lines follows p.
 
@@ -122,14 +124,39 @@ machine needs one command for the main job and one for the tests.
 and schematic under build/. It then runs `make check-matching` and after that the
 sign-off. The tests run ngspice, so they need the kit and ngspice as well.
 
+bias_generator is drawn from the same device table as its schematic, so a change of the
+table changes both. Its NMOS row stands on a VSS rail over a substrate tap, its PMOS row
+hangs under a VDD rail over an N+ tap in one NWell, and a routing channel lies between them.
+Every device stands upright with its gate contact on the channel side, except the PMOS
+copies p1, p2 and p3, which are turned side by side so that their 5.67 um gates do not
+stretch the row. Supply terminals run down to their rail in Metal1, and every other
+terminal rises into the channel, in Metal1 from the NMOS row and in Metal3 from the PMOS
+row, so that the two never meet. Each net gets a Metal2 track in the channel, and nets
+whose spans do not overlap share one (left-edge packing). The bias core pairs are matched
+rows with a tied dummy at each end: the PMOS copies with their gates joined by one poly
+bar, and the k reference devices upright with the diode in their middle (R R D R R at
+k = 4). The four start-up pull-ups are stacked with their gates merged and joined in series
+at alternate ends. The rppd_array lies under the VSS rail, its guard ring joined to the
+rail, with MINUS tied to that ring and PLUS reached by RS in Metal2 beyond the rows' right
+end. EN, VP and VPC leave on their tracks at the left edge. At the chosen sizing the cell
+measures 39.95 um by 31.16 um (1244.7 um2), of which the resistor's corner leaves about
+14.6 um by 12.9 um free at the bottom left.
+
+select_drivers holds one inverter per SEL line, each a kit nmos and pmos standing upright
+in one column with one gate. The columns stand at the smallest legal pitch (1.02 um at the
+chosen sizing) or at a larger pitch that the top level gives, so that each inverter can
+face its switch pair. At the chosen sizing the cell measures 4.49 um by 2.75 um
+(12.35 um2), and 16.73 um by 2.75 um (46.0 um2) at p = 15.
+
 ## 4 Own checks and CI
 
 `make check-matching` is the project's own layout rule. It reads the GDS of npn_array_m2,
-npn_array_m4, unit_mirror, rppd_array, cmim_array, guard_ring and guard_ring_pair with
-klayout.db, and the cell name says what the cell must hold. An npn_array_m<m> holds npn13G2
-devices inside one guard ring, unit_mirror holds the PMOS unit row and its switch pairs
-inside one N+ tap ring, rppd_array holds one row of rppd segments inside one guard ring,
-cmim_array holds a grid of cmim units inside a ring of dummies, guard_ring holds one ring,
+npn_array_m4, unit_mirror, rppd_array, cmim_array, bias_generator, guard_ring and
+guard_ring_pair with klayout.db, and the cell name says what the cell must hold. An
+npn_array_m<m> holds npn13G2 devices inside one guard ring, unit_mirror holds the PMOS unit
+row and its switch pairs inside one N+ tap ring, rppd_array holds one row of rppd segments
+inside one guard ring, cmim_array holds a grid of cmim units inside a ring of dummies,
+bias_generator holds the two matched rows of its bias core, guard_ring holds one ring,
 and guard_ring_pair holds two rings that share their middle side, ring 0 on the left and
 ring 1 on the right. The ring cells hold no device, and any other cell name is an error.
 
@@ -228,6 +255,39 @@ fails because its positions are unknown. An rppd_array with nothing on PolyRes, 
 GatPoly, Cont, Metal1, Metal1.text, Activ or pSD, and a cmim_array with nothing on MIM,
 Vmim, TopMetal1, TopVia1, Metal5 or the text layers of TopMetal1 and Metal5, can't be
 judged and is an error.
+
+In bias_generator both MOS kinds are extracted on the flattened cell, NMOS on N+ Activ
+outside the NWell and PMOS on P+ Activ inside it, with the port labels naming their nets.
+The PMOS copies are the PMOS with the gate on VP and one diffusion on VDD. The references
+are the largest set of NMOS that share a gate net and a diffusion net that reaches an rppd
+head, and the diode is the NMOS on the references' gate net with one diffusion on VSS that
+stands in their row. The check fails unless the conditions below hold.
+
+- The copies stand in one row, and the k references and the diode in another, each at one
+  pitch within 4 database units, with one W and L and one orientation, the source on the
+  same side of the gate for every device.
+- The diode stands inside the reference row with k//2 references on its left and the rest
+  on its right (R R D R R at k = 4).
+- A dummy of the row's size with gate, source and drain on the supply (VSS for the
+  reference row, VDD for the copies) stands at each end, on the pitch in the reference row
+  and in line beside the end copy in the copy row.
+
+A device is named by its role (copy, reference, diode, or a dummy of either row) and its
+position, and the messages begin as listed below.
+
+| fault                              | message                                                                  |
+|------------------------------------|--------------------------------------------------------------------------|
+| device off its position            | the device, then "is" and its offset in dbu                              |
+| device of another size or turn     | the device, then "is" and its W and L or its orientation                 |
+| source on the other side           | the device, then "has its source on the" and the side                    |
+| diode out of the interleaving      | the diode, then where it stands against the interleaving                 |
+| dummy missing                      | dummy position holds no device, or the end of the copy row holds no dummy |
+| dummy terminal off the supply      | the dummy, then "has its" and the terminal                               |
+
+A bias_generator without copies, references or a diode, with two sets of NMOS that could
+each be the references or two candidates for the diode, or with nothing on a layer that the
+rule reads (the mirror's layers, PolyRes, Via2 and Metal3), can't be judged and is an
+error.
 
 The readout (wimtherm/readout.py) turns the VBE1 and VBE2 of the p+1 rotations of one die
 into a reading T = A mu + B. alpha is trimmed in closed form at 35 C and 1.20 V and then
@@ -355,6 +415,32 @@ throwaway PostgreSQL cluster, both bounded by their trial counts.
 `.ci/run` is the CI job. It installs the Debian and PyPI packages that it uses (PostgreSQL
 among them), runs the tests, the short studies and the whole sign-off, and prints
 signoff/pending.
+
+The planted faults are [[fault]] entries of signoff/thermal_frontend.toml. Each is a patch
+under tests/faults/ whose first lines say that it is a deliberate test bug, and each build
+step is `make gds`, which redraws every GDS and netlist in the patched copy. The faults
+are listed below.
+
+| fault                | patch applies to                                   | must fail                   |
+|----------------------|----------------------------------------------------|-----------------------------|
+| emitter_open         | npn_array layout                                   | lvs:npn_array_m2            |
+| guard_ring_removed   | guard_ring layout                                  | matching check              |
+| dummy_removed        | npn_array layout                                   | matching check              |
+| swapped_devices      | npn_array layout                                   | matching check              |
+| bias_width_doubled   | bias_generator device table (schematic and layout) | spec:supply_current_corners |
+| startup_removed      | bias_generator device table and NMOS row           | spec:settling_corners       |
+| bias_pair_flipped    | matched-row drawing (first reference mirrored)     | matching check              |
+| mirror_spacing_cut   | unit_mirror layout                                 | drc:unit_mirror             |
+| mirror_dummy_removed | unit_mirror layout                                 | matching check              |
+| mirror_ring_removed  | unit_mirror layout                                 | matching check              |
+| rppd_dummy_removed   | rppd_array layout                                  | matching check              |
+| cmim_dummy_removed   | cmim_array layout                                  | matching check              |
+
+bias_width_doubled and startup_removed change the bias generator's schematic and its
+layout alike, and the faulted layout is still clean in drc and lvs. Their spec rows
+simulate the schematic of thermal_frontend (build/netlists/thermal_frontend.spice), because
+the front end has no layout yet, so only the schematic half of each patch is judged until
+the top level is drawn and extracted.
 
 The findings of the design review are listed in doc/design_review.rst, each with its
 severity, its fix and the test or run that covers it.
