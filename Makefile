@@ -31,7 +31,10 @@ $(VENV)/installed: requirements.txt
 # Views
 # ---------------------------------------------------------------------------
 
+# Byte code is written here, because every bench run is a new Python process and the
+# environment may forbid writing it (PYTHONDONTWRITEBYTECODE).
 gds: venv
+	$(PYTHON) -m compileall -q wimtherm
 	$(PYTHON) -m wimtherm.build --out build
 
 # Refits A and B of design/sizing.toml on the typical schematic; commit the result.

@@ -63,10 +63,11 @@ listed below in the order of their numbers.
        rebuilds the GDS and schematics inside the copy that signoff makes, with relative
        paths.
      - The faults emitter_open (lvs), guard_ring_removed, dummy_removed and
-       swapped_devices (matching check) run in every signoff run. The fault
-       bias_width_doubled also has build = "make gds", which rewrites the front-end
-       netlists. The own extraction, which the build step must also cover, is not built
-       yet.
+       swapped_devices (matching check) run in every signoff run. The faults
+       bias_width_doubled and startup_removed also have build = "make gds", which redraws
+       the front end's layout around the faulted bias generator, and signoff extracts that
+       layout in the copy before it runs their rows. The own extraction, which the build
+       step must also cover, is not built yet.
    * - DR-5
      - serious
      - supply fault may not fail its row
@@ -112,11 +113,13 @@ listed below in the order of their numbers.
      - mismatch draw not shared or not repeatable
      - ``reset`` and ``alterparam`` draw the mismatch again, and ``reset`` restores 27 C,
        so the trim and the reading come from different dies.
-     - Rotations change by ``alter``, temperatures by ``option temp`` and samples by
-       ``.option seed=N``. The accuracy bench runs its rotations and temperatures in one
-       ngspice process.
-     - ``tests/test_benches.py::test_same_seed_repeats_and_seeds_differ`` and
-       ``::test_alter_and_option_temp_keep_the_draw``
+     - Rotations change by ``alter`` or by a DC sweep of the rotation source ROT,
+       temperatures by ``option temp`` and samples by ``.option seed=N``. The accuracy
+       bench runs its rotations and temperatures in one ngspice process.
+     - ``tests/test_benches.py::test_same_seed_repeats_and_seeds_differ``,
+       ``::test_alter_and_option_temp_keep_the_draw`` and
+       ``::test_rotation_sweep_gives_each_rotations_operating_point`` (the sweep against
+       one operating point per rotation on a die whose units differ)
    * - DR-9
      - serious
      - ngspice fails silently
@@ -441,9 +444,9 @@ listed below in the order of their numbers.
        bias generator's schematic and layout are drawn from one device table, so
        bias_width_doubled and startup_removed change both.
      - The faults in every signoff run. Both bias faults were also built in a copy and
-       their faulted bias_generator layouts ran clean in drc and lvs. Their rows still
-       simulate the front end's schematic, because its layout is not drawn yet. The own
-       extraction is not built yet.
+       their faulted bias_generator layouts ran clean in drc and lvs. Their rows simulate
+       signoff's extraction of the redrawn front end (runs/frontend_layout/report.md). The
+       own extraction is not built yet.
    * - DR-36
      - found at the review of the chosen sizing
      - nothing judges the 0.1 C resolution

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_area.py   tests of the area estimate of a sizing
+# test_area.py   drawn area of a sizing and its device checks
 # ---------------------------------------------------------------------------
 
 import copy
@@ -8,11 +8,9 @@ from collections import Counter
 import pytest
 
 from wimtherm import design, kit
-from wimtherm.cells import devices, npn_array, thermal_frontend
+from wimtherm.cells import bias_generator, devices, npn_array, select_drivers, thermal_frontend, unit_mirror
 from wimtherm.cells.devices import um
 from wimtherm.sizing import area
-
-PCELL_NAMES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
 def mos(model, w, l):
@@ -54,18 +52,6 @@ def hand_count(sizing):
     return count
 
 
-def drawn_area(layout, kind):
-    """Area (um2) of the kit PCell of one device, grown by the halo on each side."""
-    model, *fields = kind.split()
-    parameters = dict(field.split("=") for field in fields)
-    cell = kit.pcell(layout, PCELL_NAMES.get(model, model), **parameters)
-    box = cell.dbbox()
-
-    # half of NW.b1 (1.8 um) on each side
-    halo = 2 * 0.9
-    return (box.width() + halo) * (box.height() + halo)
-
-
 @pytest.fixture(scope="module")
 def sizing():
     return design.sizing()
@@ -73,7 +59,7 @@ def sizing():
 
 @pytest.fixture(scope="module")
 def committed(sizing):
-    return area.estimate(sizing)
+    return area.drawn(sizing)
 
 
 def resized(sizing, **changes):
@@ -82,41 +68,42 @@ def resized(sizing, **changes):
     return result
 
 
+def block_area(layout, drawing):
+    cell = layout.create_cell(f"block{layout.cells()}")
+    extent, _ = drawing(cell)
+    return extent.area() / area.SCALE ** 2
+
+
 # ---------------------------------------------------------------------------
 # Committed sizing
 # ---------------------------------------------------------------------------
 
 def test_device_counts_match_the_hand_count(sizing, committed):
-    counts = {row.kind: row.count for row in committed.devices}
-    assert counts.pop(npn_array.name(sizing["m"])) == 1
+    counts = {area.kind_name(*kind): count for kind, count in committed.devices.items()}
     assert counts == hand_count(sizing)
 
 
-def test_packed_area_against_the_hand_sum(sizing, committed):
-    layout = kit.new_layout()
-    _, array = npn_array.layout(sizing["m"])
-    total = array.dbbox().area()
-    total += sum(count * drawn_area(layout, kind) for kind, count in hand_count(sizing).items())
-
-    # The stack can never be smaller than its boxes. For this sizing the swept shelves leave about
-    # 20 % empty and fixed shelves as wide as the widest box leave 47 %, so 1.35 also catches a
-    # packing that has lost its width sweep.
-    assert total <= committed.area_um2 <= 1.35 * total
-    assert committed.area_um2 == pytest.approx(committed.width_um * committed.height_um)
+def test_area_is_the_bounding_box_of_the_front_end(sizing, committed):
+    _, cell = thermal_frontend.layout(sizing)
+    box = cell.dbbox()
+    assert committed.area_um2 == pytest.approx(box.width() * box.height(), rel=1e-12)
+    assert committed.area_um2 == pytest.approx(committed.width_um * committed.height_um, rel=1e-12)
     assert area.area_um2(sizing) == committed.area_um2
 
 
-def test_placed_boxes_lie_apart_inside_the_outline(committed):
-    boxes = committed.placements
-    assert len(boxes) == sum(row.count for row in committed.devices)
-    for box in boxes:
-        assert 0 <= box.left < box.right <= committed.width_um + 1e-9
-        assert 0 <= box.bottom < box.top <= committed.height_um + 1e-9
-    for index, one in enumerate(boxes):
-        for other in boxes[index + 1:]:
-            apart = (one.right <= other.left + 1e-9 or other.right <= one.left + 1e-9
-                     or one.top <= other.bottom + 1e-9 or other.top <= one.bottom + 1e-9)
-            assert apart, (one, other)
+def test_area_against_the_blocks_that_it_holds(sizing, committed):
+    """The blocks' own boxes bound the front end from below; the routing and the gaps around
+    the blocks take about 17 % of the committed sizing's box, so 1.35 also catches a block
+    placed twice or a routing column that has run away."""
+    layout = kit.new_layout()
+    pitch = unit_mirror.plan(sizing).pitch
+    blocks = sum(block_area(layout, drawing) for drawing in (
+        lambda cell: bias_generator.draw(cell, sizing, False),
+        lambda cell: npn_array.draw(cell, sizing["m"], False),
+        lambda cell: unit_mirror.draw(cell, sizing, False),
+        lambda cell: select_drivers.draw(cell, sizing, pitch, False),
+    ))
+    assert blocks < committed.area_um2 <= 1.35 * blocks
 
 
 # ---------------------------------------------------------------------------
@@ -130,6 +117,14 @@ def test_placed_boxes_lie_apart_inside_the_outline(committed):
 ])
 def test_larger_sizing_takes_more_area(sizing, committed, changes):
     assert area.area_um2(resized(sizing, **changes)) > committed.area_um2
+
+
+def test_area_is_the_least_of_the_arrangements(sizing, committed):
+    areas = {arrangement: cell.bbox().area() / area.SCALE ** 2
+             for arrangement, _, cell in thermal_frontend.drawings(sizing)}
+    assert set(areas) == set(thermal_frontend.ARRANGEMENTS)
+    assert committed.area_um2 == min(areas.values())
+    assert areas[committed.arrangement] == committed.area_um2
 
 
 # ---------------------------------------------------------------------------
@@ -151,11 +146,20 @@ def test_unknown_netlist_content_fails(sizing, monkeypatch, edit, message):
     netlist = thermal_frontend.netlist
     monkeypatch.setattr(thermal_frontend, "netlist", lambda table: edit(netlist(table)))
     with pytest.raises(area.AreaError, match=message):
-        area.estimate(sizing)
+        area.drawn(sizing)
 
 
 def test_device_below_the_kit_minimum_fails(sizing):
     with pytest.raises(devices.DeviceError):
-        area.estimate(resized(sizing, unit={"w": 0.1, "l": 4.0}))
+        area.drawn(resized(sizing, unit={"w": 0.1, "l": 4.0}))
     with pytest.raises(area.AreaError, match="below the kit minimum"):
         area.device_box("sg13_lv_pmos", (("w", "0.1u"), ("l", "4u"), ("ng", "1")))
+
+
+def test_sizing_that_no_arrangement_can_draw_fails(sizing, monkeypatch):
+    def refuse(cell, table, arrangement, with_labels=True):
+        raise thermal_frontend.FloorplanError(f"{arrangement} refused")
+
+    monkeypatch.setattr(thermal_frontend, "draw", refuse)
+    with pytest.raises(area.AreaError, match="no arrangement could be drawn"):
+        area.drawn(sizing)

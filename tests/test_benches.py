@@ -53,9 +53,54 @@ def test_bench_follows_a_changed_p(tmp_path, monkeypatch):
     assert all(1.0 < value < 10.0 for value in drawn)
 
 
+
+def test_supply_sweep_gives_each_supplys_rotations(tmp_path):
+    """The nested sweep of rotation and supply against one rotation sweep per supply."""
+    setup = common.own_setup("ss", tmp_path / "nested", seed=7)
+    p = setup.sizing["p"]
+    supplies = (1.08, 1.20, 1.32)
+    prefixes = [f"v{index}_" for index in range(len(supplies))]
+    nested = common.simulate(setup, "nested", common.supply_rotation_ops(prefixes, p, 1.08, 0.12, 3), "nested")
+
+    control = []
+    for prefix, vdd in zip(prefixes, supplies):
+        control += common.rotation_ops(prefix, p, vdd)
+    setup.folder = tmp_path / "apart"
+    apart = common.simulate(setup, "apart", control, "apart")
+
+    for prefix, vdd in zip(prefixes, supplies):
+        assert nested.pop(f"{prefix}vdd") == pytest.approx(vdd, abs=1e-9)
+    assert set(nested) == set(apart)
+    assert abs(nested["v2_idd_0"] - nested["v0_idd_0"]) > 1e-8
+    for label, value in apart.items():
+        assert nested[label] == pytest.approx(value, abs=1e-8 if "vbe" in label else 1e-11)
+
 # ---------------------------------------------------------------------------
 # Mismatch draw (DR-8)
 # ---------------------------------------------------------------------------
+
+def test_rotation_sweep_gives_each_rotations_operating_point(tmp_path):
+    """The DC sweep of ROT against one operating point per rotation, on a die whose units differ.
+
+    10 nV is 0.05 mC of reading, and six times the largest difference on this die (1.6 nV).
+    """
+    setup = common.own_setup("ss", tmp_path / "sweep", seed=7)
+    p = setup.sizing["p"]
+    swept = common.simulate(setup, "sweep", common.rotation_ops("", p, setup.vdd), "sweep")
+
+    control = common.supply(setup.vdd)
+    for k in range(p + 1):
+        control += common.rotation(k) + ["op"]
+        control += [common.runner.echo(f"{quantity}_{k}", expression)
+                    for quantity, expression in (("vbe1", "v(VBE1)"), ("vbe2", "v(VBE2)"), ("idd", "i(Vdd)"))]
+    setup.folder = tmp_path / "ops"
+    separate = common.simulate(setup, "operating points", control, "ops")
+
+    assert set(swept) == set(separate)
+    assert max(swept[f"vbe1_{k}"] for k in range(p + 1)) - min(swept[f"vbe1_{k}"] for k in range(p + 1)) > 1e-4
+    for label, value in separate.items():
+        assert swept[label] == pytest.approx(value, abs=1e-8 if "vbe" in label else 1e-11)
+
 
 def probe_values(tmp_path, seed, name):
     setup = common.own_setup("tt", tmp_path / name, seed=seed)
@@ -73,11 +118,10 @@ def test_same_seed_repeats_and_seeds_differ(tmp_path):
 
 def test_alter_and_option_temp_keep_the_draw(tmp_path):
     setup = common.own_setup("tt", tmp_path, seed=5)
-    p = setup.sizing["p"]
     control = common.supply(setup.vdd)
     stages = [("start", 0, 35), ("rotated", 3, 35), ("back", 0, 35), ("cold", 0, 20), ("warm_again", 0, 35)]
     for label, rotation, temp in stages:
-        control += common.temperature(temp) + common.rotation(rotation, p, setup.vdd)
+        control += common.temperature(temp) + common.rotation(rotation)
         control += ["op", common.runner.echo(f"{label}_vbe1", "v(VBE1)"), common.runner.echo(f"{label}_vbe2", "v(VBE2)")]
     values = common.simulate(setup, "draw test", control, "draw")
 
@@ -250,3 +294,20 @@ def test_run_that_stalls_with_every_option_set_fails(tmp_path, monkeypatch):
     with pytest.raises(common.runner.SimulationError):
         common.simulate_lines(common.own_setup("tt", tmp_path), ["title"], ["op"], "bench")
     assert len(calls) == len(common.CONVERGENCE_RETRIES)
+
+
+def test_iteration_limit_is_repeated_with_the_next_options(tmp_path, monkeypatch):
+    calls = []
+    stall = common.runner.SimulationError("bench", ["doAnalyses: Too many iterations without convergence",
+                                                    "dc simulation(s) aborted"])
+    monkeypatch.setattr(common.runner, "run", stalled(calls, [stall, {"x": 1.0}]))
+    assert common.simulate_lines(common.own_setup("tt", tmp_path), ["title"], ["op"], "bench") == {"x": 1.0}
+    assert len(calls) == 2
+
+
+def test_transient_operating_point_is_switched_off(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(common.runner, "run", stalled(calls, [{"x": 1.0}]))
+    common.simulate_lines(common.own_setup("tt", tmp_path), ["title"], ["op"], "bench")
+    control = calls[0].split(".control\n", 1)[1].splitlines()
+    assert control[0] == common.NO_TRANSIENT_OP

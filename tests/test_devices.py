@@ -111,7 +111,7 @@ def test_pcell_with_one_bare_side_is_refused():
         kit.check_contacts(flat, "nmos with its left contacts removed")
 
 
-def test_area_estimate_refuses_a_pcell_without_contacts():
+def test_area_check_refuses_a_pcell_without_contacts():
     with pytest.raises(kit.NoContact):
         area.device_box("sg13_lv_pmos", (("w", "0.175u"), ("l", "1.19u"), ("ng", "1")))
 

@@ -96,6 +96,7 @@ FAILED = {
     "checkvalid":          with_line("Warning from checkvalid: vector nosuch is not available "
                                      "or has zero length."),
     "timestep":            with_line("doAnalyses: TRAN:  Timestep too small"),
+    "transient op":        with_line("Note: Transient op started"),
     "no operating point":  GOOD[:3] + LOST + GOOD[3:],
     "text value":          with_line("result_x = abc"),
     "empty value":         with_line("result_x = "),

@@ -133,16 +133,17 @@ def labelled(label, text):
     return f"{runner.LABEL}_{label} = {text}"
 
 
-def clean_values(p, weakest=2):
+def clean_values(p, weakest=2, recovered=False):
+    """Values of a die whose weakest rotation is held; unless recovered, every phase is read."""
     values = {f"trim_vbe{branch}_{k}": level for branch, level in ((1, "0.6022"), (2, "0.6389"))
               for k in range(p + 1)}
     for k in range(p + 1):
-        values[f"ranked_{k}"] = "2.60e-07" if k == weakest else "2.65e-07"
-        values[f"dc_unit_{k}"] = "2.61e-07" if k == weakest else "2.65e-07"
+        values[f"ranked_{k}"] = "0.6300" if k == weakest else "0.6310"
+        values[f"output_{k}"] = "0.6809"
         values[f"dc_sel_{k}"] = "1.08" if k == weakest else "0"
-    values.update(weakest=str(weakest), dc_vbe1="0.6307", dc_vbe2="0.6809",
-                  start_vbe1="0.6307", start_vbe2="0.6809")
-    for n in range(sampled_load.PHASES):
+    values.update(weakest=str(weakest), start_vbe1="0.6300", start_vbe2="0.6809",
+                  cycle_vbe1="0" if recovered else "2e-06", cycle_vbe2="0", recovered="1" if recovered else "0")
+    for n in range(1 if recovered else sampled_load.PHASES):
         values[f"shortfall1_{n}"] = "0"
         values[f"shortfall2_{n}"] = "0"
     return values
@@ -161,7 +162,7 @@ def test_fake_log_gives_the_worst_phase(tmp_path, monkeypatch):
     fake_log(monkeypatch, values)
     result = sampled_load.run(common.from_signoff())
     assert result.rotation == 2
-    assert result.unit_a == 2.61e-07
+    assert result.ranked_vbe1[2] == 0.63
     assert result.errors[:3] == [0.0, 0.0, 0.0]
     assert result.error_c == result.errors[3] > 0.05
 
@@ -171,7 +172,7 @@ def swap_weakest(values):
 
 
 def start_off(values):
-    values["start_vbe1"] = "0.630705"
+    values["start_vbe1"] = "0.630005"
 
 
 def wrong_select(values):
@@ -179,12 +180,15 @@ def wrong_select(values):
 
 
 DAMAGED = {
-    "missing":         lambda values: values.pop("shortfall2_4"),
-    "nan":             lambda values: values.update(shortfall1_0="nan"),
-    "garbled":         lambda values: values.update(shortfall1_2="2.9e-0.5"),
-    "picks disagree":  swap_weakest,
-    "start off DC":    start_off,
-    "select not held": wrong_select,
+    "missing":            lambda values: values.pop("shortfall2_4"),
+    "nan":                lambda values: values.update(shortfall1_0="nan"),
+    "garbled":            lambda values: values.update(shortfall1_2="2.9e-0.5"),
+    "picks disagree":     swap_weakest,
+    "start off DC":       start_off,
+    "select not held":    wrong_select,
+    "recovery misjudged": lambda values: values.update(recovered="1"),
+    "recovery not 0 or 1": lambda values: values.update(recovered="0.5"),
+    "recovery missing":   lambda values: values.pop("cycle_vbe2"),
 }
 
 
@@ -210,22 +214,70 @@ def test_failed_measurement_fails(tmp_path, monkeypatch, capsys, lines):
     assert f"{sampled_load.FIGURE} =" not in capsys.readouterr().out
 
 
+def evaluated(values, p):
+    lines = [labelled(key, text) for key, text in values.items()] + [labelled(runner.END, "1")]
+    return sampled_load.evaluate(runner.parse(lines), p, 1.08, 20, sampled_load.PHASES, readout.load_constants())
+
+
 @pytest.mark.parametrize("branch", [1, 2])
-def test_start_tolerance_edge(tmp_path, monkeypatch, branch):
+def test_start_tolerance_edge(branch):
     assert sampled_load.START_TOLERANCE == 1e-6
     p = design.sizing()["p"]
-    dc = float(clean_values(p)[f"dc_vbe{branch}"])
+    dc = float(clean_values(p)["ranked_2" if branch == 1 else "output_2"])
     within = clean_values(p)
     within[f"start_vbe{branch}"] = repr(dc + 0.99e-6)
-    sampled_load.evaluate(runner.parse([labelled(key, text) for key, text in within.items()]
-                                       + [labelled(runner.END, "1")]), p, 1.08, 20, sampled_load.PHASES,
-                          readout.load_constants())
+    evaluated(within, p)
     past = clean_values(p)
     past[f"start_vbe{branch}"] = repr(dc - 1.01e-6)
     with pytest.raises(common.BenchError, match="from its DC point"):
-        sampled_load.evaluate(runner.parse([labelled(key, text) for key, text in past.items()]
-                                           + [labelled(runner.END, "1")]), p, 1.08, 20, sampled_load.PHASES,
-                              readout.load_constants())
+        evaluated(past, p)
+
+
+# ---------------------------------------------------------------------------
+# Later phases that repeat the first
+# ---------------------------------------------------------------------------
+
+def test_recovered_die_reads_its_first_phase_only():
+    p = design.sizing()["p"]
+    values = clean_values(p, recovered=True)
+    values["shortfall1_0"] = "2.9e-05"
+    result = evaluated(values, p)
+    assert result.recovered
+    assert len(result.errors) == 1
+    assert result.error_c == result.errors[0] > 0.05
+
+
+def test_unrecovered_die_reads_every_phase():
+    p = design.sizing()["p"]
+    values = clean_values(p)
+    values["shortfall1_4"] = "2.9e-05"
+    result = evaluated(values, p)
+    assert not result.recovered
+    assert len(result.errors) == sampled_load.PHASES
+    assert result.error_c == result.errors[4] > 0.05
+
+
+@pytest.mark.parametrize("branch", [1, 2])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recovery_edge(branch, sign):
+    assert sampled_load.RECOVERY == 1e-8
+    p = design.sizing()["p"]
+    within = clean_values(p, recovered=True)
+    within[f"cycle_vbe{branch}"] = repr(sign * 0.99e-8)
+    assert evaluated(within, p).recovered
+    past = clean_values(p)
+    past[f"cycle_vbe{branch}"] = repr(sign * 1.01e-8)
+    assert not evaluated(past, p).recovered
+
+
+def test_one_phase_asks_for_no_recovery():
+    p = design.sizing()["p"]
+    values = clean_values(p, recovered=True)
+    for label in ("cycle_vbe1", "cycle_vbe2", "recovered"):
+        values.pop(label)
+    lines = [labelled(key, text) for key, text in values.items()] + [labelled(runner.END, "1")]
+    result = sampled_load.evaluate(runner.parse(lines), p, 1.08, 20, 1, readout.load_constants())
+    assert len(result.errors) == 1
 
 
 def test_missing_trim_rotation_fails(tmp_path, monkeypatch, capsys):
@@ -246,7 +298,7 @@ def lost_reading(values):
 
 
 def dead_unit(values):
-    values["dc_unit_2"] = "0"
+    values.update(ranked_2="0.05", start_vbe1="0.05")
 
 
 def untrimmable(values):
@@ -282,7 +334,7 @@ def test_shortfall_of_one_rotation_is_not_diluted(tmp_path, monkeypatch):
     p = design.sizing()["p"]
     values = clean_values(p)
     # the held rotation at the trim point itself
-    values.update(dc_sel_2="1.2", dc_vbe1="0.6022", dc_vbe2="0.6389", start_vbe1="0.6022", start_vbe2="0.6389",
+    values.update(dc_sel_2="1.2", ranked_2="0.6022", output_2="0.6389", start_vbe1="0.6022", start_vbe2="0.6389",
                   **{f"shortfall1_{n}": "2e-05" for n in range(sampled_load.PHASES)})
     fake_log(monkeypatch, values)
     result = sampled_load.run(common.from_signoff())
@@ -300,15 +352,26 @@ def test_shortfall_of_one_rotation_is_not_diluted(tmp_path, monkeypatch):
 # Simulated die
 # ---------------------------------------------------------------------------
 
+def own_rotation_current(setup, k):
+    """Drain current of unit k in its own rotation, read on the schematic's device."""
+    probe = {"unit": common.device_current(f"xmirror.xunit{k}", "sg13_lv_pmos")}
+    return abs(common.operating_point(setup, probe, selected=k, name=f"unit{k}")["unit"])
+
+
 def test_pick_holds_the_weakest_unit_of_a_drawn_die(tmp_path):
-    """One short phase on a tt Monte Carlo die: the transient runs on its weakest unit."""
+    """One short phase on a tt Monte Carlo die: the transient runs on its weakest unit.
+
+    The bench ranks the units by the VBE1 that each gives in its own rotation. The unit
+    currents, read on the devices of the schematic, must rank them in the same order.
+    """
     setup = common.own_setup("tt", tmp_path, seed=3)
     result = sampled_load.run(setup, phase=3e-6, period=3.5e-6, phases=1)
-    assert result.rotation == sampled_load.weakest(result.ranked_a)
-    assert min(result.ranked_a) < (1 - 1e-3) * max(result.ranked_a)
+    assert result.rotation == sampled_load.weakest(result.ranked_vbe1)
+    assert min(result.ranked_vbe1) < max(result.ranked_vbe1) - 50e-6
 
-    # each unit is ranked in its own rotation, as it is held
-    assert result.unit_a == pytest.approx(result.ranked_a[result.rotation], rel=1e-9)
+    currents = [own_rotation_current(setup, k) for k in range(setup.sizing["p"] + 1)]
+    assert sorted(range(len(currents)), key=currents.__getitem__) == \
+        sorted(range(len(currents)), key=result.ranked_vbe1.__getitem__)
 
 
 def test_error_against_the_shortfall_formula(tmp_path):
@@ -326,7 +389,8 @@ def test_error_against_the_shortfall_formula(tmp_path):
 
     thermal = EMISSION * BOLTZMANN * (setup.temp + 273.15) / CHARGE
     vbe1, dvbe = result.dc.vbe, result.dc.dvbe
-    shortfall = thermal * math.exp(-(result.unit_a * phase - LOAD_F * vbe1) / (LOAD_F * thermal))
+    unit = own_rotation_current(setup, result.rotation)
+    shortfall = thermal * math.exp(-(unit * phase - LOAD_F * vbe1) / (LOAD_F * thermal))
     slope = constants.a * alpha * (vbe1 + dvbe) / (vbe1 + alpha * dvbe) ** 2
     hand = shortfall * slope
 
@@ -357,3 +421,20 @@ def test_step_bound_reads_the_shortfall_of_a_1_ns_run(tmp_path, monkeypatch):
     reference = [fine.dc.vbe - sampled.vbe for sampled in fine.sampled]
     assert all(value > 50e-6 for value in reference)
     assert shortfall == pytest.approx(reference, rel=0.02)
+
+
+def test_later_phases_repeat_the_first_on_a_recovered_die(tmp_path, monkeypatch):
+    """A die with 0.11 mV left on VBE1 (starting sizing, tt, 2.4 us phases) recovers before its
+    second cycle, and the run that goes on through every phase reads each phase as the first."""
+    setup = common.own_setup("tt", tmp_path / "short", sizing=frontend.starting_sizing())
+    constants = frontend.starting_constants()
+    short = sampled_load.run(setup, phase=2.4e-6, period=5e-6, phases=3, constants=constants)
+    assert short.recovered and len(short.errors) == 1
+
+    monkeypatch.setattr(sampled_load, "RECOVERY", 0.0)
+    setup.folder = tmp_path / "whole"
+    whole = sampled_load.run(setup, phase=2.4e-6, period=5e-6, phases=3, constants=constants)
+    assert not whole.recovered and len(whole.errors) == 3
+    assert whole.errors[0] == pytest.approx(short.errors[0], abs=1e-9)
+    assert short.error_c > 0.1
+    assert whole.errors == pytest.approx([short.error_c] * 3, rel=1e-3)

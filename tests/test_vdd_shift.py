@@ -61,12 +61,27 @@ def test_unit_change_refuses_bad_input(low, high):
 def fake_values(setup):
     p = setup.sizing["p"]
     values = {}
-    for prefix in ["trim_"] + [vdd_shift.prefix(0, vdd) for vdd in (vdd_shift.VDD_LOW, readout.TRIM_VDD,
-                                                                      vdd_shift.VDD_HIGH)]:
+    for prefix in ["trim_"] + [vdd_shift.prefix(0, vdd) for vdd in vdd_shift.SUPPLIES]:
         for k in range(p + 1):
             values[f"{prefix}vbe1_{k}"] = 0.60
             values[f"{prefix}vbe2_{k}"] = 0.65
+    for vdd in vdd_shift.SUPPLIES:
+        values[vdd_shift.prefix(0, vdd) + "vdd"] = vdd
     return values
+
+
+@pytest.mark.parametrize("damage", ["missing", "off by 2 mV"])
+def test_sweep_point_at_another_supply_fails(tmp_path, monkeypatch, damage):
+    setup = common.own_setup("tt", tmp_path, temp=20)
+    values = fake_values(setup)
+    label = vdd_shift.prefix(0, vdd_shift.VDD_HIGH) + "vdd"
+    if damage == "missing":
+        del values[label]
+    else:
+        values[label] = vdd_shift.VDD_HIGH - 0.002
+    monkeypatch.setattr(common, "simulate", lambda *args: dict(values))
+    with pytest.raises(common.BenchError, match="holds VDD"):
+        vdd_shift.shift_table(setup)
 
 
 @pytest.mark.parametrize("damage", ["missing", "nan", "out of range"])

@@ -28,18 +28,13 @@ def cells(sizing):
         pair.name(cmim_array.NAME): (pair.cmim_array_pair_layout, pair.cmim_array_pair_netlist),
         bias_generator.NAME: (lambda: bias_generator.layout(sizing), lambda: bias_generator.netlist(sizing)),
         select_drivers.NAME: (lambda: select_drivers.layout(sizing), lambda: select_drivers.netlist(sizing)),
+        thermal_frontend.NAME: (lambda: thermal_frontend.layout(sizing), lambda: thermal_frontend.netlist(sizing)),
     }
     for m in MULTIPLICITIES:
         table[npn_array.name(m)] = (lambda m=m: npn_array.layout(m), lambda m=m: npn_array.netlist(m))
         table[pair.name(npn_array.name(m))] = (lambda m=m: pair.npn_array_pair_layout(m),
                                                lambda m=m: pair.npn_array_pair_netlist(m))
     return table
-
-
-# cells with a schematic and no layout yet, written at the sizing of design/sizing.toml
-SCHEMATICS = {
-    thermal_frontend.NAME: thermal_frontend.netlist,
-}
 
 
 def main(argv=None):
@@ -51,7 +46,7 @@ def main(argv=None):
 
     sizing = design.sizing(args.sizing)
     table = cells(sizing)
-    unknown = [name for name in args.cells if name not in table and name not in SCHEMATICS]
+    unknown = [name for name in args.cells if name not in table]
     if unknown:
         print("unknown cells: " + " ".join(unknown), file=sys.stderr)
         return 2
@@ -60,13 +55,7 @@ def main(argv=None):
     netlist_folder = Path(args.out) / "netlists"
     gds_folder.mkdir(parents=True, exist_ok=True)
     netlist_folder.mkdir(parents=True, exist_ok=True)
-    for name in args.cells or sorted(SCHEMATICS):
-        if name in SCHEMATICS:
-            (netlist_folder / f"{name}.spice").write_text(SCHEMATICS[name](sizing))
-            print(f"{name}: schematic only (p = {sizing['p']}, m = {sizing['m']})")
     for name in args.cells or sorted(table):
-        if name not in table:
-            continue
         layout_builder, netlist_builder = table[name]
         layout, cell = layout_builder()
         layout.write(str(gds_folder / f"{name}.gds"))

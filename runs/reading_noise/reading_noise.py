@@ -39,9 +39,8 @@ def wide_sweep(setup, held):
     taken from a 0.1 Hz sweep around 10 Hz and divided by its width.
     """
     bench, _ = noise.noise_lines(setup, [held])
-    p = setup.sizing["p"]
     low, high = CONTRIBUTION
-    control = common.supply(setup.vdd) + common.rotation(held.rotation, p, setup.vdd)
+    control = common.supply(setup.vdd) + common.rotation(held.rotation)
     control += ["set wr_singlescale", "set wr_vecnames",
                 f"noise v(READ{held.rotation}) Vdd dec {noise.POINTS_PER_DECADE} {WIDE[0]:g} {WIDE[1]:g}",
                 "setplot noise1", "wrdata wide.txt onoise_spectrum",

@@ -67,10 +67,14 @@ def testbench(setup, title, loads=True):
         setup.header.rstrip(),
         setup.netlist.rstrip(),
         "",
-        "* supply, enable and select lines",
+        "* supply, enable and select lines; EN and the selected SEL line follow VDD, and the",
+        "* rotation is the voltage of ROT, so that one DC sweep steps through the rotations and",
+        "* supplies, each point starting from the solution of the last",
         f"Vdd VDD 0 {setup.vdd}",
-        f"Ven EN 0 {setup.vdd}",
-        *[f"Vsel{k} SEL{k} 0 {setup.vdd if k == 0 else 0}" for k in range(p + 1)],
+        "Venable ENABLE 0 1",
+        "Ben EN 0 V = v(VDD) * v(ENABLE)",
+        "Vrot ROT 0 0",
+        *[f"Bsel{k} SEL{k} 0 V = v(VDD) * (abs(v(ROT) - {k}) < 0.5 ? 1 : 0)" for k in range(p + 1)],
         "",
         *adc,
         "Xdut " + " ".join(["VDD", "0", "EN", *select, "VBE1", "VBE2"]) + f" {thermal_frontend.NAME}",
@@ -87,23 +91,47 @@ def testbench(setup, title, loads=True):
 
 
 def supply(vdd):
-    return [f"alter Vdd dc={vdd}", f"alter Ven dc={vdd}"]
+    return [f"alter Vdd dc={vdd}"]
 
 
-def rotation(k, p, vdd):
+def rotation(k):
     """One-hot select: SELk high sends unit k to VBE1."""
-    return [f"alter Vsel{j} dc={vdd if j == k else 0}" for j in range(p + 1)]
+    return [f"alter Vrot dc={k}"]
 
 
 def rotation_ops(prefix, p, vdd):
-    """An operating point per rotation with VBE1 and VBE2 echoed as {prefix}vbe1_k, {prefix}vbe2_k."""
-    lines = supply(vdd)
+    """Every rotation's operating point, echoed as {prefix}vbe1_k, {prefix}vbe2_k and {prefix}idd_k.
+
+    One DC sweep of ROT holds them all. Only its first point needs gmin stepping, and the
+    others start from their neighbour's solution, which takes about a third of the time of
+    separate operating points on the extracted netlist.
+    """
+    return supply(vdd) + [f"dc Vrot 0 {p} 1"] + sweep_echoes(prefix, p)
+
+
+def sweep_echoes(prefix, p, start=0):
+    """Echoes of the p+1 rotations of a sweep from point start on."""
+    lines = []
     for k in range(p + 1):
-        lines += rotation(k, p, vdd)
-        lines += ["op",
-                  runner.echo(f"{prefix}vbe1_{k}", "v(VBE1)"),
-                  runner.echo(f"{prefix}vbe2_{k}", "v(VBE2)"),
-                  runner.echo(f"{prefix}idd_{k}", "i(Vdd)")]
+        lines += [runner.echo(f"{prefix}vbe1_{k}", f"v(VBE1)[{start + k}]"),
+                  runner.echo(f"{prefix}vbe2_{k}", f"v(VBE2)[{start + k}]"),
+                  runner.echo(f"{prefix}idd_{k}", f"i(Vdd)[{start + k}]")]
+    return lines
+
+
+def supply_rotation_ops(prefixes, p, low, step, count):
+    """Every rotation at count supplies from low in steps of step, in one nested DC sweep.
+
+    Each supply's values are echoed under its prefix, with the supply itself as {prefix}vdd,
+    so that a sweep with a point too many or too few is seen.
+    """
+    if len(prefixes) != count:
+        raise BenchError(f"{len(prefixes)} prefixes for {count} supplies")
+    high = low + (count - 1) * step
+    lines = [f"dc Vrot 0 {p} 1 Vdd {low:.6g} {high:.6g} {step:.6g}"]
+    for index, prefix in enumerate(prefixes):
+        start = index * (p + 1)
+        lines += [runner.echo(f"{prefix}vdd", f"v(VDD)[{start}]")] + sweep_echoes(prefix, p, start)
     return lines
 
 
@@ -125,13 +153,20 @@ CONVERGENCE_RETRIES = [
     [".option gmin=1e-12"],
     [".option abstol=1e-14", ".option trtol=1"],
 ]
-RETRYABLE = re.compile(r"timestep too small|gmin stepping failed|source stepping failed", re.IGNORECASE)
+RETRYABLE = re.compile(r"timestep too small|gmin stepping failed|source stepping failed"
+                       r"|too many iterations without convergence", re.IGNORECASE)
+
+# Where gmin and source stepping both fail, ngspice 45 falls back to a transient whose end
+# state need not be a DC solution, and in a DC sweep that fallback ran for minutes. It is
+# switched off, so that such a run fails at once and is repeated with the next option set.
+# The first three fields keep noopiter, gmin stepping and source stepping as they are.
+NO_TRANSIENT_OP = "optran 0 1 1 0 10u 0"
 
 
 def simulate_lines(setup, bench, control, name):
     """Run a testbench with its control block; the values come back by label."""
     for attempt, options in enumerate(CONVERGENCE_RETRIES):
-        lines = bench + options + ["", ".control", *control, runner.end_line(), ".endc", ".end", ""]
+        lines = bench + options + ["", ".control", NO_TRANSIENT_OP, *control, runner.end_line(), ".endc", ".end", ""]
         try:
             values = runner.run("\n".join(lines), setup.folder, name)
         except runner.SimulationError as error:
@@ -150,8 +185,7 @@ def device_current(path, model):
 
 def operating_point(setup, probes, selected=0, name="op"):
     """One operating point with unit selected on VBE1; probes maps labels to ngspice expressions."""
-    p = setup.sizing["p"]
-    control = supply(setup.vdd) + rotation(selected, p, setup.vdd) + ["op"]
+    control = supply(setup.vdd) + rotation(selected) + ["op"]
     control += [runner.echo(label, expression) for label, expression in probes.items()]
     return simulate_lines(setup, testbench(setup, "operating point") + [".option savecurrents"], control, name)
 

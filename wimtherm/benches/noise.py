@@ -109,11 +109,10 @@ def noise_lines(setup, rotations):
     bench += [f"Eread{item.rotation} READ{item.rotation} 0 poly(2) VBE1 0 VBE2 0 0 {item.k1:.12g} {item.k2:.12g}"
               for item in rotations]
 
-    p = setup.sizing["p"]
     low, high = BAND_HZ
     control = common.supply(setup.vdd) + ["set wr_singlescale", "set wr_vecnames"]
     for index, item in enumerate(rotations):
-        control += common.rotation(item.rotation, p, setup.vdd)
+        control += common.rotation(item.rotation)
         control += [f"noise v(READ{item.rotation}) Vdd dec {POINTS_PER_DECADE} {low:g} {high:g}",
                     f"setplot noise{2 * index + 1}",
                     f"wrdata {noise_file(item.rotation)} onoise_spectrum"]

@@ -20,7 +20,7 @@ def disabled(setup, probes, name="powerdown"):
 
     The select drivers stay on VDD with rotation 0 on their inputs, so their off current counts.
     """
-    control = ["alter Ven dc=0", "op"] + [runner.echo(label, expression) for label, expression in probes.items()]
+    control = ["alter Venable dc=0", "op"] + [runner.echo(label, expression) for label, expression in probes.items()]
     return common.simulate(setup, "power-down bench", control, name)
 
 

@@ -19,22 +19,26 @@ EDGE     = 1e-9
 MAX_STEP = 10e-9
 CONTROL  = 1.0
 
-# The transient starts from the operating point that the DC op of the chosen rotation has
-# just solved. A start further away means that the transient ran on another circuit.
+# The transient starts from the operating point of the chosen rotation, which the ranking
+# sweep has just solved. A start further away means that the transient ran on another circuit.
 START_TOLERANCE = 1e-6
+
+# VBE1 and VBE2 back within 10 nV of their start (0.05 mC of reading at 5 C per mV) at the
+# start of the second cycle end the run after the first phase.
+RECOVERY = 1e-8
 
 
 @dataclass
 class Result:
     """One die on its weakest rotation: its trim, DC die, sampled dies and the error of every phase."""
-    rotation: int
-    unit_a:   float
-    ranked_a: list
-    alpha:    float
-    dc:       readout.Die
-    sampled:  list
-    errors:   list
-    error_c:  float
+    rotation:    int
+    ranked_vbe1: list
+    recovered:   bool
+    alpha:       float
+    dc:          readout.Die
+    sampled:     list
+    errors:      list
+    error_c:     float
 
 
 # ---------------------------------------------------------------------------
@@ -85,10 +89,6 @@ def testbench(setup, phase, period):
     return lines
 
 
-def unit(k):
-    return f"abs({common.device_current(f'xmirror.xunit{k}', 'sg13_lv_pmos')})"
-
-
 def trim_lines(setup):
     """Every rotation at the trim point, then back to the run's temperature and supply."""
     p = setup.sizing["p"]
@@ -97,64 +97,85 @@ def trim_lines(setup):
 
 
 def pick_lines(setup):
-    """Operating points that rank the units, pick the weakest and hold its rotation.
+    """A sweep that ranks the units, then the weakest rotation held.
 
-    Every unit is ranked in its own rotation, where it feeds VBE1 as it does when held.
+    Every unit is ranked in its own rotation, where it alone feeds Q1, by the VBE1 that it
+    gives: the least current gives the lowest VBE1. The ranking reads only the ports,
+    because the extracted netlist renames every device.
     """
-    p, vdd = setup.sizing["p"], setup.vdd
-    lines = []
-    for k in range(p + 1):
-        lines += common.rotation(k, p, vdd) + ["op", f"let ranked_{k} = {unit(k)}", f"set ranking_{k} = $curplot"]
-    lines += [f"let units = vector({p + 1})"]
-    lines += [f"let units[{k}] = {{$ranking_{k}}}.ranked_{k}" for k in range(p + 1)]
-    lines += [runner.echo(f"ranked_{k}", f"units[{k}]") for k in range(p + 1)]
+    p = setup.sizing["p"]
+    lines = [f"dc Vrot 0 {p} 1", "let levels = v(VBE1)", "let outputs = v(VBE2)"]
+    lines += [runner.echo(f"ranked_{k}", f"levels[{k}]") for k in range(p + 1)]
+    lines += [runner.echo(f"output_{k}", f"outputs[{k}]") for k in range(p + 1)]
 
-    # first of equal currents wins, as in weakest()
+    # first of equal levels wins, as in weakest()
     lines += [
-        "let least = units[0]",
+        "let least = levels[0]",
         "let weakest = 0",
         "let k = 1",
         f"while k < {p + 1}",
-        "  if units[k] < least",
-        "    let least = units[k]",
+        "  if levels[k] < least",
+        "    let least = levels[k]",
         "    let weakest = k",
         "  end",
         "  let k = k + 1",
         "end",
         runner.echo("weakest", "weakest"),
+        "alter Vrot dc = $&weakest",
     ]
-    for k in range(p + 1):
-        lines += [f"let select_{k} = {vdd} * (weakest eq {k})", f"alter Vsel{k} dc = $&select_{k}"]
-
-    # DC point of the chosen rotation
-    lines += ["op",
-              runner.echo("dc_vbe1", "v(VBE1)"),
-              runner.echo("dc_vbe2", "v(VBE2)")]
-    lines += [runner.echo(f"dc_unit_{k}", unit(k)) for k in range(p + 1)]
-    lines += [runner.echo(f"dc_sel_{k}", f"v(SEL{k})") for k in range(p + 1)]
     return lines
 
 
-def transient_lines(phase, period, phases):
+def transient_lines(setup, phase, period, phases):
     """The sampled transient and the shortfall of VBE1 and VBE2 at the end of every phase.
 
     The step is held to MAX_STEP, because the truncation-error control takes the VBE1 tail
     (time constant about 90 ns) in steps of its own size and misses most of the shortfall.
     10 ns keeps the shortfall within 2 % of a 1 ns run, where 20 ns read it 6 % low.
+
+    The run stops when the second cycle begins. Where VBE1 and VBE2 are back within
+    RECOVERY of their values at the start, the front end starts every later cycle as it
+    started the first, so every later phase repeats the first and the run ends there.
+    Otherwise it resumes and every phase is read.
     """
+    p = setup.sizing["p"]
     times = sample_times(phase, period, phases)
-    lines = [f"tran {MAX_STEP:g} {times[-1] + GAP:g} 0 {MAX_STEP:g}",
-             runner.echo("start_vbe1", "v(VBE1)[0]"),
-             runner.echo("start_vbe2", "v(VBE2)[0]"),
-             "let shortfall1 = v(VBE1)[0] - v(VBE1)",
-             "let shortfall2 = v(VBE2)[0] - v(VBE2)"]
+
+    # only the ports are kept, because the extracted netlist has about a thousand nodes
+    lines = ["save VBE1 VBE2 " + " ".join(f"SEL{k}" for k in range(p + 1))]
+    if phases > 1:
+        lines += [f"stop when time > {period:g}"]
+    lines += [f"tran {MAX_STEP:g} {times[-1] + GAP:g} 0 {MAX_STEP:g}",
+              runner.echo("start_vbe1", "v(VBE1)[0]"),
+              runner.echo("start_vbe2", "v(VBE2)[0]")]
+    lines += [runner.echo(f"dc_sel_{k}", f"v(SEL{k})[0]") for k in range(p + 1)]
+    if phases > 1:
+        lines += ["let last = length(time) - 1",
+                  runner.echo("cycle_vbe1", "v(VBE1)[0] - v(VBE1)[last]"),
+                  runner.echo("cycle_vbe2", "v(VBE2)[0] - v(VBE2)[last]"),
+                  f"let recovered = abs(result_cycle_vbe1) lt {RECOVERY:g} and abs(result_cycle_vbe2) lt {RECOVERY:g}",
+                  runner.echo("recovered", "recovered"),
+                  "if recovered = 0",
+                  "  delete all",
+                  "  resume",
+                  "end"]
+    lines += ["let shortfall1 = v(VBE1)[0] - v(VBE1)",
+              "let shortfall2 = v(VBE2)[0] - v(VBE2)"]
 
     # meas keeps seven significant digits (0.1 uV on a VBE), so it reads the shortfalls
     # instead of the voltages.
-    for n, time in enumerate(times):
+    def phase_lines(n, time):
+        found = []
         for branch in (1, 2):
-            lines += [f"meas tran shortfall{branch}_{n} find shortfall{branch} at={time:.9g}",
+            found += [f"meas tran shortfall{branch}_{n} find shortfall{branch} at={time:.9g}",
                       runner.echo(f"shortfall{branch}_{n}", f"shortfall{branch}_{n}")]
+        return found
+
+    lines += phase_lines(0, times[0])
+    if phases > 1:
+        lines += ["if recovered = 0"]
+        lines += [line for n, time in enumerate(times[1:], start=1) for line in phase_lines(n, time)]
+        lines += ["end"]
     return lines
 
 
@@ -162,10 +183,10 @@ def transient_lines(phase, period, phases):
 # Picks
 # ---------------------------------------------------------------------------
 
-def weakest(currents):
-    """Index of the unit with the least current; of equal currents the first."""
-    currents = common.finite(currents)
-    return min(range(len(currents)), key=lambda k: currents[k])
+def weakest(levels):
+    """Index of the rotation with the lowest VBE1, whose unit carries the least current; of equal levels the first."""
+    levels = common.finite(levels)
+    return min(range(len(levels)), key=lambda k: levels[k])
 
 
 def worst(errors):
@@ -201,19 +222,19 @@ def evaluate(values, p, vdd, temp, phases, constants):
     expected = [vdd if k == rotation else 0.0 for k in range(p + 1)]
     if any(abs(level - wanted) > 1e-6 for level, wanted in zip(selects, expected)):
         raise common.BenchError(f"select lines {selects} are not rotation {rotation}")
-    units = [value(values, f"dc_unit_{k}") for k in range(p + 1)]
 
-    dc_vbe1, dc_vbe2 = value(values, "dc_vbe1"), value(values, "dc_vbe2")
+    dc_vbe1, dc_vbe2 = ranked[rotation], value(values, f"output_{rotation}")
     for branch, dc_level in ((1, dc_vbe1), (2, dc_vbe2)):
         start = value(values, f"start_vbe{branch}")
         if abs(start - dc_level) > START_TOLERANCE:
             raise common.BenchError(f"the transient starts VBE{branch} at {start:.9g} V, "
                                     f"{abs(start - dc_level) * 1e6:.3g} uV from its DC point")
-    shortfalls = [(value(values, f"shortfall1_{n}"), value(values, f"shortfall2_{n}")) for n in range(phases)]
+
+    recovered = phases == 1 or recovery(values)
+    shortfalls = [(value(values, f"shortfall1_{n}"), value(values, f"shortfall2_{n}"))
+                  for n in range(1 if recovered else phases)]
 
     try:
-        if units[rotation] <= 0:
-            raise readout.OutOfRange(f"unit {rotation} carries {units[rotation]:.3g} A")
         alpha = readout.trim(readout.dem_average(common.split(values, "trim_"), p), constants)
         dc = common.single_die(dc_vbe1, dc_vbe2)
         sampled = [common.single_die(dc_vbe1 - short1, dc_vbe2 - short2) for short1, short2 in shortfalls]
@@ -221,7 +242,23 @@ def evaluate(values, p, vdd, temp, phases, constants):
         raise common.no_reading(temp, str(error)) from None
     reference = readout.reading(dc, alpha, constants)
     errors = [readout.reading(each, alpha, constants) - reference for each in sampled]
-    return Result(rotation, units[rotation], ranked, alpha, dc, sampled, errors, worst(errors))
+    return Result(rotation, ranked, recovered, alpha, dc, sampled, errors, worst(errors))
+
+
+def recovery(values):
+    """True when VBE1 and VBE2 were back within RECOVERY at the start of the second cycle.
+
+    ngspice's own verdict must agree with the printed differences, because it decided
+    whether the run went on.
+    """
+    differences = [value(values, f"cycle_vbe{branch}") for branch in (1, 2)]
+    flag = value(values, "recovered")
+    if flag not in (0, 1):
+        raise common.BenchError(f"recovered is {flag:g}, not 0 or 1")
+    recovered = all(abs(difference) < RECOVERY for difference in differences)
+    if recovered != bool(flag):
+        raise common.BenchError(f"ngspice judged recovery {flag:g} for {differences} against {RECOVERY:g} V")
+    return recovered
 
 
 # ---------------------------------------------------------------------------
@@ -232,7 +269,7 @@ def run(setup, phase=PHASE, period=PERIOD, phases=PHASES, constants=None):
     """One die on its weakest rotation, sampled by the ADC for phases of the given length."""
     check_timing(phase, period, phases)
     constants = readout.load_constants() if constants is None else constants
-    control = trim_lines(setup) + pick_lines(setup) + transient_lines(phase, period, phases)
+    control = trim_lines(setup) + pick_lines(setup) + transient_lines(setup, phase, period, phases)
     values = common.simulate_lines(setup, testbench(setup, phase, period), control, "sampled_load")
     return evaluate(values, setup.sizing["p"], setup.vdd, setup.temp, phases, constants)
 

@@ -57,8 +57,8 @@ class NotSettled(Exception):
 def testbench(setup):
     """The common testbench with EN low at the start of the transient and high at DC."""
     lines = common.testbench(setup, "settling bench")
-    enable = f"Ven EN 0 dc {setup.vdd} pulse(0 {setup.vdd} 0 {EDGE} {EDGE} 1 2)"
-    lines = [enable if line.startswith("Ven ") else line for line in lines]
+    enable = f"Venable ENABLE 0 dc 1 pulse(0 1 0 {EDGE} {EDGE} 1 2)"
+    lines = [enable if line.startswith("Venable ") else line for line in lines]
     return lines + [
         "* The trapezoidal rule ends the start-up at ss with a NaN on the npn13G2 thermal",
         "* node and a time step too small (DR-17); gear integration runs it as the kit has it.",
@@ -71,14 +71,16 @@ def control(setup):
     lines = common.temperature(readout.TRIM_TEMP) + common.rotation_ops("trim_", p, readout.TRIM_VDD)
 
     # DC target with EN high
-    lines += common.temperature(setup.temp) + common.supply(setup.vdd) + common.rotation(0, p, setup.vdd)
+    lines += common.temperature(setup.temp) + common.supply(setup.vdd) + common.rotation(0)
     lines += ["op",
               common.runner.echo("dc_vbe1", "v(VBE1)"),
               common.runner.echo("dc_vbe2", "v(VBE2)"),
               common.runner.echo("dc_idd", "i(Vdd)")]
 
-    # no uic, so the transient starts from the operating point with EN low
-    lines += [f"tran {EDGE} {WINDOW} 0 {MAX_STEP}",
+    # no uic, so the transient starts from the operating point with EN low; only the columns
+    # are kept, because the extracted netlist has about a thousand nodes
+    lines += ["save VBE1 VBE2 vdd#branch",
+              f"tran {EDGE} {WINDOW} 0 {MAX_STEP}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {WAVEFORM} " + " ".join(COLUMNS[1:])]
     return lines

@@ -10,29 +10,33 @@ from wimtherm.benches import common
 FIGURE             = "shift_c"
 VDD_LOW            = 1.08
 VDD_HIGH           = 1.32
+SUPPLY_STEP        = 0.12
+SUPPLIES           = (VDD_LOW, readout.TRIM_VDD, VDD_HIGH)
 UNIT_CHANGE_BUDGET = 0.06
 
 
 def dies(setup, temps):
     """Trim die and, at each temperature, DEM-averaged dies at 1.08 V, 1.20 V and 1.32 V.
 
-    One ngspice process, so every die shares one mismatch draw. The 1.20 V die at the trim
-    temperature is the trim die itself.
+    One ngspice process, so every die shares one mismatch draw, and one nested sweep of
+    rotation and supply at each temperature. The 1.20 V die at the trim temperature is the
+    trim die itself.
     """
     p = setup.sizing["p"]
     control = common.temperature(readout.TRIM_TEMP) + common.rotation_ops("trim_", p, readout.TRIM_VDD)
     for index, temp in enumerate(temps):
         control += common.temperature(temp)
-        for vdd in (VDD_LOW, readout.TRIM_VDD, VDD_HIGH):
-            if vdd == readout.TRIM_VDD and temp == readout.TRIM_TEMP:
-                continue
-            control += common.rotation_ops(prefix(index, vdd), p, vdd)
+        control += common.supply_rotation_ops([prefix(index, vdd) for vdd in SUPPLIES], p, VDD_LOW, SUPPLY_STEP,
+                                              len(SUPPLIES))
     values = common.simulate(setup, "supply shift bench", control, "vdd_shift")
 
     trim_die = readout.dem_average(common.split(values, "trim_"), p)
     measured = {}
     for index, temp in enumerate(temps):
-        for vdd in (VDD_LOW, readout.TRIM_VDD, VDD_HIGH):
+        for vdd in SUPPLIES:
+            swept = values.get(f"{prefix(index, vdd)}vdd")
+            if swept is None or abs(swept - vdd) > 1e-6:
+                raise common.BenchError(f"the sweep's point for {vdd} V holds VDD = {swept}")
             if vdd == readout.TRIM_VDD and temp == readout.TRIM_TEMP:
                 measured[temp, vdd] = trim_die
             else:

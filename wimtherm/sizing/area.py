@@ -1,11 +1,10 @@
 # ---------------------------------------------------------------------------
-# area.py   area estimate of a sizing from the kit's PCells
+# area.py   drawn area of a sizing, after a check of every device
 # ---------------------------------------------------------------------------
 
 from collections import Counter
 from dataclasses import dataclass
 from functools import lru_cache
-from typing import NamedTuple
 
 from wimtherm import kit
 from wimtherm.cells import npn_array, thermal_frontend
@@ -18,11 +17,6 @@ PCELLS = {
 }
 ARRAYS = {npn_array.name(m): m for m in npn_array.PATTERNS}
 
-# Every device box is grown by half of NW.b1 (1.80 um, PWell between NWells of different nets) on
-# each side. The gap between neighbours then also holds their substrate or well tie and the Metal1
-# that joins them, which the PCells leave out.
-HALO = 900
-
 # dbu per um
 SCALE = round(1 / kit.DBU)
 
@@ -31,28 +25,13 @@ class AreaError(RuntimeError):
     pass
 
 
-class Device(NamedTuple):
-    kind:      str
-    count:     int
-    width_um:  float
-    height_um: float
-
-
-class Placement(NamedTuple):
-    kind:   str
-    left:   float
-    bottom: float
-    right:  float
-    top:    float
-
-
 @dataclass(frozen=True)
-class Estimate:
-    area_um2:   float
-    width_um:   float
-    height_um:  float
-    devices:    list
-    placements: list
+class Drawn:
+    area_um2:    float
+    width_um:    float
+    height_um:   float
+    arrangement: str
+    devices:     Counter
 
 
 # ---------------------------------------------------------------------------
@@ -202,88 +181,23 @@ def device_box(model, parameters):
     return box.width(), box.height()
 
 
-@lru_cache(maxsize=None)
-def array_box(m):
-    _, cell = npn_array.layout(m)
+# ---------------------------------------------------------------------------
+# Drawn area
+# ---------------------------------------------------------------------------
+
+def drawn(sizing):
+    """The front end of the sizing in its smallest arrangement, once every device passes its check."""
+    devices, _arrays = inventory(thermal_frontend.netlist(sizing))
+    for model, parameters in devices:
+        device_box(model, parameters)
+    try:
+        arrangement, _layout, cell = thermal_frontend.smallest(sizing)
+    except thermal_frontend.FloorplanError as error:
+        raise AreaError(str(error)) from None
     box = cell.bbox()
-    return box.width(), box.height()
-
-
-# ---------------------------------------------------------------------------
-# Placement
-# ---------------------------------------------------------------------------
-# Every device box is grown by HALO on each side, and the npn array is taken as drawn. The boxes
-# are packed in shelves, tallest first, each into the lowest shelf that still has room for it
-# (first fit decreasing height). The shelf width is swept from the widest box upward in steps of
-# WIDTH_STEP, and the width with the smallest bounding box of all shelves is kept.
-
-WIDTH_STEP = 1.02
-
-
-def shelves(groups, shelf_width):
-    """Runs (kind, x, y, width, height, count) of equal boxes in shelves of the given width."""
-    stack = []
-    runs = []
-    top = 0
-    for kind, width, height, count in sorted(groups, key=lambda group: (-group[2], -group[1], group[0])):
-        left = count
-        for shelf in stack:
-            fit = min(left, (shelf_width - shelf[2]) // width)
-            if fit:
-                runs.append((kind, shelf[2], shelf[0], width, height, fit))
-                shelf[2] += fit * width
-                left -= fit
-        while left:
-            fit = min(left, shelf_width // width)
-            runs.append((kind, 0, top, width, height, fit))
-            stack.append([top, height, fit * width])
-            top += height
-            left -= fit
-    return runs, max(shelf[2] for shelf in stack), top, len(stack)
-
-
-def pack(groups):
-    """Lower-left corners of every box in the packing with the smallest bounding box, and its size (dbu)."""
-    widest = max(width for _, width, _, _ in groups)
-    best = None
-    shelf_width = widest
-    while True:
-        runs, width, height, count = shelves(groups, shelf_width)
-        if best is None or width * height < best[1] * best[2]:
-            best = runs, width, height
-        if count == 1:
-            break
-        shelf_width = max(shelf_width + 1, int(shelf_width * WIDTH_STEP))
-
-    runs, width, height = best
-    corners = [(kind, x + index * box_width, y, box_width, box_height)
-               for kind, x, y, box_width, box_height, count in runs for index in range(count)]
-    return corners, width, height
-
-
-# ---------------------------------------------------------------------------
-# Estimate
-# ---------------------------------------------------------------------------
-
-def estimate(sizing):
-    devices, arrays = inventory(thermal_frontend.netlist(sizing))
-    (array,) = arrays
-    array_width, array_height = array_box(ARRAYS[array])
-
-    rows = [Device(array, 1, array_width / SCALE, array_height / SCALE)]
-    groups = [(array, array_width, array_height, 1)]
-    for (model, parameters), count in sorted(devices.items()):
-        kind = kind_name(model, parameters)
-        width, height = device_box(model, parameters)
-        rows.append(Device(kind, count, width / SCALE, height / SCALE))
-        groups.append((kind, width + 2 * HALO, height + 2 * HALO, count))
-
-    corners, width, height = pack(groups)
-    placements = [Placement(kind, x / SCALE, y / SCALE, (x + w) / SCALE, (y + h) / SCALE)
-                  for kind, x, y, w, h in corners]
-    return Estimate(area_um2=width * height / SCALE ** 2, width_um=width / SCALE,
-                    height_um=height / SCALE, devices=rows, placements=placements)
+    return Drawn(area_um2=box.area() / SCALE ** 2, width_um=box.width() / SCALE, height_um=box.height() / SCALE,
+                 arrangement=arrangement, devices=devices)
 
 
 def area_um2(sizing):
-    return estimate(sizing).area_um2
+    return drawn(sizing).area_um2

@@ -40,7 +40,7 @@ def svg(data, chosen_number, title):
              f'<text x="{WIDTH / 2}" y="20" text-anchor="middle">{title}</text>',
              f'<rect x="{MARGIN}" y="{MARGIN}" width="{inner_w}" height="{inner_h}" fill="none" stroke="black"/>',
              f'<text x="{WIDTH / 2}" y="{HEIGHT - 15}" text-anchor="middle">supply current, worst corner or sample (uA)</text>',
-             f'<text x="15" y="{HEIGHT / 2}" transform="rotate(-90 15 {HEIGHT / 2})" text-anchor="middle">area estimate (um2)</text>']
+             f'<text x="15" y="{HEIGHT / 2}" transform="rotate(-90 15 {HEIGHT / 2})" text-anchor="middle">drawn area (um2)</text>']
 
     # axis ticks
     for step in range(5):

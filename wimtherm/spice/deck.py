@@ -20,9 +20,11 @@ class Corner:
 
 # the locked corners of the specification
 CORNERS = {
-    "tt": Corner("tt", "tt", 1.20, 35),
-    "ss": Corner("ss", "ss", 1.08, 20, "wcs", "wcs", "wcs"),
-    "ff": Corner("ff", "ff", 1.32, 50, "bcs", "bcs", "bcs"),
+    "tt":         Corner("tt", "tt", 1.20, 35),
+    "ss":         Corner("ss", "ss", 1.08, 20, "wcs", "wcs", "wcs"),
+    "ff":         Corner("ff", "ff", 1.32, 50, "bcs", "bcs", "bcs"),
+    "ff_hbt_wcs": Corner("ff_hbt_wcs", "ff", 1.32, 50, "bcs", "bcs", "wcs"),
+    "ss_hbt_bcs": Corner("ss_hbt_bcs", "ss", 1.08, 20, "wcs", "wcs", "bcs"),
 }
 
 

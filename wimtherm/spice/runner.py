@@ -16,9 +16,8 @@ LABEL   = "result"
 END     = "end_of_run"
 
 # Bound on one ngspice process, so that a hung run fails instead of blocking a bench, the
-# study or a test. The slowest bench run (sampled_load, 50 us of transient) takes about
-# 6 s of CPU on the schematic, so 600 s leaves room for extracted netlists and a loaded
-# machine.
+# study or a test. The slowest bench run (sampled_load through all five phases) takes about
+# 21 s of CPU on the extracted netlist, so 600 s leaves room for a loaded machine.
 TIMEOUT_S = 600
 
 LABELLED = re.compile(rf"^{LABEL}_(\w+) = (.*)$")
@@ -26,7 +25,8 @@ LABELLED = re.compile(rf"^{LABEL}_(\w+) = (.*)$")
 # Any of these in the log voids the run, whatever ngspice's exit code. The warnings of a
 # failed step on the way to an operating point (singular matrix, dynamic or true gmin
 # stepping, source stepping) are left out, because ngspice goes on to the next method and
-# reports an error and an aborted analysis only when the last one, the transient op, fails.
+# reports an error and an aborted analysis only when the last one fails. A transient
+# operating point voids the run as well, because its end state need not be a DC solution.
 FATAL = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"\berror\b",
     r"aborted",
@@ -37,6 +37,7 @@ FATAL = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"could not find",
     r"unknown (subckt|model|device|parameter)",
     r"\bfatal\b",
+    r"transient op started",
 )]
 
 

@@ -67,10 +67,10 @@ uses 22 % of its area as MIM.
 | E      | emitter of Q1 and Q2                                                     |
 | VSS    | guard ring, substrate of every device, and every terminal of the dummies |
 
-The front end `thermal_frontend` exists as a schematic, and its layout is not drawn yet.
-It joins the blocks below with npn_array of multiplicity m, whose Q1 and Q2 are diode
-connected. Each block is one file in wimtherm/cells/ with a netlist function that takes the
-sizing of design/sizing.toml.
+The front end `thermal_frontend` joins the blocks below with npn_array of multiplicity m,
+whose Q1 and Q2 are diode connected. Each block is one file in wimtherm/cells/ with a
+netlist function that takes the sizing of design/sizing.toml, and the front end is drawn
+whole from their layouts (section 1.1).
 
 | block          | content                                                                                               |
 |----------------|-------------------------------------------------------------------------------------------------------|
@@ -90,6 +90,29 @@ The ports of `thermal_frontend` are listed below. The number of SEL lines follow
 The bias reference transistor is the degenerated NMOS, instance `Xreference` of
 bias_generator. Its width ratio k to the diode `Xdiode` sets the current with the
 resistor.
+
+### 1.1 Front-end layout
+
+The bias generator is placed flipped, with its VDD rail at the bottom and its rppd_array at
+the top right. The unit mirror stands in the free top left corner with its switch row up,
+or on the resistor where the corner is too narrow, and the select drivers stand over it
+with SELBk over the mirror's SELBk line. A column left of the bias generator carries the
+Metal3 straps of VSS, VDD and EN and the Metal2 lines of VBE1, VBE2 and VP, and Metal2 bars
+join the column to the collector, base and emitter joiners of the HBT array. Every port is
+a Metal3 pin on the top edge, and nothing above Metal3 is used.
+
+Two arrangements are drawn, and the one with the smaller bounding box is kept. They are
+listed below with their areas at the chosen sizing (runs/frontend_layout/report.md).
+
+| arrangement | HBT array                                    | area at p = 3, m = 2 |
+|-------------|----------------------------------------------|----------------------|
+| beside      | left of the column, on the bias generator's bottom line, bars above it | 2325.2 um2 (kept) |
+| under       | under the bias generator, right of the column, bars between the two      | 2724.5 um2        |
+
+The beside arrangement is kept for the chosen sizing and for every p at m = 2, and the
+under arrangement wins at m = 4 once p reaches 7. Every substrate tap is on VSS: the HBT
+guard ring, the bias generator's NMOS rail and its rppd ring, and the drivers' tap.
+
 
 ## 2 Tools
 
@@ -312,7 +335,7 @@ one figure.
 | settling  | time_us    | one 60 us transient from the EN-low operating point with rotation 0 held, against the DC reading      |
 | powerdown | leakage_na | current from VDD with EN low                                                                           |
 | dvbe      | error_pct  | dVBE averaged over the rotations against (kT/q)ln(p)                                                   |
-| sampled_load | error_c | each unit ranked in its own rotation, the weakest held, five 5 us phases of a discharged 1 pF load at 100 kHz with a 10 ns step, the worst phase against DC |
+| sampled_load | error_c | each unit ranked in its own rotation, the weakest held, 5 us phases of a discharged 1 pF load at 100 kHz with a 10 ns step, the worst phase against DC |
 | noise     | reading_c  | rms noise of the linearised reading T = k1 VBE1 + k2 VBE2 from 1 Hz to 100 Hz, noisiest rotation       |
 
 A bench exits non-zero only when the simulation fails: an error in the log, a missing,
@@ -341,10 +364,24 @@ values, read with the die's own trimmed alpha. The settling transient uses gear
 integration, because the trapezoidal rule stopped with a NaN on the thermal node of the
 npn13G2 at ss.
 
+The select lines are driven from one voltage, ROT, so that one DC sweep of ROT gives the
+operating point of every rotation. Only the sweep's first point needs gmin stepping, and
+each later one starts from its neighbour's solution, which cut an accuracy run on the
+extracted netlist from 3.1 s to 2.1 s of CPU. The sweep's values lie within 2 nV of
+separate operating points (tests/test_benches.py).
+
+The sampled_load transient stops when the second sampling cycle begins. Where VBE1 and
+VBE2 are then back within 10 nV of their values at the start, every later cycle starts
+as the first did and repeats it, so the run ends and the first phase is the figure.
+Otherwise the run resumes and every phase of the five is read. On the extracted netlist
+this takes a run from about 21 s to about 6 s of CPU, and a test checks on a die with a
+0.3 C error that the phases of a whole run repeat the first within 0.1 %.
+
 The runner prints every value through an ngspice vector and `print` with twelve digits,
 because `echo` keeps six (1 uV on a VBE, about 0.003 C in a reading). It fails a run that
-exits non-zero, writes no log or has not finished after 600 s. The slowest bench run takes
-about 6 s of CPU on the schematic, so the bound only ends a run that has hung.
+exits non-zero, writes no log or has not finished after 600 s. The slowest bench run, a
+sampled_load run that reads all five phases, takes about 21 s of CPU on the extracted
+netlist, so the bound only ends a run that has hung.
 
 ## 5 Sizing study
 
@@ -357,7 +394,7 @@ value. A trial runs the stages below in order and is pruned at the first one it 
 
 | stage       | what runs                                                                                          |
 |-------------|----------------------------------------------------------------------------------------------------|
-| area        | resistor tuning and the area estimate of wimtherm/sizing/area.py; pruned unless it beats the best, or where a drawn MOS PCell has no contact on its source or drain |
+| area        | resistor tuning and the drawn area of wimtherm/sizing/area.py; pruned unless it beats the best, or where a drawn MOS PCell has no contact on its source or drain |
 | corners     | supply at tt, ss and ff, then A and B fitted on the typical schematic, then accuracy, vdd_shift and the reading noise of rotation 0 at each corner |
 | transients  | settling and sampled_load at ss, 20 C, and the weakest ss unit times 1 - 3 sigma against 165 nA   |
 | monte_carlo | 30 samples, each in its own processes: accuracy at 20 C and 50 C at tt and ss, and supply at 50 C at tt and ff |
@@ -395,10 +432,11 @@ longer device is a series stack, as the start-up pull-up is (startup.pullup_stac
 every change, with its reason, in the header of the sizing file. The record of the study
 then keeps the study's own point.
 
-The area estimate grows the bounding box of every device's PCell by 0.9 um on each side
-(half of NW.b1), adds the drawn npn_array, and packs the boxes into shelves, tallest
-first, at the shelf width that gives the least bounding box. It is an estimate until the
-front-end layout exists.
+The area of a trial is the bounding box of the front end that the generators draw for it,
+in the smaller of its two arrangements (section 1.1), once every device's PCell has passed
+its check. A drawing takes about 0.1 s. The first two rounds ran before the layout existed
+and used a packing of the devices' PCell boxes, which gave 2172 um2 for the chosen sizing
+against the 2325 um2 that signoff measures on its layout.
 
 Each worker has its own run folder, and the workers default to the core count. The
 storage is a SQLite file under build/study/NAME/ unless `--storage` gives a PostgreSQL
@@ -437,10 +475,9 @@ are listed below.
 | cmim_dummy_removed   | cmim_array layout                                  | matching check              |
 
 bias_width_doubled and startup_removed change the bias generator's schematic and its
-layout alike, and the faulted layout is still clean in drc and lvs. Their spec rows
-simulate the schematic of thermal_frontend (build/netlists/thermal_frontend.spice), because
-the front end has no layout yet, so only the schematic half of each patch is judged until
-the top level is drawn and extracted.
+layout alike, and the faulted layout is still clean in drc and lvs. `make gds` redraws the
+front end around the faulted bias generator, and their spec rows simulate signoff's
+extraction of that layout.
 
 The findings of the design review are listed in doc/design_review.rst, each with its
 severity, its fix and the test or run that covers it.
