@@ -77,10 +77,11 @@ listed below in the order of their numbers.
        calculated for the chosen sizing. A miss is listed with its figure, and the design
        is not changed to catch it.
      - The fault bias_width_doubled (tests/faults/bias_width_doubled.patch) must fail
-       spec:supply_current_corners, and it does in every signoff run: at the starting
-       sizing the faulted schematic draws 5.79 uA to 7.94 uA over the corners, over
-       6 uA at five of six points. The faulted current at every corner is given in
-       runs/frontend_schematic/report.md.
+       spec:supply_current_corners, and it does in every signoff run. On the chosen sizing
+       the extracted faulted layout draws 5.44 uA to 7.78 uA over the five corners, over
+       6 uA at six of ten points and 1.78 uA past the limit at ff, 50 C
+       (runs/frontend_layout/report.md). At the starting sizing the faulted schematic drew
+       5.79 uA to 7.94 uA (runs/frontend_schematic/report.md).
    * - DR-6
      - serious
      - datasheet written before sign-off
@@ -104,8 +105,12 @@ listed below in the order of their numbers.
        (starting sizing at ss, 20 C, VP kick dropped, exit 0) and the band and supply
        cases of that file. The fault startup_removed (tests/faults/startup_removed.patch)
        removes both kick devices and must fail spec:settling_corners in every signoff
-       run. On the chosen sizing the reference then starts through leakage alone and
-       settles in 59.2 us at ss, 20 C, against the 50 us limit. With the VP kick alone
+       run. On the extracted layout of the chosen sizing the reference then starts through
+       leakage alone. At ss and ss_hbt_bcs, 20 C it has not started by the end of the
+       60 us window (0.0007 uA against 3.16 uA at DC), so the window is the figure, 10 us
+       past the 50 us limit, and at tt, 20 C it settles in 28.2 us
+       (runs/frontend_layout/report.md). On the schematic it settled in 59.2 us at ss,
+       20 C. With the VP kick alone
        removed the VPC kick still starts it, in 1.3 us to 3.3 us at tt, ss and ff, so
        that fault would not be caught and both devices stay removed.
    * - DR-8
@@ -153,8 +158,8 @@ listed below in the order of their numbers.
      - p+1 transients per run give 92 to 185 CPU-min for the settling row alone.
      - One transient per run with one rotation held, a 60 us window and a bounded step.
      - wimtherm/benches/settling.py runs one transient of 60 us with a 50 ns step bound
-       and rotation 0 held. One run takes about 5 s of CPU, and the settling rows cost 66
-       runs in a signoff run.
+       and rotation 0 held. On the extracted netlist one run takes about 7 s of CPU, and the
+       settling rows cost 70 runs in a signoff run (runs/frontend_layout/report.md).
    * - DR-12
      - serious
      - bias supply sensitivity eats vdd_shift

@@ -82,7 +82,7 @@ def test_supply_sweep_gives_each_supplys_rotations(tmp_path):
 def test_rotation_sweep_gives_each_rotations_operating_point(tmp_path):
     """The DC sweep of ROT against one operating point per rotation, on a die whose units differ.
 
-    10 nV is 0.05 mC of reading, and six times the largest difference on this die (1.6 nV).
+    10 nV is 0.05 mC of reading, and twenty times the largest difference on this die (0.5 nV).
     """
     setup = common.own_setup("ss", tmp_path / "sweep", seed=7)
     p = setup.sizing["p"]
@@ -275,7 +275,7 @@ def test_stalled_run_is_repeated_with_the_next_options(tmp_path, monkeypatch):
     setup = common.own_setup("tt", tmp_path)
     assert common.simulate_lines(setup, ["title"], ["op"], "bench") == {"x": 1.0}
     assert len(calls) == 2
-    assert ".option reltol=1e-4" not in calls[0] and ".option reltol=1e-4" in calls[1]
+    assert ".option gmin=1e-12" not in calls[0] and ".option gmin=1e-12" in calls[1]
 
 
 def test_other_failure_is_not_repeated(tmp_path, monkeypatch):

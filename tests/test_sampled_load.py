@@ -142,7 +142,7 @@ def clean_values(p, weakest=2, recovered=False):
         values[f"output_{k}"] = "0.6809"
         values[f"dc_sel_{k}"] = "1.08" if k == weakest else "0"
     values.update(weakest=str(weakest), start_vbe1="0.6300", start_vbe2="0.6809",
-                  cycle_vbe1="0" if recovered else "2e-06", cycle_vbe2="0", recovered="1" if recovered else "0")
+                  recovery_vbe1="0" if recovered else "2e-06", recovery_vbe2="0", recovered="1" if recovered else "0")
     for n in range(1 if recovered else sampled_load.PHASES):
         values[f"shortfall1_{n}"] = "0"
         values[f"shortfall2_{n}"] = "0"
@@ -188,7 +188,7 @@ DAMAGED = {
     "select not held":    wrong_select,
     "recovery misjudged": lambda values: values.update(recovered="1"),
     "recovery not 0 or 1": lambda values: values.update(recovered="0.5"),
-    "recovery missing":   lambda values: values.pop("cycle_vbe2"),
+    "recovery missing":   lambda values: values.pop("recovery_vbe2"),
 }
 
 
@@ -260,20 +260,25 @@ def test_unrecovered_die_reads_every_phase():
 @pytest.mark.parametrize("branch", [1, 2])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_recovery_edge(branch, sign):
-    assert sampled_load.RECOVERY == 1e-8
+    assert (sampled_load.RECOVERY, sampled_load.RECOVERY_WINDOW) == (1e-8, 1e-6)
     p = design.sizing()["p"]
     within = clean_values(p, recovered=True)
-    within[f"cycle_vbe{branch}"] = repr(sign * 0.99e-8)
+    within[f"recovery_vbe{branch}"] = repr(sign * 0.99e-8)
     assert evaluated(within, p).recovered
     past = clean_values(p)
-    past[f"cycle_vbe{branch}"] = repr(sign * 1.01e-8)
+    past[f"recovery_vbe{branch}"] = repr(sign * 1.01e-8)
     assert not evaluated(past, p).recovered
+
+
+def test_recovery_time_follows_the_phase():
+    assert sampled_load.recovery_time(5e-6, 10e-6) == pytest.approx(6.1e-6)
+    assert sampled_load.recovery_time(5e-6, 5.6e-6) == 5.6e-6
 
 
 def test_one_phase_asks_for_no_recovery():
     p = design.sizing()["p"]
     values = clean_values(p, recovered=True)
-    for label in ("cycle_vbe1", "cycle_vbe2", "recovered"):
+    for label in ("recovery_vbe1", "recovery_vbe2", "recovered"):
         values.pop(label)
     lines = [labelled(key, text) for key, text in values.items()] + [labelled(runner.END, "1")]
     result = sampled_load.evaluate(runner.parse(lines), p, 1.08, 20, 1, readout.load_constants())
@@ -424,17 +429,24 @@ def test_step_bound_reads_the_shortfall_of_a_1_ns_run(tmp_path, monkeypatch):
 
 
 def test_later_phases_repeat_the_first_on_a_recovered_die(tmp_path, monkeypatch):
-    """A die with 0.11 mV left on VBE1 (starting sizing, tt, 2.4 us phases) recovers before its
-    second cycle, and the run that goes on through every phase reads each phase as the first."""
-    setup = common.own_setup("tt", tmp_path / "short", sizing=frontend.starting_sizing())
+    """A die with 0.11 mV left on VBE1 (starting sizing, tt, 2.4 us phases in 6 us) is still
+    0.45 uV off 1 us after the phase, so the bench reads every phase. 3 us after the phase it
+    is back within 10 nV, and a run that ends there reads the first phase as every phase."""
     constants = frontend.starting_constants()
-    short = sampled_load.run(setup, phase=2.4e-6, period=5e-6, phases=3, constants=constants)
-    assert short.recovered and len(short.errors) == 1
-
-    monkeypatch.setattr(sampled_load, "RECOVERY", 0.0)
-    setup.folder = tmp_path / "whole"
-    whole = sampled_load.run(setup, phase=2.4e-6, period=5e-6, phases=3, constants=constants)
+    setup = common.own_setup("tt", tmp_path / "whole", sizing=frontend.starting_sizing())
+    whole = sampled_load.run(setup, phase=2.4e-6, period=6e-6, phases=3, constants=constants)
     assert not whole.recovered and len(whole.errors) == 3
-    assert whole.errors[0] == pytest.approx(short.errors[0], abs=1e-9)
-    assert short.error_c > 0.1
+    assert whole.error_c > 0.1
+
+    monkeypatch.setattr(sampled_load, "RECOVERY_WINDOW", 3e-6)
+    setup.folder = tmp_path / "short"
+    short = sampled_load.run(setup, phase=2.4e-6, period=6e-6, phases=3, constants=constants)
+    assert short.recovered and len(short.errors) == 1
+    assert short.errors[0] == pytest.approx(whole.errors[0], abs=1e-9)
     assert whole.errors == pytest.approx([short.error_c] * 3, rel=1e-3)
+
+
+def test_chosen_sizing_recovers_within_the_window(tmp_path):
+    """The bench ends after the first phase on an ss Monte Carlo die of the chosen sizing."""
+    result = sampled_load.run(common.own_setup("ss", tmp_path, seed=3))
+    assert result.recovered and len(result.errors) == 1

@@ -256,9 +256,12 @@ def test_chosen_point_repeats_outside_the_study(tmp_path):
     else:
         # The dummies of the rppd_array and of the bias core's matched rows, drawn after the
         # study, move the figures in the seventh digit, and the readout constants fitted again
-        # for them move the error by about 2e-4 C. The exact repeat is the one just above.
+        # for them move the error by about 2e-4 C. The benches have run at reltol = 1e-5 since
+        # the study, which moved the supply shift by 4e-5 C. The exact repeat is the one just
+        # above.
         assert first["error_c"] == pytest.approx(recorded["tt"]["error_c"], abs=5e-4)
-        others = {key: value for key, value in first.items() if key != "error_c"}
+        assert first["shift_c"] == pytest.approx(recorded["tt"]["shift_c"], abs=1e-4)
+        others = {key: value for key, value in first.items() if key not in ("error_c", "shift_c")}
         assert others == pytest.approx({key: recorded["tt"][key] for key in others}, rel=1e-5, abs=1e-6)
 
 

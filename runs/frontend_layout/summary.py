@@ -5,13 +5,16 @@
 import argparse
 import json
 import re
+import statistics
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 from wimtherm.extract import wiring
 
-NETS  = ("VBE1", "VBE2", "VP", "VPC")
-WHERE = re.compile(r"\) at (.*?)(?:;|$)")
+NETS   = ("VBE1", "VBE2", "VP", "VPC")
+WHERE  = re.compile(r"\) at (.*?)(?:;|$)")
+SAMPLE = re.compile(r"^(\w+?)_temp_(\d+)_sample_(\d+)$")
 
 
 class SummaryError(RuntimeError):
@@ -27,7 +30,10 @@ def report(folder):
 
 
 def rows(run):
-    """Row name to (worst figure, where, status) from the spec check of one run."""
+    """Row name to (worst figure, where, status) from the spec check of one run.
+
+    A run on the schematic reports each row as ROW/schematic with the figure spec.ROW.schematic.
+    """
     try:
         items = run["checks"]["spec"]["items"]
         figures = run["figures"]
@@ -36,19 +42,49 @@ def rows(run):
     found = {}
     for item in items:
         name = item["name"]
-        if "/" in name or name == "corners":
+        if name.startswith("pending/") or name == "corners":
             continue
-        key = f"spec.{name}"
+        if name.endswith("/schematic"):
+            name, key = name[:-len("/schematic")], f"spec.{name[:-len('/schematic')]}.schematic"
+        else:
+            key = f"spec.{name}"
         if key not in figures:
+            if f"spec.{name}.schematic" in figures or "has no layout yet" in item["text"]:
+                continue
             raise SummaryError(f"row {name} has no figure")
         where = WHERE.search(item["text"])
         found[name] = (figures[key], where.group(1) if where else "", item["status"])
     for note in run["checks"]["spec"].get("notes", []):
-        stretch = re.match(r"stretch row (\w+), (met|missed): (\S+) .*?\) at (.*?);", note)
+        stretch = re.match(r"stretch row (\w+), (met|missed)(?: on the schematic)?: (\S+) .*?\) at (.*?);", note)
         if stretch:
             name, verdict, value, where = stretch.groups()
             found[name] = (float(value), where, f"stretch, {verdict}")
     return found
+
+
+def monte_carlo(folder, bench="accuracy", figure="error_c"):
+    """Corner to (temperature, mean - 3 sigma, mean + 3 sigma) of the bench's samples, worst temperature first."""
+    runs = Path(folder) / "spec" / bench
+    if not runs.is_dir():
+        raise SummaryError(f"{runs}: no runs of {bench}")
+    pattern = re.compile(rf"^{figure} = (\S+)$", re.MULTILINE)
+    samples = defaultdict(list)
+    for run in runs.iterdir():
+        match = SAMPLE.match(run.name)
+        if not match:
+            continue
+        found = pattern.findall((run / "command.log").read_text())
+        if len(found) != 1:
+            raise SummaryError(f"{run}: {len(found)} figures, one expected")
+        samples[match.group(1), int(match.group(2))].append(float(found[0]))
+    table = defaultdict(list)
+    for (corner, temp), values in samples.items():
+        if len(values) < 2:
+            raise SummaryError(f"{corner} at {temp} C has {len(values)} sample")
+        mean, sigma = statistics.mean(values), statistics.stdev(values)
+        table[corner].append((temp, mean - 3 * sigma, mean + 3 * sigma))
+    return {corner: sorted(rows, key=lambda row: -max(abs(row[1]), abs(row[2])))
+            for corner, rows in table.items()}
 
 
 def faults(run):
@@ -90,6 +126,16 @@ def main(argv=None):
     print("|---|---|")
     for name, text in faults(extracted).items():
         print(f"| {name} | {text} |")
+
+    print()
+    print("| corner | temp_error, worst temperature | mean - 3 sigma (C) | mean + 3 sigma (C) | on the schematic |")
+    print("|---|---:|---:|---:|---|")
+    schematic_table = monte_carlo(args.schematic)
+    for corner, entries in sorted(monte_carlo(args.extracted).items()):
+        temp, low, high = entries[0]
+        old = schematic_table.get(corner)
+        old_text = f"{old[0][1]:+.3f} / {old[0][2]:+.3f} at {old[0][0]} C" if old else ""
+        print(f"| {corner} | {temp} C | {low:+.3f} | {high:+.3f} | {old_text} |")
 
     nets, total = wiring_table(args.extracted, extracted)
     print()

@@ -86,6 +86,10 @@ def testbench(setup, title, loads=True):
         "* node in one operating point (ff MOS, wcs, 1.08 V, 50 C) and one start-up transient",
         "* (ss MOS, bcs, 1.08 V, 20 C) of an earlier bias generator; 1e-13 ran both.",
         ".option gmin=1e-13",
+        "* A DC sweep point that starts from its neighbour's solution stops up to 20 uV short of",
+        "* it with the default reltol of 1e-3 (a soft mode of the self-biased loop), where a",
+        "* fresh operating point does not; 1e-5 brings them within a nanovolt.",
+        ".option reltol=1e-5",
     ]
     return lines
 
@@ -146,12 +150,15 @@ def simulate(setup, title, control, name):
 # The npn13G2 model with self-heating sometimes stalls at one point of a start-up or an
 # operating point (a NaN on its thermal node, or gmin stepping lost on the internal collector
 # of a dummy whose terminals all sit on VSS), and a slightly different iteration passes it.
-# Such a run is repeated with the next option set; a run that fails every set fails.
+# Such a run is repeated with the next option set; a run that fails every set fails. gmin
+# comes first, because it passed every stalled run of the extracted netlist in the runs of
+# runs/frontend_layout/report.md. The looser reltol comes last, because its sweep points may
+# stop some microvolts short (see testbench).
 CONVERGENCE_RETRIES = [
     [],
-    [".option reltol=1e-4"],
     [".option gmin=1e-12"],
     [".option abstol=1e-14", ".option trtol=1"],
+    [".option reltol=1e-4"],
 ]
 RETRYABLE = re.compile(r"timestep too small|gmin stepping failed|source stepping failed"
                        r"|too many iterations without convergence", re.IGNORECASE)

@@ -23,9 +23,10 @@ CONTROL  = 1.0
 # sweep has just solved. A start further away means that the transient ran on another circuit.
 START_TOLERANCE = 1e-6
 
-# VBE1 and VBE2 back within 10 nV of their start (0.05 mC of reading at 5 C per mV) at the
-# start of the second cycle end the run after the first phase.
-RECOVERY = 1e-8
+# VBE1 and VBE2 back within 10 nV of their start (0.05 mC of reading at 5 C per mV), 1 us
+# after the first phase, end the run there.
+RECOVERY        = 1e-8
+RECOVERY_WINDOW = 1e-6
 
 
 @dataclass
@@ -53,6 +54,11 @@ def check_timing(phase, period, phases):
     if period - phase < 3 * GAP:
         raise common.BenchError(f"a {phase:.3g} s phase in a {period:.3g} s period leaves the reset "
                                 f"switch less than {GAP:.0e} s")
+
+
+def recovery_time(phase, period):
+    """When VBE1 and VBE2 are compared with their start: RECOVERY_WINDOW after the first phase."""
+    return min(GAP + phase + RECOVERY_WINDOW, period)
 
 
 def sample_times(phase, period, phases):
@@ -133,10 +139,11 @@ def transient_lines(setup, phase, period, phases):
     (time constant about 90 ns) in steps of its own size and misses most of the shortfall.
     10 ns keeps the shortfall within 2 % of a 1 ns run, where 20 ns read it 6 % low.
 
-    The run stops when the second cycle begins. Where VBE1 and VBE2 are back within
-    RECOVERY of their values at the start, the front end starts every later cycle as it
-    started the first, so every later phase repeats the first and the run ends there.
-    Otherwise it resumes and every phase is read.
+    The run stops RECOVERY_WINDOW after the first phase. Where VBE1 and VBE2 are then back
+    within RECOVERY of their values at the start, the front end is back at its DC point with
+    the sampling switch open, as it was at the start, and stays there until the next phase.
+    Every later phase then repeats the first, and the run ends. Otherwise it resumes and
+    every phase is read.
     """
     p = setup.sizing["p"]
     times = sample_times(phase, period, phases)
@@ -144,16 +151,16 @@ def transient_lines(setup, phase, period, phases):
     # only the ports are kept, because the extracted netlist has about a thousand nodes
     lines = ["save VBE1 VBE2 " + " ".join(f"SEL{k}" for k in range(p + 1))]
     if phases > 1:
-        lines += [f"stop when time > {period:g}"]
+        lines += [f"stop when time > {recovery_time(phase, period):.9g}"]
     lines += [f"tran {MAX_STEP:g} {times[-1] + GAP:g} 0 {MAX_STEP:g}",
               runner.echo("start_vbe1", "v(VBE1)[0]"),
               runner.echo("start_vbe2", "v(VBE2)[0]")]
     lines += [runner.echo(f"dc_sel_{k}", f"v(SEL{k})[0]") for k in range(p + 1)]
     if phases > 1:
         lines += ["let last = length(time) - 1",
-                  runner.echo("cycle_vbe1", "v(VBE1)[0] - v(VBE1)[last]"),
-                  runner.echo("cycle_vbe2", "v(VBE2)[0] - v(VBE2)[last]"),
-                  f"let recovered = abs(result_cycle_vbe1) lt {RECOVERY:g} and abs(result_cycle_vbe2) lt {RECOVERY:g}",
+                  runner.echo("recovery_vbe1", "v(VBE1)[0] - v(VBE1)[last]"),
+                  runner.echo("recovery_vbe2", "v(VBE2)[0] - v(VBE2)[last]"),
+                  f"let recovered = abs(result_recovery_vbe1) lt {RECOVERY:g} and abs(result_recovery_vbe2) lt {RECOVERY:g}",
                   runner.echo("recovered", "recovered"),
                   "if recovered = 0",
                   "  delete all",
@@ -246,12 +253,12 @@ def evaluate(values, p, vdd, temp, phases, constants):
 
 
 def recovery(values):
-    """True when VBE1 and VBE2 were back within RECOVERY at the start of the second cycle.
+    """True when VBE1 and VBE2 were back within RECOVERY after the first phase.
 
     ngspice's own verdict must agree with the printed differences, because it decided
     whether the run went on.
     """
-    differences = [value(values, f"cycle_vbe{branch}") for branch in (1, 2)]
+    differences = [value(values, f"recovery_vbe{branch}") for branch in (1, 2)]
     flag = value(values, "recovered")
     if flag not in (0, 1):
         raise common.BenchError(f"recovered is {flag:g}, not 0 or 1")

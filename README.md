@@ -364,18 +364,22 @@ values, read with the die's own trimmed alpha. The settling transient uses gear
 integration, because the trapezoidal rule stopped with a NaN on the thermal node of the
 npn13G2 at ss.
 
-The select lines are driven from one voltage, ROT, so that one DC sweep of ROT gives the
-operating point of every rotation. Only the sweep's first point needs gmin stepping, and
-each later one starts from its neighbour's solution, which cut an accuracy run on the
-extracted netlist from 3.1 s to 2.1 s of CPU. The sweep's values lie within 2 nV of
-separate operating points (tests/test_benches.py).
+The select lines are driven from one voltage, ROT, and EN and the selected SEL line follow
+VDD, so that one DC sweep of ROT, or of ROT and VDD, gives the operating point of every
+rotation and supply. Only the sweep's first point needs gmin stepping, and each later one
+starts from its neighbour's solution. Such a start stopped up to 23.5 uV short of the
+solution on one extracted die with ngspice's default reltol of 1e-3, so the benches run
+at reltol = 1e-5, where the sweep lies within a nanovolt of separate operating points
+(tests/test_benches.py, runs/frontend_layout/report.md).
 
-The sampled_load transient stops when the second sampling cycle begins. Where VBE1 and
-VBE2 are then back within 10 nV of their values at the start, every later cycle starts
-as the first did and repeats it, so the run ends and the first phase is the figure.
-Otherwise the run resumes and every phase of the five is read. On the extracted netlist
-this takes a run from about 21 s to about 6 s of CPU, and a test checks on a die with a
-0.3 C error that the phases of a whole run repeat the first within 0.1 %.
+The sampled_load transient stops 1 us after the first phase. Where VBE1 and VBE2 are then
+back within 10 nV of their values at the start, the front end is back at its DC point with
+the sampling switch open, as it was at the start, so every later phase repeats the first
+and the first phase is the figure. Otherwise the run resumes and every phase of the five
+is read. A die near the sampled-load
+floor (0.11 mV left on VBE1 after a phase) is still 0.45 uV off after 1 us and is read
+through every phase, and once back within 10 nV its later phases repeat the first within
+0.1 % (tests/test_sampled_load.py).
 
 The runner prints every value through an ngspice vector and `print` with twelve digits,
 because `echo` keeps six (1 uV on a VBE, about 0.003 C in a reading). It fails a run that
