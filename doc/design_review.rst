@@ -107,8 +107,8 @@ listed below in the order of their numbers.
        removes both kick devices and must fail spec:settling_corners in every signoff
        run. On the extracted layout of the chosen sizing the reference then starts through
        leakage alone. At ss and ss_hbt_bcs, 20 C it has not started by the end of the
-       60 us window (0.0007 uA against 3.16 uA at DC), so the window is the figure, 10 us
-       past the 50 us limit, and at tt, 20 C it settles in 28.2 us
+       60 us window (0.0006 uA against 3.16 uA at DC), so the window is the figure, 10 us
+       past the 50 us limit, and at tt, 20 C it settles in 28.3 us
        (runs/frontend_layout/report.md). On the schematic it settled in 59.2 us at ss,
        20 C. With the VP kick alone
        removed the VPC kick still starts it, in 1.3 us to 3.3 us at tt, ss and ff, so

@@ -57,7 +57,7 @@ def main(argv=None):
     if not spec.is_dir():
         raise CostError(f"{spec} holds no bench runs")
     total = 0.0
-    print("| bench | runs | CPU s per run (mean of repeated) | CPU min |")
+    print("| bench | runs | CPU s per run (median of repeated) | CPU min |")
     print("|---|---:|---:|---:|")
     for bench in sorted(path.name for path in spec.iterdir() if path.is_dir()):
         if args.bench and bench not in args.bench:
@@ -67,7 +67,7 @@ def main(argv=None):
             raise CostError(f"{spec / bench} holds no runs")
         step = max(1, len(runs) // args.runs)
         chosen = runs[::step][:args.runs]
-        each = statistics.mean(rerun(bench, run) for run in chosen)
+        each = statistics.median(rerun(bench, run) for run in chosen)
         total += each * len(runs)
         print(f"| {bench} | {len(runs)} | {each:.2f} | {each * len(runs) / 60:.1f} |")
     print(f"| all benches | | | {total / 60:.1f} |")

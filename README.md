@@ -28,6 +28,7 @@ number of devices per group.
 | cmim_array_pair   | two cmim_array abutted with one shared Metal5 ring side                                      | see below         |
 | bias_generator    | the front end's bias block: an NMOS row, a routing channel and a PMOS row, with its rppd_array under the VSS rail | VDD VSS EN VP VPC |
 | select_drivers    | p+1 inverters in one row at one pitch, SEL inputs on Metal2 at the top edge, SELB outputs at the bottom edge, Metal1 VDD and VSS rails over an N+ tap and a substrate tap | VDD VSS SEL0 .. SELp SELB0 .. SELBp |
+| thermal_frontend  | the front end drawn whole from the cells above, every port a Metal3 pin on the top edge (section 1.1) | VDD VSS EN SEL0 .. SELp VBE1 VBE2 |
 
 The ports of the arrays are described in the table below. In a pair every port except VSS
 is repeated for each copy with the suffix _0 or _1 (C1_0 .. E_0, C1_1 .. E_1), and VSS is
@@ -456,7 +457,9 @@ throwaway PostgreSQL cluster, both bounded by their trial counts.
 
 `.ci/run` is the CI job. It installs the Debian and PyPI packages that it uses (PostgreSQL
 among them), runs the tests, the short studies and the whole sign-off, and prints
-signoff/pending.
+signoff/pending. On two cores it took 47.7 minutes and 89.2 CPU minutes at the
+commit of runs/frontend_layout/report.md, most of it in the 1085 accuracy runs of the
+temp_error rows on the extracted netlist.
 
 The planted faults are [[fault]] entries of signoff/thermal_frontend.toml. Each is a patch
 under tests/faults/ whose first lines say that it is a deliberate test bug, and each build
