@@ -86,7 +86,7 @@ def testbench(setup, title, loads=True):
         "* node in one operating point (ff MOS, wcs, 1.08 V, 50 C) and one start-up transient",
         "* (ss MOS, bcs, 1.08 V, 20 C) of an earlier bias generator; 1e-13 ran both.",
         ".option gmin=1e-13",
-        "* A DC sweep point that starts from its neighbour's solution stops up to 20 uV short of",
+        "* A DC sweep point that starts from its neighbour's solution stopped 24 uV short of",
         "* it with the default reltol of 1e-3 (a soft mode of the self-biased loop), where a",
         "* fresh operating point does not; 1e-5 brings them within a nanovolt.",
         ".option reltol=1e-5",
@@ -107,7 +107,7 @@ def rotation_ops(prefix, p, vdd):
     """Every rotation's operating point, echoed as {prefix}vbe1_k, {prefix}vbe2_k and {prefix}idd_k.
 
     One DC sweep of ROT holds them all. Only its first point needs gmin stepping, and the
-    others start from their neighbour's solution, which takes about a third of the time of
+    others start from their neighbour's solution, which takes about a third less time than
     separate operating points on the extracted netlist.
     """
     return supply(vdd) + [f"dc Vrot 0 {p} 1"] + sweep_echoes(prefix, p)
