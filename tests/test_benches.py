@@ -60,7 +60,7 @@ def test_supply_sweep_gives_each_supplys_rotations(tmp_path):
     p = setup.sizing["p"]
     supplies = (1.08, 1.20, 1.32)
     prefixes = [f"v{index}_" for index in range(len(supplies))]
-    nested = common.simulate(setup, "nested", common.supply_rotation_ops(prefixes, p, 1.08, 0.12, 3), "nested")
+    nested = common.simulate(setup, "nested", common.supply_rotation_ops(prefixes, p, 1.08, 0.12), "nested")
 
     control = []
     for prefix, vdd in zip(prefixes, supplies):

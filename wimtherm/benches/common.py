@@ -123,15 +123,13 @@ def sweep_echoes(prefix, p, start=0):
     return lines
 
 
-def supply_rotation_ops(prefixes, p, low, step, count):
-    """Every rotation at count supplies from low in steps of step, in one nested DC sweep.
+def supply_rotation_ops(prefixes, p, low, step):
+    """Every rotation at one supply per prefix, from low in steps of step, in one nested DC sweep.
 
     Each supply's values are echoed under its prefix, with the supply itself as {prefix}vdd,
     so that a sweep with a point too many or too few is seen.
     """
-    if len(prefixes) != count:
-        raise BenchError(f"{len(prefixes)} prefixes for {count} supplies")
-    high = low + (count - 1) * step
+    high = low + (len(prefixes) - 1) * step
     lines = [f"dc Vrot 0 {p} 1 Vdd {low:.6g} {high:.6g} {step:.6g}"]
     for index, prefix in enumerate(prefixes):
         start = index * (p + 1)

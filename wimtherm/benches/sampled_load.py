@@ -158,9 +158,11 @@ def transient_lines(setup, phase, period, phases):
     lines += [runner.echo(f"dc_sel_{k}", f"v(SEL{k})[0]") for k in range(p + 1)]
     if phases > 1:
         lines += ["let last = length(time) - 1",
-                  runner.echo("recovery_vbe1", "v(VBE1)[0] - v(VBE1)[last]"),
-                  runner.echo("recovery_vbe2", "v(VBE2)[0] - v(VBE2)[last]"),
-                  f"let recovered = abs(result_recovery_vbe1) lt {RECOVERY:g} and abs(result_recovery_vbe2) lt {RECOVERY:g}",
+                  "let back1 = v(VBE1)[0] - v(VBE1)[last]",
+                  "let back2 = v(VBE2)[0] - v(VBE2)[last]",
+                  runner.echo("recovery_vbe1", "back1"),
+                  runner.echo("recovery_vbe2", "back2"),
+                  f"let recovered = abs(back1) lt {RECOVERY:g} and abs(back2) lt {RECOVERY:g}",
                   runner.echo("recovered", "recovered"),
                   "if recovered = 0",
                   "  delete all",

@@ -26,8 +26,7 @@ def dies(setup, temps):
     control = common.temperature(readout.TRIM_TEMP) + common.rotation_ops("trim_", p, readout.TRIM_VDD)
     for index, temp in enumerate(temps):
         control += common.temperature(temp)
-        control += common.supply_rotation_ops([prefix(index, vdd) for vdd in SUPPLIES], p, VDD_LOW, SUPPLY_STEP,
-                                              len(SUPPLIES))
+        control += common.supply_rotation_ops([prefix(index, vdd) for vdd in SUPPLIES], p, VDD_LOW, SUPPLY_STEP)
     values = common.simulate(setup, "supply shift bench", control, "vdd_shift")
 
     trim_die = readout.dem_average(common.split(values, "trim_"), p)
