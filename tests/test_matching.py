@@ -470,6 +470,18 @@ def test_cell_without_a_rule_fails(tmp_path, capsys):
     assert "nokit_cell: no matching rule" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("tops", [0, 2])
+def test_gds_without_exactly_one_top_cell_fails(tmp_path, capsys, tops):
+    layout, cell = layouts.ring()
+    if tops == 0:
+        layout.delete_cell(cell.cell_index())
+    else:
+        layout.create_cell("guard_ring_copy").copy_tree(cell)
+    path = layouts.write(layout, tmp_path / "case.gds")
+    assert matching.main([str(path)]) == 1
+    assert f"{tops} top cells, expected one" in capsys.readouterr().out
+
+
 def test_unknown_collector_net_fails(tmp_path):
     layout, cell = layouts.array(2)
     layouts.relabel(cell, "Metal3", "C1", "X1")

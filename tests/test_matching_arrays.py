@@ -8,6 +8,7 @@ import pytest
 from tests.cases import array_layouts as arrays
 from tests.cases import layouts
 from wimtherm import design, kit
+from wimtherm.cells import pair
 from wimtherm.cells.devices import um
 from wimtherm.checks import matching
 
@@ -436,6 +437,47 @@ def test_unit_moved_past_the_ring_is_named(tmp_path):
     faults = capacitors(tmp_path, layout).faults
     assert f"unit position holds no device at {mim(plan, 1, 1)} dbu" in faults
     assert f"device at {mim(plan, 1, 1, 0, -3 * plan.pitch)} dbu stands outside the dummy ring" in faults
+
+
+# ---------------------------------------------------------------------------
+# Arrays placed in a parent
+# ---------------------------------------------------------------------------
+
+PLACE = f"{arrays.HOLDER_PLACE.disp.x},{arrays.HOLDER_PLACE.disp.y}"
+
+
+def test_placed_cmim_array_passes(tmp_path):
+    layout, _, _, _ = arrays.placed_capacitors()
+    result = judge(tmp_path, layout, arrays.HOLDER)
+    assert result.passed, result.faults
+    assert result.figures == {"cmim_arrays": 1}
+
+
+@pytest.mark.parametrize("column, row, where", [(0, 0, "the bottom left corner"), (2, 0, "the bottom side")])
+def test_placed_cmim_dummy_removed_is_named(tmp_path, column, row, where):
+    layout, _, array, plan = arrays.placed_capacitors()
+    arrays.remove_unit(array, plan, column, row)
+    assert judge(tmp_path, layout, arrays.HOLDER).faults == [
+        f"cmim_array at {PLACE} dbu: dummy position holds no device at {mim(plan, column, row)} dbu, "
+        f"{where} of the dummy ring"]
+
+
+def test_placed_cmim_array_without_port_labels_fails(tmp_path):
+    layout, _, array, _ = arrays.placed_capacitors()
+    array.shapes(layout.layer(kit.layer_info("TopMetal1.text"))).clear()
+    array.shapes(layout.layer(kit.layer_info("Metal5.text"))).clear()
+    assert judge(tmp_path, layout, arrays.HOLDER).faults == [
+        f"cmim_array at {PLACE} dbu: nothing on layer TopMetal1.text, which the rule needs"]
+
+
+# The pair cells label the ports of each copy with the suffix _0 or _1.
+@pytest.mark.parametrize("kind, draw", [
+    ("rppd_array", lambda: pair.rppd_array_pair_layout(design.sizing())), ("cmim_array", pair.cmim_array_pair_layout)])
+def test_array_pairs_pass(tmp_path, kind, draw):
+    layout, cell = draw()
+    result = judge(tmp_path, layout, cell.name)
+    assert result.passed, result.faults
+    assert result.figures == {f"{kind}s": 2}
 
 
 # ---------------------------------------------------------------------------

@@ -25,8 +25,11 @@ def drawn():
     return bias.draw()
 
 
-def judge(tmp_path, drawn):
-    return matching.check(layouts.write(drawn.layout, tmp_path / "bias_generator.gds"))
+def judge(tmp_path, drawn, sizing=None):
+    path = layouts.write(drawn.layout, tmp_path / "bias_generator.gds")
+    if sizing is None:
+        return matching.check(path)
+    return matching.check(path, layouts.write_sizing(sizing, tmp_path / "sizing.toml"))
 
 
 def role(name):
@@ -62,13 +65,27 @@ def test_drawn_bias_generator_passes(tmp_path, drawn):
     assert result.figures["reference_pitch_dbu"] == f"{pitch(drawn, 'pair_dummy0', 'pair_dummy1') / (K + 2):g}"
     assert result.figures["copy_w_um"] == sizing["bias_core"]["w"]
     assert result.figures["reference_w_um"] == sizing["nmos_diode"]["w"]
+    assert result.figures["rppd_arrays"] == 1
 
 
 @pytest.mark.parametrize("k", [1, 2, 3, 5])
 def test_other_reference_counts_pass(tmp_path, k):
-    result = judge(tmp_path, bias.draw(sized(design.sizing(), k)))
+    table = sized(design.sizing(), k)
+    result = judge(tmp_path, bias.draw(table), table)
     assert result.passed, result.faults
     assert result.figures["references"] == k
+
+
+@pytest.mark.parametrize("k", [K - 1, K + 1])
+def test_reference_count_off_the_sizing_fails(tmp_path, drawn, k):
+    faults = judge(tmp_path, drawn.copy(), sized(design.sizing(), k)).faults
+    assert f"the reference row holds {K} references, where the sizing has k = {k}" in faults
+
+
+def test_middle_copy_removed_fails(tmp_path, drawn):
+    damaged = drawn.copy()
+    bias.remove(damaged, "p2")
+    assert judge(tmp_path, damaged).faults == ["the copy row holds 2 copies, where the bias generator has 3"]
 
 
 # ---------------------------------------------------------------------------
@@ -159,6 +176,40 @@ def test_end_moved_within_tolerance_keeps_the_pitch(values):
 
 def test_row_of_one_device_has_no_pitch():
     assert matching.fit_matched([100]) is None
+
+
+# A reference moved by a third of its pitch leaves the shared source and drain lanes, and so
+# the set of references. It must still be named as a reference, not as the dummy beyond it.
+@pytest.mark.parametrize("name, dx", [(REFERENCES[-1], 600), (REFERENCES[0], -600)])
+def test_reference_moved_off_its_nets_is_named(tmp_path, drawn, name, dx):
+    damaged = drawn.copy()
+    bias.move(damaged, name, dx, 0)
+    assert judge(tmp_path, damaged).faults == [
+        off_pitch(drawn, name, dx, 0),
+        f"reference at {bias.place(drawn, name, dx)} dbu has its source and drain off the nets of the other "
+        "references"]
+
+
+def test_diode_moved_off_its_nets_is_named(tmp_path, drawn):
+    damaged = drawn.copy()
+    bias.move(damaged, "diode", 400, 0)
+    faults = judge(tmp_path, damaged).faults
+    assert off_pitch(drawn, "diode", 400, 0) in faults
+    assert f"diode at {bias.place(drawn, 'diode', 400)} dbu has no diffusion on VSS" in faults
+    assert all(fault.startswith(f"diode at {bias.place(drawn, 'diode', 400)} dbu") for fault in faults)
+
+
+# The kit's nmos moved up by 500 dbu is no longer extracted as a device.
+@pytest.mark.parametrize("change", ["moved", "removed"])
+def test_diode_gone_from_the_row_is_a_fault(tmp_path, drawn, change):
+    damaged = drawn.copy()
+    if change == "moved":
+        bias.move(damaged, "diode", 0, 500)
+    else:
+        bias.remove(damaged, "diode")
+    assert judge(tmp_path, damaged).faults == [
+        "no diode NMOS stands in the reference row (gate on the references' gate net, one diffusion on VSS)",
+        f"matched position holds no device at {bias.place(drawn, 'diode')} dbu of the reference row"]
 
 
 # ---------------------------------------------------------------------------
@@ -299,11 +350,87 @@ def test_device_of_another_width_is_named(tmp_path, drawn, name, extra):
 
 
 # ---------------------------------------------------------------------------
+# Resistor as placed
+# ---------------------------------------------------------------------------
+# Each fault is drawn in the rppd_array cell, or in the generator's own shapes after the
+# layer has been moved up out of the array. Positions are in the array's own frame.
+
+PLAN = bias.resistor_plan()
+ENDS = {"left": 0, "right": PLAN.count + 1}
+
+
+def resistor_fault(drawn, text):
+    return f"rppd_array at {bias.resistor_place(drawn)} dbu: {text}"
+
+
+def dummy_place(end):
+    x = PLAN.x(ENDS[end]) + PLAN.width / 2
+    return f"{x:g},{PLAN.length / 2:g}"
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "pSD", "Activ", "GatPoly"])
+def test_resistor_layer_drawn_in_the_generator_passes(tmp_path, drawn, layer):
+    damaged = drawn.copy()
+    bias.lift(damaged, layer)
+    result = judge(tmp_path, damaged)
+    assert result.passed, result.faults
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_resistor_dummy_removed_is_named(tmp_path, drawn, end):
+    damaged = drawn.copy()
+    bias.remove_segment(damaged, ENDS[end])
+    assert judge(tmp_path, damaged).faults == [resistor_fault(
+        drawn, f"dummy position holds no device at {dummy_place(end)} dbu, the {end} end of the resistor row")]
+
+
+@pytest.mark.parametrize("where", ["array", "generator"])
+@pytest.mark.parametrize("end, upper", [("left", False), ("right", True)])
+def test_resistor_dummy_head_untied_is_named(tmp_path, drawn, where, end, upper):
+    damaged = drawn.copy()
+    slit = bias.dummy_head_slit(end, upper)
+    if where == "array":
+        bias.cut_resistor(damaged, "Metal1", slit)
+    else:
+        bias.cut_lifted(damaged, "Metal1", slit)
+    head = "top" if upper else "bottom"
+    assert judge(tmp_path, damaged).faults == [resistor_fault(
+        drawn, f"{end} dummy at {dummy_place(end)} dbu has its {head} head on an unnamed net instead of VSS")]
+
+
+@pytest.mark.parametrize("where", ["array", "generator"])
+@pytest.mark.parametrize("layer", ["pSD", "Activ", "Metal1"])
+def test_resistor_ring_cut_in_one_layer_is_named(tmp_path, drawn, where, layer):
+    damaged = drawn.copy()
+    slit = bias.ring_side_slit(layer)
+    if where == "array":
+        bias.cut_resistor(damaged, layer, slit)
+    else:
+        bias.cut_lifted(damaged, layer, slit)
+    assert judge(tmp_path, damaged).faults == [resistor_fault(drawn, "guard ring is not closed: cut on the right side")]
+
+
+# The rail tie bridges a Metal1 cut on the side that faces the rail, so only Activ and pSD show there.
+@pytest.mark.parametrize("layer, faults", [
+    ("Metal1", []), ("Activ", ["guard ring is not closed: cut on the left side"]),
+    ("pSD", ["guard ring is not closed: cut on the left side"])])
+def test_resistor_ring_cut_under_the_rail_tie(tmp_path, drawn, layer, faults):
+    damaged = drawn.copy()
+    bias.cut_resistor(damaged, layer, bias.ring_side_slit(layer, "left"))
+    assert judge(tmp_path, damaged).faults == [resistor_fault(drawn, fault) for fault in faults]
+
+
+def test_resistor_flattened_into_the_generator_fails(tmp_path, drawn):
+    damaged = drawn.copy()
+    bias.flatten_resistor(damaged)
+    assert judge(tmp_path, damaged).faults == ["bias_generator holds 0 rppd_arrays, where its schematic holds 1"]
+
+
+# ---------------------------------------------------------------------------
 # Inputs that can't be judged
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("group, message", [
-    (bias.COPIES, "no PMOS copy"), (REFERENCES, "no reference NMOS"), (["diode"], "no diode NMOS")])
+@pytest.mark.parametrize("group, message", [(bias.COPIES, "no PMOS copy"), (REFERENCES, "no reference NMOS")])
 def test_missing_pair_fails(tmp_path, drawn, capsys, group, message):
     damaged = drawn.copy()
     for name in group:
@@ -337,6 +464,19 @@ def test_two_equal_diode_candidates_fail():
 def test_missing_gds_fails(tmp_path, capsys):
     assert matching.main([str(tmp_path / "bias_generator.gds")]) == 1
     assert "no such GDS" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no sizing file"), ("[sizing\np = 3\n", "unreadable"), ("[study]\nseed = 2\n", "no [sizing] table"),
+    ("[sizing]\np = 3\n", "reference.k = None"), ("[sizing]\np = 3\n[sizing.reference]\nk = 0\n", "reference.k = 0")])
+def test_bad_sizing_fails(tmp_path, drawn, capsys, text, message):
+    path = layouts.write(drawn.layout, tmp_path / "bias_generator.gds")
+    sizing = tmp_path / "sizing.toml"
+    if text is not None:
+        sizing.write_text(text)
+    assert matching.main([str(path), "--sizing", str(sizing)]) == 1
+    out = capsys.readouterr().out
+    assert "ERROR" in out and message in out
 
 
 def test_garbled_gds_fails(tmp_path, drawn, capsys):

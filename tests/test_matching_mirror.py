@@ -12,8 +12,9 @@ from wimtherm.checks import matching
 TOLERANCE = matching.MIRROR_TOLERANCE_DBU
 
 
-def judge(tmp_path, layout):
-    return matching.check(layouts.write(layout, tmp_path / "unit_mirror.gds"))
+def judge(tmp_path, layout, p=None):
+    sizing = layouts.write_sizing(mirror.sizing(p), tmp_path / "sizing.toml")
+    return matching.check(layouts.write(layout, tmp_path / "unit_mirror.gds"), sizing)
 
 
 def place(plan, column, dx=0, dy=0):
@@ -28,7 +29,7 @@ def place(plan, column, dx=0, dy=0):
 @pytest.mark.parametrize("p", [1, 3, 15, None])
 def test_drawn_mirror_passes(tmp_path, p):
     layout, _, plan = mirror.mirror(p)
-    result = judge(tmp_path, layout)
+    result = judge(tmp_path, layout, p)
     assert result.passed, result.faults
     assert result.figures["units"] == plan.p + 1
     assert result.figures["devices"] == 2 * (plan.p + 1) + plan.p + 3
@@ -72,7 +73,7 @@ def test_row_device_just_past_tolerance_is_named(tmp_path, column, role, dx, dy)
 def test_unit_moved_by_150_is_named(tmp_path, p, column):
     layout, cell, plan = mirror.mirror(p)
     mirror.move(cell, plan, column, -150, 0)
-    assert judge(tmp_path, layout).faults == [
+    assert judge(tmp_path, layout, p).faults == [
         f"unit {column - 1} at {place(plan, column, -150)} dbu is -150,0 dbu off its pitch position "
         f"{place(plan, column)} dbu (tolerance {TOLERANCE} dbu)",
         f"unit {column - 1} at {place(plan, column, -150)} dbu has its gate on an unnamed net instead of VP"]
@@ -215,7 +216,7 @@ def test_missing_switch_pair_fails(tmp_path):
     layout, cell, plan = mirror.mirror(3)
     mirror.remove_pair(cell, plan, 1)
     faults = judge(tmp_path, layout).faults
-    assert "the ports SEL0 to SEL3 need 4 switch pairs, and 3 are drawn" in faults
+    assert "the sizing (p = 3) needs 4 switch pairs, and 3 are drawn" in faults
     assert f"no switch pair stands over unit 1 at {place(plan, 2).split(',')[0]} dbu" in faults
 
 
@@ -225,6 +226,33 @@ def test_switch_pairs_out_of_order_are_named(tmp_path):
     assert judge(tmp_path, layout).faults == [
         f"switch pair 1 at {pair_place(plan, 1)} dbu has its right gate on net 'SEL2' instead of SEL1",
         f"switch pair 2 at {pair_place(plan, 2)} dbu has its right gate on net 'SEL1' instead of SEL2"]
+
+
+# A pair moved along the row by half a pitch or more stands over a dummy or between units. The
+# units keep their names, because the row devices and the sizing place them.
+@pytest.mark.parametrize("unit, dx", [(3, 800), (3, 1560), (0, -800), (0, -1560)])
+def test_switch_pair_moved_along_the_row_leaves_the_units_named(tmp_path, unit, dx):
+    layout, cell, plan = mirror.mirror(3)
+    mirror.move_pair(cell, plan, unit, dx, 0)
+    assert judge(tmp_path, layout).faults == [
+        f"switch pair at {pair_place(plan, unit, dx)} dbu stands over no unit of the row",
+        f"no switch pair stands over unit {unit} at {place(plan, unit + 1).split(',')[0]} dbu"]
+
+
+@pytest.mark.parametrize("p", [2, 4])
+def test_unit_count_off_the_sizing_fails(tmp_path, p):
+    layout, _, _ = mirror.mirror(3)
+    faults = judge(tmp_path, layout, p).faults
+    assert f"SEL0, SEL1, SEL2 and SEL3 are drawn, where the sizing (p = {p}) gives SEL0 to SEL{p}" in faults
+    assert f"the sizing (p = {p}) needs {p + 1} switch pairs, and 4 are drawn" in faults
+
+
+def test_mirror_without_sel_labels_fails(tmp_path):
+    layout, cell, plan = mirror.mirror(3)
+    for index in range(plan.p + 1):
+        layouts.relabel(cell, "Metal2", f"SEL{index}", f"S{index}")
+    faults = judge(tmp_path, layout).faults
+    assert "no SEL<k> port label is drawn, where the sizing (p = 3) gives SEL0 to SEL3" in faults
 
 
 # ---------------------------------------------------------------------------
@@ -298,11 +326,3 @@ def test_mirror_without_a_needed_layer_fails(tmp_path, capsys, name):
     layouts.drop_layer(path, name)
     assert matching.main([str(path)]) == 1
     assert f"ERROR unit_mirror: nothing on layer {name}" in capsys.readouterr().out
-
-
-def test_mirror_without_sel_labels_fails(tmp_path):
-    layout, cell, plan = mirror.mirror(3)
-    for index in range(plan.p + 1):
-        layouts.relabel(cell, "Metal2", f"SEL{index}", f"S{index}")
-    with pytest.raises(matching.MatchingError, match="no SEL<k> port label"):
-        judge(tmp_path, layout)

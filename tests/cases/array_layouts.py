@@ -209,3 +209,21 @@ def isolate_top_plate(cell, plan, column, row):
 def isolate_bottom_plate(cell, plan, column, row):
     """Open the units' Metal5 plate around one unit, clear of the PCell's own Metal5."""
     erase(cell, "Metal5", mim_box(plan, column, row).enlarged(800, 800))
+
+
+# ---------------------------------------------------------------------------
+# cmim_array placed in a parent
+# ---------------------------------------------------------------------------
+
+HOLDER       = "decoupling"
+HOLDER_PLACE = db.Trans(db.Trans.R90, 40000, 5000)
+
+
+def placed_capacitors():
+    """Layout, parent cell, array cell and plan of a cmim_array placed turned in a small parent."""
+    layout = kit.new_layout()
+    array = layout.create_cell(cmim_array.NAME)
+    cmim_array.draw(array)
+    parent = layout.create_cell(HOLDER)
+    parent.insert(db.CellInstArray(array.cell_index(), HOLDER_PLACE))
+    return layout, parent, array, cmim_array.plan()

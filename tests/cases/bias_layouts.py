@@ -9,7 +9,7 @@ import klayout.db as db
 
 from tests.cases import layouts
 from wimtherm import design, kit
-from wimtherm.cells import bias_generator, rows
+from wimtherm.cells import bias_generator, guard_ring, rows, rppd_array
 from wimtherm.cells import geometry as g
 from wimtherm.cells.devices import um
 
@@ -233,3 +233,91 @@ def tie_dummy_gate(drawn, name):
             bridge = g.box(gate.left - rows.SPACE["GatPoly"] - JOIN, low, gate.left + JOIN, high)
     layouts.cut(drawn.cell, "GatPoly", g.box(middle - SLIT // 2, low - SLIT, middle + SLIT // 2, high + SLIT))
     g.shapes(drawn.cell, "GatPoly").insert(bridge)
+
+
+# ---------------------------------------------------------------------------
+# Resistor
+# ---------------------------------------------------------------------------
+# The rppd_array is placed turned, so its own frame is mapped into the generator by the
+# instance's transformation. Positions are those of array_layouts: 0 and count + 1 are the dummies.
+
+def resistor(drawn):
+    """The placed rppd_array instance."""
+    found = [instance for instance in drawn.cell.each_inst() if instance.cell.name == rppd_array.NAME]
+    if len(found) != 1:
+        raise LookupError(f"{len(found)} {rppd_array.NAME} instances in {bias_generator.NAME}")
+    return found[0]
+
+
+def resistor_plan(sizing=None):
+    return rppd_array.plan(sizing or design.sizing())
+
+
+def resistor_place(drawn):
+    """Origin of the placed rppd_array in the generator, as the check names it."""
+    origin = resistor(drawn).trans.disp
+    return f"{origin.x},{origin.y}"
+
+
+def remove_segment(drawn, position, sizing=None):
+    cell = resistor(drawn).cell
+    x = resistor_plan(sizing).x(position)
+    found = [instance for instance in cell.each_inst() if instance.trans.disp == db.Vector(x, 0)]
+    if len(found) != 1:
+        raise LookupError(f"{len(found)} segments placed at position {position}")
+    found[0].delete()
+
+
+def dummy_head_slit(end, upper, sizing=None):
+    """A slit across the Metal1 run from one dummy head to the guard ring, in the array's own frame."""
+    plan = resistor_plan(sizing)
+    position = 0 if end == "left" else plan.count + 1
+    head = plan.head(position, upper)
+    ring_left, _, ring_right, _ = plan.ring_inner
+    middle = (ring_left + head[0]) // 2 if end == "left" else (head[2] + ring_right) // 2
+    return g.box(middle - SLIT, head[1] - SLIT, middle + SLIT, head[3] + SLIT)
+
+
+def ring_side_slit(layer, side="right", sizing=None):
+    """A slit across the middle of the ring's left or right side in the array's own frame, through layer.
+
+    The right side lies at the bottom of the generator. The left side faces the VSS rail, and
+    the generator's Metal1 tie to the rail runs along all of it.
+    """
+    inner = g.box(*resistor_plan(sizing).ring_inner)
+    reach = guard_ring.PSD_ENCLOSURE + 100 if layer == "pSD" else 100
+    y = inner.center().y
+    if side == "left":
+        return g.box(inner.left - guard_ring.WIDTH - reach, y, inner.left + reach, y + SLIT)
+    return g.box(inner.right - reach, y, inner.right + guard_ring.WIDTH + reach, y + SLIT)
+
+
+def cut_resistor(drawn, layer, slit):
+    """Cut a slit out of the rppd_array's own shapes on one layer."""
+    cell = resistor(drawn).cell
+    cell.flatten(True)
+    layouts.cut(cell, layer, slit)
+
+
+def lift(drawn, layer):
+    """Move the rppd_array's shapes on one layer up into the generator, placed as before."""
+    found = resistor(drawn)
+    cell = found.cell
+    cell.flatten(True)
+    shapes = g.shapes(cell, layer)
+    g.shapes(drawn.cell, layer).insert(db.Region(shapes).transformed(found.trans))
+    shapes.clear()
+
+
+def cut_lifted(drawn, layer, slit):
+    """Cut a slit given in the array's own frame out of the generator's shapes, after lifting the layer."""
+    lift(drawn, layer)
+    layouts.cut(drawn.cell, layer, slit.transformed(resistor(drawn).trans))
+
+
+def flatten_resistor(drawn):
+    """Draw the rppd_array's shapes into the generator itself, leaving no instance of it."""
+    found = resistor(drawn)
+    index = found.cell_index
+    found.flatten()
+    drawn.layout.prune_cell(index, -1)

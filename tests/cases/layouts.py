@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from wimtherm import kit
+from wimtherm import design, kit
 from wimtherm.cells import guard_ring, npn_array, pair
 from wimtherm.cells import geometry as g
 
@@ -25,6 +25,12 @@ def ring_pair():
 
 def write(layout, path):
     layout.write(str(path))
+    return path
+
+
+def write_sizing(table, path):
+    """A sizing file that holds the [sizing] table alone."""
+    path.write_text("\n".join(design.toml_table("sizing", table)) + "\n")
     return path
 
 
