@@ -94,6 +94,63 @@ def test_blocks_share_no_shape(arrangement, p, m):
             assert (regions[one] & regions[other]).is_empty(), (one, other)
 
 
+def block_pins(cell, name, sizing):
+    """Port name to Metal2 pin box of a placed block, read from its own labelled layout."""
+    drawings = {unit_mirror.NAME: unit_mirror.layout, select_drivers.NAME: select_drivers.layout}
+    instance = next(instance for instance in cell.each_inst() if instance.cell.name == name)
+    own_layout, own = drawings[name](sizing)
+    pins = db.Region(own.shapes(own_layout.layer(kit.layer_info("Metal2.pin"))))
+    found = {}
+    for shape in own.shapes(own_layout.layer(kit.layer_info("Metal2.text"))).each():
+        spot = shape.text.trans.disp
+        box = next(polygon.bbox() for polygon in pins.each() if polygon.bbox().contains(spot))
+        found[shape.text.string] = box.transformed(instance.trans)
+    return found
+
+
+def select_ports(p):
+    return [port for k in range(p + 1) for port in (f"SELB{k}", f"SEL{k}")]
+
+
+@pytest.mark.parametrize("arrangement", thermal_frontend.ARRANGEMENTS)
+@pytest.mark.parametrize("p, m", SIZES)
+def test_driver_pins_line_up_with_the_mirror_pins(arrangement, p, m):
+    sizing = sized(p, m)
+    _layout, cell = drawn(sizing, arrangement)
+    mirror = block_pins(cell, unit_mirror.NAME, sizing)
+    drivers = block_pins(cell, select_drivers.NAME, sizing)
+    order = select_ports(p)
+    for pins in (mirror, drivers):
+        centres = [pins[port].center().x for port in order]
+        assert centres == sorted(centres) and len(set(centres)) == len(order)
+        for prefix in ("SELB", "SEL"):
+            steps = {pins[f"{prefix}{k + 1}"].center().x - pins[f"{prefix}{k}"].center().x for k in range(p)}
+            assert steps == {unit_mirror.plan(sizing).pitch}, prefix
+    assert [drivers[port].center().x for port in order] == [mirror[port].center().x for port in order]
+    assert all(drivers[port].bottom > mirror[port].top for port in order)
+
+
+@pytest.mark.parametrize("arrangement", thermal_frontend.ARRANGEMENTS)
+@pytest.mark.parametrize("p, m", SIZES)
+def test_selection_routes_are_single_metal2_shapes_that_do_not_cross(arrangement, p, m):
+    """Each join is one Metal2 shape of the top cell, straight or with one jog, from a driver pin to
+    the mirror pin of the same name, touching no other pin and holding no via."""
+    sizing = sized(p, m)
+    layout, cell = drawn(sizing, arrangement)
+    own = lambda name: db.Region(cell.shapes(layout.layer(kit.layer_info(name))))
+    routes = own("Metal2").merged()
+    vias = own("Via1") + own("Via2")
+    pins = {(block, port): box for block in (unit_mirror.NAME, select_drivers.NAME)
+            for port, box in block_pins(cell, block, sizing).items() if port in select_ports(p)}
+    for port in select_ports(p):
+        route = routes.interacting(db.Region(pins[(select_drivers.NAME, port)]))
+        assert route.count() == 1, port
+        touched = {key for key, box in pins.items() if not route.interacting(db.Region(box)).is_empty()}
+        assert touched == {(unit_mirror.NAME, port), (select_drivers.NAME, port)}, port
+        assert len(list(next(route.each()).each_point_hull())) <= 8, port
+        assert vias.interacting(route).is_empty(), port
+
+
 def test_top_level_leaves_metal4_and_above_free():
     layout, cell = thermal_frontend.layout(design.sizing())
     for name in ("Metal4", "Metal5", "TopMetal1", "TopMetal2"):
@@ -111,8 +168,8 @@ def test_unknown_arrangement_fails():
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("areas, expected", [
-    ([2325.2, 2724.5], 0),
-    ([2724.5, 2325.2], 1),
+    ([2086.6, 2515.0], 0),
+    ([2515.0, 2086.6], 1),
     ([2500.0, 2500.0], 0),
 ], ids=["first", "second", "tie keeps the first"])
 def test_least_area_in_both_orders(areas, expected):

@@ -54,16 +54,35 @@ def gates(cell):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("p", [3, 15])
-def test_sel_on_top_edge_and_selb_on_bottom_edge_in_order(p):
+def test_selb_and_sel_on_the_bottom_edge_in_the_mirrors_order(p):
     _, _, extent, pins = drawn(sized(p))
     assert list(pins) == select_drivers.ports(p)
-    sel = [pins[f"SEL{k}"] for k in range(p + 1)]
-    selb = [pins[f"SELB{k}"] for k in range(p + 1)]
-    assert all(metal == "Metal2" and box.top == extent.top for metal, box in sel)
-    assert all(metal == "Metal2" and box.bottom == extent.bottom for metal, box in selb)
-    for row in (sel, selb):
-        centres = [box.center().x for _, box in row]
-        assert centres == sorted(centres) and len(set(centres)) == p + 1
+    order = [port for k in range(p + 1) for port in (f"SELB{k}", f"SEL{k}")]
+    assert all(pins[port][0] == "Metal2" and pins[port][1].bottom == extent.bottom for port in order)
+    centres = [pins[port][1].center().x for port in order]
+    assert centres == sorted(centres) and len(set(centres)) == len(order)
+
+
+@pytest.mark.parametrize("p", [3, 15])
+def test_pins_stand_at_the_mirrors_pitch_and_spacing(p):
+    sizing = sized(p)
+    mirror = unit_mirror.plan(sizing)
+    _, _, _, pins = drawn(sizing)
+    for port, index in (("SELB", 0), ("SEL", 1)):
+        centres = [pins[f"{port}{k}"][1].center().x for k in range(p + 1)]
+        offset = centres[0] - mirror.select_x(0)[index]
+        assert [x - offset for x in centres] == [mirror.select_x(k)[index] for k in range(p + 1)], port
+
+
+@pytest.mark.parametrize("p", [3, 15])
+def test_sel_runs_from_the_top_edge_to_the_bottom_edge(p):
+    layout, cell, extent, pins = drawn(sized(p))
+    metal2 = kit.region(cell, "Metal2").merged()
+    for k in range(p + 1):
+        line = metal2.interacting(db.Region(pins[f"SEL{k}"][1]))
+        assert line.count() == 1
+        assert line.bbox().bottom == extent.bottom and line.bbox().top == extent.top
+        assert line.interacting(db.Region(pins[f"SELB{k}"][1])).is_empty()
 
 
 @pytest.mark.parametrize("p", [3, 15])
@@ -125,7 +144,7 @@ def test_pitch_below_the_smallest_is_refused():
 
 
 @pytest.mark.parametrize("driver, pitch", [((0.3, 0.3, 0.13), None), ((0.15, 0.15, 0.13), None),
-                                           ((0.58, 1.0, 0.885), None), ((0.3, 0.3, 0.13), 1345)])
+                                           ((0.58, 1.0, 0.885), 1785), ((0.3, 0.3, 0.13), 1345)])
 def test_every_shape_lies_on_the_drawing_grid(driver, pitch):
     sizing = sized(4)
     sizing["driver"] = dict(zip(("wn", "wp", "l"), driver))
@@ -145,6 +164,27 @@ def test_every_shape_lies_on_the_drawing_grid(driver, pitch):
     assert not off, off[:5]
 
 
-def test_default_pitch_fits_under_the_mirror():
+def test_default_pitch_and_spacing_are_the_mirrors():
     sizing = sized()
-    assert select_drivers.plan(sizing).pitch <= unit_mirror.plan(sizing).pitch
+    mirror, row = unit_mirror.plan(sizing), select_drivers.plan(sizing)
+    assert (row.pitch, row.spacing) == (mirror.pitch, mirror.select_spacing)
+    assert row.minimum_pitch <= row.pitch
+
+
+def test_mirror_pitch_below_the_drivers_smallest_is_refused():
+    sizing = sized()
+    sizing["driver"] = {"wn": 0.58, "wp": 1.0, "l": 0.885}
+    assert select_drivers.plan(sizing, 1785).pitch == 1785
+    with pytest.raises(select_drivers.PitchError, match="below the smallest legal pitch"):
+        select_drivers.plan(sizing)
+
+
+@pytest.mark.parametrize("spacing, refused", [(460, False), (455, True)])
+def test_mirror_spacing_below_the_smallest_is_refused(monkeypatch, spacing, refused):
+    monkeypatch.setattr(unit_mirror.Plan, "select_spacing", property(lambda plan: spacing))
+    sizing = sized()
+    if refused:
+        with pytest.raises(select_drivers.PitchError, match="spacing of 455 nm lies below the smallest of 460 nm"):
+            select_drivers.plan(sizing)
+    else:
+        assert select_drivers.plan(sizing).spacing == spacing

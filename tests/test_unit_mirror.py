@@ -87,6 +87,51 @@ def test_pitch_leaves_room_for_the_gate_contact(unit):
     assert plan.pitch % unit_mirror.GRID == 0
 
 
+def vp_line(cell):
+    """Metal2 of the VP net: the merged Metal2 under the VP label."""
+    layout = cell.layout()
+    texts = cell.shapes(layout.layer(kit.layer_info("Metal2.text")))
+    spots = db.Region([db.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
+                       for shape in texts.each() if shape.text.string == "VP"])
+    assert spots.count() == 1
+    return kit.region(cell, "Metal2").merged().interacting(spots)
+
+
+def unit_row(cell):
+    """Units and dummies, left to right: the single-finger PCells."""
+    row = [instance for instance in cell.each_inst() if instance.cell.pcell_parameter("ng") == "1"]
+    return sorted(row, key=lambda instance: instance.bbox().left)
+
+
+def vp_coupling(cell):
+    """For each device of the unit row, the VP line's overlap with its Activ, its gate poly and its
+    PCell box (dbu2), and the line's run across that box (dbu)."""
+    layout = cell.layout()
+    line = vp_line(cell)
+    found = []
+    for instance in unit_row(cell):
+        def own(name):
+            index = layout.layer(kit.layer_info(name))
+            return db.Region(instance.cell.begin_shapes_rec(index)).transformed(instance.trans)
+
+        outline = db.Region(instance.bbox())
+        covered = line & outline
+        found.append(((line & own("Activ")).area(), (line & own("GatPoly")).area(), covered.area(),
+                      covered.bbox().width()))
+    return found
+
+
+@pytest.mark.parametrize("p", [None, 7, 15])
+def test_vp_line_crosses_every_unit_and_dummy_alike(p):
+    _, cell = unit_mirror.layout(sized(p))
+    found = vp_coupling(cell)
+    count = (p or design.sizing()["p"]) + 3
+    assert len(found) == count
+    assert all(all(value > 0 for value in overlap) for overlap in found), found
+    assert len(set(found)) == 1, found
+    assert found[0][3] == unit_row(cell)[0].bbox().width()
+
+
 def test_narrow_unit_is_measured_as_the_pcell_draws_it():
     # below 0.3 um the PCell widens source and drain to 0.3 um for their contacts
     plan = unit_mirror.plan(sized(3, (0.18, 1.19)))

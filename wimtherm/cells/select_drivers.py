@@ -33,10 +33,12 @@ def netlist(sizing):
 # Layout plan (dbu)
 # ---------------------------------------------------------------------------
 # Each inverter is one column: an upright kit nmos over the VSS rail and an upright kit pmos
-# under the VDD rail, with one gate between them. The gate contact sits in the gap left of the
-# gate, the drains are joined by a Metal1 wire right of it, and a Metal2 line runs from each
-# to the cell edge (SEL up, SELB down). Substrate tap, N+ tap, NWell and the PMOS pSD are
-# strips along the whole row, so the columns may stand at any pitch from the smallest up.
+# under the VDD rail, with one gate between them. The drains are joined by a Metal1 wire on
+# the left stripe and the gate contact sits right of it, over the source stripes. SELBk leaves
+# the drain wire on Metal2 for the bottom edge, and SELk runs on Metal2 from the top edge
+# through its gate contact to the bottom edge, so the bottom edge holds SELBk and SELk in the
+# mirror's order, at its pitch and at its spacing of the two lines. Substrate tap, N+ tap,
+# NWell and the PMOS pSD are strips along the whole row.
 
 GRID        = 5
 CONT        = 160
@@ -114,11 +116,12 @@ def footprint(kind, w, l):
 @dataclass(frozen=True)
 class Plan:
     """Sizes and positions of one select_drivers row; x from the cell's left edge, y from its bottom."""
-    p:     int
-    wn:    int
-    wp:    int
-    l:     int
-    pitch: int
+    p:       int
+    wn:      int
+    wp:      int
+    l:       int
+    pitch:   int
+    spacing: int
 
     @property
     def nmos(self):
@@ -132,25 +135,34 @@ class Plan:
 
     @property
     def drain_offset(self):
-        """Centre of the drain wire from a column's left Activ edge."""
-        stripe = self.nmos.stripes[-1]
+        """Centre of the drain wire from a column's left Activ edge, on the left stripe."""
+        stripe = self.nmos.stripes[0]
         return on_grid((stripe[0] + stripe[2]) // 2 - self.nmos.activ[0])
 
     @property
     def gate_pad_offset(self):
-        """Centre of the gate contact from a column's left Activ edge, one Metal1 space left of the drain wire."""
-        return self.drain_offset - DRAIN_WIRE // 2 - M1_SPACE - GATE_PAD_X // 2
+        """Centre of the gate contact from a column's left Activ edge, one spacing right of the drain wire."""
+        return self.drain_offset + self.spacing
+
+    @property
+    def smallest_spacing(self):
+        needs = (
+            DRAIN_WIRE // 2 + M1_SPACE + GATE_PAD_X // 2,
+            M2_WIRE + M2_SPACE,
+            VIA + VIA_SPACE,
+        )
+        return up_to_grid(max(needs))
 
     @property
     def minimum_pitch(self):
-        gate_right = self.nmos.gate[2] - self.nmos.activ[0]
-        sel, selb = self.gate_pad_offset, self.drain_offset
+        gate_left = self.nmos.gate[0] - self.nmos.activ[0]
+        selb, sel = self.drain_offset, self.gate_pad_offset
         needs = (
             max(self.nmos.width, self.pmos.width) + ACTIV_SPACE,
-            selb + DRAIN_WIRE // 2 - (sel - GATE_PAD_X // 2) + M1_SPACE,
-            selb + M2_WIRE // 2 - (sel - M2_WIRE // 2) + M2_SPACE,
-            selb + VIA // 2 - (sel - VIA // 2) + VIA_SPACE,
-            gate_right - (sel - POLY_PAD // 2) + POLY_SPACE,
+            sel + GATE_PAD_X // 2 + M1_SPACE - (selb - DRAIN_WIRE // 2),
+            sel + M2_WIRE // 2 + M2_SPACE - (selb - M2_WIRE // 2),
+            sel + VIA // 2 + VIA_SPACE - (selb - VIA // 2),
+            sel + POLY_PAD // 2 + POLY_SPACE - gate_left,
         )
         return up_to_grid(max(needs))
 
@@ -171,8 +183,8 @@ class Plan:
 
     @property
     def width(self):
-        right = self.column_x(self.p) + max(self.nmos.width, self.pmos.width) + WELL_ACTIV
-        return up_to_grid(right, 2 * GRID)
+        reach = max(max(self.nmos.width, self.pmos.width) + WELL_ACTIV, self.gate_pad_offset + GATE_PAD_X // 2)
+        return up_to_grid(self.column_x(self.p) + reach, 2 * GRID)
 
     # rows, bottom to top
 
@@ -220,11 +232,11 @@ class Plan:
     def height(self):
         return self.ntap_y + TAP + WELL_TAP
 
-    # pins
+    # pins, both on the bottom edge
 
     def sel_pin(self, k):
         x = self.sel_x(k)
-        return x - M2_WIRE // 2, self.height - PIN_LENGTH, x + M2_WIRE // 2, self.height
+        return x - M2_WIRE // 2, 0, x + M2_WIRE // 2, PIN_LENGTH
 
     def selb_pin(self, k):
         x = self.selb_x(k)
@@ -232,18 +244,25 @@ class Plan:
 
 
 def plan(sizing, pitch=None):
-    """The row of the sizing at the smallest legal pitch, or at pitch (dbu) where that is given."""
+    """The row of the sizing under its unit_mirror: at the mirror's pitch, or at pitch (dbu) where
+    that is given, and always at the mirror's spacing of the SELBk and SELk lines."""
+    from wimtherm.cells import unit_mirror
+
     nm = lambda value: int(round(value * 1000))
     driver = sizing["driver"]
-    row = Plan(sizing["p"], nm(driver["wn"]), nm(driver["wp"]), nm(driver["l"]), 0)
+    mirror = unit_mirror.plan(sizing)
+    row = Plan(sizing["p"], nm(driver["wn"]), nm(driver["wp"]), nm(driver["l"]), 0, mirror.select_spacing)
+    if row.spacing < row.smallest_spacing:
+        raise PitchError(f"{NAME}: the mirror's SELB-to-SEL spacing of {row.spacing} nm lies below the "
+                         f"smallest of {row.smallest_spacing} nm")
     smallest = row.minimum_pitch
     if pitch is None:
-        pitch = smallest
+        pitch = mirror.pitch
     elif isinstance(pitch, bool) or not isinstance(pitch, int) or pitch % GRID:
         raise PitchError(f"{NAME}: pitch {pitch!r} is not a whole number of {GRID} nm grid steps")
-    elif pitch < smallest:
+    if pitch < smallest:
         raise PitchError(f"{NAME}: pitch {pitch} nm lies below the smallest legal pitch of {smallest} nm")
-    return Plan(row.p, row.wn, row.wp, row.l, pitch)
+    return Plan(row.p, row.wn, row.wp, row.l, pitch, row.spacing)
 
 
 # ---------------------------------------------------------------------------
@@ -290,9 +309,9 @@ def draw_inverter(cell, row, k, nmos, pmos, g, db):
         cell.insert(db.CellInstArray(device.cell_index(), db.Trans(x - footprint.activ[0], y - footprint.activ[1])))
 
     # sources to the rails
-    source = placed(row.nmos, row.nmos.stripes[0], x, row.nmos_y)
+    source = placed(row.nmos, row.nmos.stripes[-1], x, row.nmos_y)
     metal1.insert(g.box(source[0], row.vss_rail[1] - RAIL_OVER, source[2], source[3]))
-    source = placed(row.pmos, row.pmos.stripes[0], x, row.pmos_y)
+    source = placed(row.pmos, row.pmos.stripes[-1], x, row.pmos_y)
     metal1.insert(g.box(source[0], source[1], source[2], row.vdd_rail[0] + RAIL_OVER))
 
     # gate and its contact
@@ -300,22 +319,22 @@ def draw_inverter(cell, row, k, nmos, pmos, g, db):
     upper = placed(row.pmos, row.pmos.gate, x, row.pmos_y)
     g.shapes(cell, "GatPoly").insert(g.box(lower[0], lower[3] - GRID, lower[2], upper[1] + GRID))
     sel, y = row.sel_x(k), row.gate_y
-    pad_right = max(sel + POLY_PAD // 2, lower[0] + GRID)
-    g.shapes(cell, "GatPoly").insert(g.box(sel - POLY_PAD // 2, y - POLY_PAD // 2, pad_right, y + POLY_PAD // 2))
+    pad_left = min(sel - POLY_PAD // 2, lower[2] - GRID)
+    g.shapes(cell, "GatPoly").insert(g.box(pad_left, y - POLY_PAD // 2, sel + POLY_PAD // 2, y + POLY_PAD // 2))
     g.shapes(cell, "Cont").insert(g.centred_box(sel, y, CONT, CONT))
     metal1.insert(g.centred_box(sel, y, GATE_PAD_X, GATE_PAD_Y))
 
     # drains
     selb = row.selb_x(k)
-    bottom = placed(row.nmos, row.nmos.stripes[-1], x, row.nmos_y)[1]
-    top = placed(row.pmos, row.pmos.stripes[-1], x, row.pmos_y)[3]
+    bottom = placed(row.nmos, row.nmos.stripes[0], x, row.nmos_y)[1]
+    top = placed(row.pmos, row.pmos.stripes[0], x, row.pmos_y)[3]
     metal1.insert(g.box(selb - DRAIN_WIRE // 2, bottom, selb + DRAIN_WIRE // 2, top))
 
-    # SEL up and SELB down
+    # SELB down, SEL through from the top edge to the bottom edge
     g.via(cell, "Via1", sel, y, VIA)
     g.via(cell, "Via1", selb, y, VIA)
     reach = VIA // 2 + VIA_ENDCAP
-    metal2.insert(g.box(sel - M2_WIRE // 2, y - reach, sel + M2_WIRE // 2, row.height))
+    metal2.insert(g.box(sel - M2_WIRE // 2, 0, sel + M2_WIRE // 2, row.height))
     metal2.insert(g.box(selb - M2_WIRE // 2, 0, selb + M2_WIRE // 2, y + reach))
     return {f"SEL{k}": ("Metal2", g.box(*row.sel_pin(k))), f"SELB{k}": ("Metal2", g.box(*row.selb_pin(k)))}
 

@@ -42,19 +42,20 @@ def netlist(sizing):
 # The bias generator is placed flipped, its VDD rail at the bottom and its rppd_array at the
 # top right. The unit mirror stands in its free top left corner with the switch row up, or
 # on the resistor where the corner is too narrow, and the select drivers stand over it with
-# SELBk over the mirror's SELBk line. A column left of the bias generator carries the Metal3
-# straps of VSS, VDD and EN and the Metal2 lines of VBE1, VBE2 and VP. The HBT array stands
-# left of the column (beside) or under the bias generator (under), and Metal2 bars join its
-# collector, base and emitter joiners to the column. Every port is a Metal3 pin on the top
-# edge. Both arrangements are drawn and the smaller is kept.
+# each pin over the mirror's pin of the same name, so SELBk and SELk drop straight down on
+# Metal2. SELk also rises from the drivers on Metal3. A column left of the bias generator
+# carries the Metal3 straps of VSS, VDD and EN and the Metal2 lines of VBE1, VBE2 and VP. The
+# HBT array stands left of the column (beside) or under the bias generator (under), and
+# Metal2 bars join its collector, base and emitter joiners to the column. Every port is a
+# Metal3 pin on the top edge. Both arrangements are drawn and the smaller is kept.
 
 ARRANGEMENTS = ("beside", "under")
 
 LINE         = 200     # Metal2 and Metal3 lines
-COLUMN_PITCH = 600
-COLUMN_GAP   = 600     # blocks to the routing column
-CORNER_GAP   = 1000    # bias generator's VSS rail or resistor to the mirror's NWell
-DRIVER_GAP   = 600     # mirror's NWell to the drivers' substrate tap
+COLUMN_PITCH = 460     # EN's Metal2 end past its Via2 to the next line (M2.b)
+COLUMN_GAP   = 310     # block box to the centre of the nearest column line
+CORNER_GAP   = 150     # VSS rail or resistor box to the mirror's NWell (NW.f to the rail's tap)
+DRIVER_GAP   = 210     # mirror's NWell to the drivers' box (NW.f to their tap, 30 nm inside)
 BAR_GAP      = 400     # HBT array or bias generator to the nearest bar
 BAR_PITCH    = 600
 STACK_CLEAR  = 700     # a Metal2 bar to a via stack on a strap
@@ -62,7 +63,7 @@ VIA          = 190
 VIA_END      = 145     # line beyond a via's centre
 M1_PAD       = (210, 290)
 M2_PAD       = (200, 720)
-TOP_MARGIN   = 600     # highest Via2 or pad to the top edge
+TOP_MARGIN   = 600     # Via2 to the top edge, so that the Metal3 above it meets M3.d
 STRAPS       = ("VSS", "VDD", "EN")
 
 # No bar may cross the column line of another net. Beside the bias generator the lines of
@@ -128,11 +129,10 @@ def draw(cell, sizing, arrangement, with_labels=True):
         return x + reach if x > start else x - reach
 
     # blocks
-    pitch = unit_mirror.plan(sizing).pitch
     bias = child(bias_generator.NAME, lambda sub: bias_generator.draw(sub, sizing, False))
     hbt = child(npn_array.name(m), lambda sub: npn_array.draw(sub, m, False))
     mirror = child(unit_mirror.NAME, lambda sub: unit_mirror.draw(sub, sizing, False))
-    drivers = child(select_drivers.NAME, lambda sub: select_drivers.draw(sub, sizing, pitch, False))
+    drivers = child(select_drivers.NAME, lambda sub: select_drivers.draw(sub, sizing, with_labels=False))
 
     # bias generator flipped, routing column on its left
     flip = db.Trans(db.Trans.M0)
@@ -140,7 +140,7 @@ def draw(cell, sizing, arrangement, with_labels=True):
     resistor = next(instance for instance in bias[0].each_inst() if instance.cell.name == rppd_array.NAME)
     resistor_box = resistor.bbox().transformed(flip)
     order = COLUMNS[arrangement]
-    column = {net: bias_box.left - COLUMN_GAP - (len(order) - index) * COLUMN_PITCH
+    column = {net: bias_box.left - COLUMN_GAP - (len(order) - 1 - index) * COLUMN_PITCH
               for index, net in enumerate(order)}
 
     # mirror in the corner over the VSS rail, or on the resistor
@@ -151,8 +151,8 @@ def draw(cell, sizing, arrangement, with_labels=True):
     mirror_box, mirror_pins = place(mirror, db.Trans(bias_box.left - mirror_extent.left,
                                                      floor - mirror_extent.bottom))
 
-    # drivers over the mirror
-    plan = select_drivers.plan(sizing, pitch)
+    # drivers over the mirror, pin over pin
+    plan = select_drivers.plan(sizing)
     selb_x = mirror_pins["SELB0"][1].center().x
     drivers_box, drivers_pins = place(drivers, db.Trans(selb_x - plan.selb_x(0), mirror_box.top + DRIVER_GAP))
     if drivers_box.right > resistor_box.left - CORNER_GAP and drivers_box.bottom < resistor_box.top + CORNER_GAP:
@@ -244,20 +244,16 @@ def draw(cell, sizing, arrangement, with_labels=True):
     put("Metal1", g.centred_box(x, ring_top, *M1_PAD))
     via("Via1", x, ring_top)
 
-    # selection lines: SELBk straight down, SELk on Metal3 from the mirror's line to the top edge
-    jog_y = drivers_box.top + VIA_END + 100
-    top = max(jog_y + TOP_MARGIN, bias_box.top, max(bars.values()) + TOP_MARGIN)
+    # selection lines: SELBk and SELk straight down to the mirror, SELk up on Metal3 to the top edge
+    top = max(drivers_box.top, bias_box.top, max(bars.values()) + TOP_MARGIN)
     pins = {}
     for k in range(p + 1):
-        mirror_selb, driver_selb = mirror_pins[f"SELB{k}"][1], drivers_pins[f"SELB{k}"][1]
-        vline("Metal2", mirror_selb.center().x, mirror_selb.bottom, driver_selb.top)
-        mirror_sel, driver_sel = mirror_pins[f"SEL{k}"][1], drivers_pins[f"SEL{k}"][1]
-        x, driver_x = mirror_sel.center().x, driver_sel.center().x
-        via("Via2", x, mirror_sel.top - VIA_END)
-        vline("Metal2", driver_x, driver_sel.bottom, jog_y + LINE // 2)
-        hline("Metal2", jog_y, driver_x - LINE // 2, x + VIA_END)
-        via("Via2", x, jog_y)
-        vline("Metal3", x, mirror_sel.top - 2 * VIA_END, top)
+        for port in (f"SELB{k}", f"SEL{k}"):
+            mirror_pin, driver_pin = mirror_pins[port][1], drivers_pins[port][1]
+            vline("Metal2", mirror_pin.center().x, mirror_pin.bottom, driver_pin.top)
+        x, y = drivers_pins[f"SEL{k}"][1].center().x, drivers_box.top - TOP_MARGIN
+        via("Via2", x, y)
+        vline("Metal3", x, y - VIA_END, top)
         pins[f"SEL{k}"] = ("Metal3", g.box(x - LINE // 2, top - LINE, x + LINE // 2, top))
 
     # straps, each from its lowest stack, and pins on the top edge

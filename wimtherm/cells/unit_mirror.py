@@ -42,11 +42,11 @@ def netlist(sizing):
 # ---------------------------------------------------------------------------
 # The unit row holds dummy, p+1 units and dummy, each a kit pmos turned by 90 degrees so that
 # its source lies at the bottom and its drain at the top. Every gate has a contact in the gap
-# to its right, and a Metal2 line over the row joins those of the units (VP). Above the row,
-# each unit feeds the shared middle diffusion of a two-finger switch pair whose outer
-# diffusions are VBE1 (left) and VBE2 (right). Everything sits in one NWell inside a closed N+
-# tap ring on VDD. The kit's PCells draw narrow devices with wider source and drain, so every
-# position is taken from the PCells as drawn.
+# to its right, and a Metal2 line over the whole row, dummies included, joins those of the
+# units (VP). Above the row, each unit feeds the shared middle diffusion of a two-finger
+# switch pair whose outer diffusions are VBE1 (left) and VBE2 (right). Everything sits in one
+# NWell inside a closed N+ tap ring on VDD. The kit's PCells draw narrow devices with wider
+# source and drain, so every position is taken from the PCells as drawn.
 
 GRID       = 5
 CONT       = 160
@@ -60,8 +60,10 @@ M1_SPACE   = 180
 POLY_SPACE = 180
 ACTIV_GAP  = 240    # Activ to Activ between switch pairs
 RING       = 500
-RING_GAP   = 500    # device Activ or pad to the tap ring's inner edge
-WELL_RING  = 300    # NWell beyond the tap ring
+RING_GAP   = 500    # dummy gate pad to the tap ring's inner edge at either end
+BASE_GAP   = 280    # unit Activ to the ring's inner edge below, pSD.c inside the pSD inset
+TOP_GAP    = 180    # switch gate pads to the ring's inner edge above (M1.b)
+WELL_RING  = 240    # NWell beyond the tap ring (NW.e)
 PSD_INSET  = 100    # pSD edge inside the tap ring
 
 
@@ -172,6 +174,12 @@ class Plan:
             edge = self.unit_x(column)
         return on_grid(edge + outward * (self.gate_pad_offset + POLY_PAD // 2))
 
+    @property
+    def vp_span(self):
+        """Ends of the VP line at the outer edges of the dummies' gate pads."""
+        return (self.gate_pad_x(0, -1) - METAL_PAD // 2,
+                self.gate_pad_x(self.p + 2) + METAL_PAD // 2)
+
     def source(self, column):
         return self.unit_box(column, self.unit.stripes[0])
 
@@ -208,6 +216,17 @@ class Plan:
         centre = (self.source(k + 1)[0] + self.source(k + 1)[2]) // 2
         return on_grid(centre - (middle[0] + middle[2]) // 2)
 
+    def select_x(self, k):
+        """Centres of the SELBk and SELk gate contacts and lines, left to right."""
+        left = self.pair_left(k)
+        return tuple(on_grid(left + (gate[0] + gate[2]) // 2) for gate in self.switch.gates)
+
+    @property
+    def select_spacing(self):
+        """SELBk line to SELk line."""
+        selb, sel = self.select_x(0)
+        return sel - selb
+
     @property
     def gate_pad_y(self):
         """Bottom of the switch gate contacts, clear of the switch's diffusion stripes."""
@@ -220,7 +239,7 @@ class Plan:
         """Left, bottom, right and top of the space inside the tap ring."""
         outer_pad = self.gate_pad_offset + POLY_PAD
         right = self.unit_x(self.p + 2) + self.unit_width + outer_pad
-        return -outer_pad - RING_GAP, -RING_GAP, right + RING_GAP, self.gate_pad_y + METAL_PAD + 400
+        return -outer_pad - RING_GAP, -BASE_GAP, right + RING_GAP, self.gate_pad_y + METAL_PAD + TOP_GAP
 
 
 def plan(sizing):
@@ -255,16 +274,17 @@ def draw_units(cell, plan, g, db, kit):
         source = plan.source(column)
         metal1.insert(g.box(source[0], bottom, source[2], source[3]))
 
-    # VP: a contact right of every unit gate, joined by Metal2 over the row
-    pads = []
+    # VP contacts right of every unit gate
     for column in range(1, plan.p + 2):
         x = plan.gate_pad_x(column)
         gate = plan.unit_box(column, plan.unit.gates[0])
         gate_contact(cell, g, x, plan.gate_y, (gate[2] - GRID, gate[1], x, gate[3]))
         g.via(cell, "Via1", x, plan.gate_y)
-        pads.append(x)
-    vp = g.box(pads[0] - METAL_PAD // 2, plan.gate_y - M2_WIRE // 2, pads[-1] + METAL_PAD // 2,
-               plan.gate_y + M2_WIRE // 2)
+
+    # The VP line runs on over both dummies to their outer gate pads, so that it crosses every
+    # device of the row in the same way and its coupling is equal for every unit.
+    vp_left, vp_right = plan.vp_span
+    vp = g.box(vp_left, plan.gate_y - M2_WIRE // 2, vp_right, plan.gate_y + M2_WIRE // 2)
     g.shapes(cell, "Metal2").insert(vp)
 
     # dummies: gate contact outside the row, and one Metal1 block to the ring over all three terminals
@@ -280,6 +300,8 @@ def draw_units(cell, plan, g, db, kit):
         metal1.insert(g.box(min(source[0], edge), bottom, max(source[2], edge), source[3]))
         metal1.insert(g.box(min(drain[0], edge), drain[1], max(drain[2], edge), drain[3]))
     return vp
+
+
 def draw_switches(cell, plan, g, db, kit):
     """Switch pairs over the units; returns the pin boxes of SEL, SELB, VBE1 and VBE2."""
     layout = cell.layout()
@@ -310,8 +332,7 @@ def draw_switches(cell, plan, g, db, kit):
             ends.append(x)
 
         # gate contacts above the pair, each on its own Metal2 line to the top edge
-        for gate, port in zip(plan.switch.gates, (f"SELB{k}", f"SEL{k}")):
-            x = on_grid(left + (gate[0] + gate[2]) // 2)
+        for gate, port, x in zip(plan.switch.gates, (f"SELB{k}", f"SEL{k}"), plan.select_x(k)):
             bridge = (left + gate[0], plan.switch_y + gate[3] - GRID, left + gate[2], contact_y)
             gate_contact(cell, g, x, contact_y, bridge)
             g.via(cell, "Via1", x, contact_y)

@@ -27,7 +27,7 @@ number of devices per group.
 | cmim_array        | cap_cmim units on a grid in a ring of dummy units, 4 x 4 units of 6.4 um (1 pF) as drawn     | TOP BOTTOM VSS    |
 | cmim_array_pair   | two cmim_array abutted with one shared Metal5 ring side                                      | see below         |
 | bias_generator    | the front end's bias block: an NMOS row, a routing channel and a PMOS row, with its rppd_array under the VSS rail | VDD VSS EN VP VPC |
-| select_drivers    | p+1 inverters in one row at one pitch, SEL inputs on Metal2 at the top edge, SELB outputs at the bottom edge, Metal1 VDD and VSS rails over an N+ tap and a substrate tap | VDD VSS SEL0 .. SELp SELB0 .. SELBp |
+| select_drivers    | p+1 inverters in one row at the mirror's pitch, SELBk and SELk on Metal2 at the bottom edge in the mirror's order, SELk also at the top edge, Metal1 VDD and VSS rails over an N+ tap and a substrate tap | VDD VSS SEL0 .. SELp SELB0 .. SELBp |
 | thermal_frontend  | the front end drawn whole from the cells above, every port a Metal3 pin on the top edge (section 1.1) | VDD VSS EN SEL0 .. SELp VBE1 VBE2 |
 
 The ports of the arrays are described in the table below. In a pair every port except VSS
@@ -36,13 +36,16 @@ shared. In unit_mirror_pair VDD is shared in the same way.
 
 unit_mirror is drawn for the p and the unit and switch sizes of design/sizing.toml. Each
 unit is a kit pmos turned so that its source faces the tap ring below and its drain the
-switch pair above, and each has its gate contact in the gap to its right, where a Metal2
-line joins the units' contacts as VP. The two switches of a unit are one two-finger pmos
-PCell whose fingers have gates of their own (SELBk on the left, SELk on the right) and
-share the unit's drain in the middle diffusion. Every position is read from the PCells as
-drawn, because the kit widens source and drain to 0.3 um on a narrower device. At the chosen
-sizing (p = 3, units 0.58/3.965 um) the cell measures 11.94 um by 9.74 um (116.3 um2), and
-30.66 um by 9.74 um (298.6 um2) at p = 15.
+switch pair above, and each has its gate contact in the gap to its right. The Metal2 VP
+line joins those contacts and runs on over both dummies to the outer edges of their gate
+contacts, so it crosses every unit and dummy over its whole width at the same height and
+its coupling is the same for every unit. Its overlap with the Activ, the gate poly and the
+PCell box of each device of the row must be equal. The two switches of a unit are one
+two-finger pmos PCell whose fingers have gates of their own (SELBk on the left, SELk on
+the right) and share the unit's drain in the middle diffusion. Every position is read from
+the PCells as drawn, because the kit widens source and drain to 0.3 um on a narrower
+device. At the chosen sizing (p = 3, units 0.58/3.965 um) the cell measures 11.82 um by
+9.18 um (108.5 um2), and 30.54 um by 9.18 um (280.4 um2) at p = 15.
 
 rppd_array holds the bias generator's resistor: the segments of design/sizing.toml upright
 at one pitch (eight of 0.5/20.7 um), joined in series in Metal1 at alternate ends from PLUS
@@ -97,22 +100,28 @@ resistor.
 The bias generator is placed flipped, with its VDD rail at the bottom and its rppd_array at
 the top right. The unit mirror stands in the free top left corner with its switch row up,
 or on the resistor where the corner is too narrow, and the select drivers stand over it
-with SELBk over the mirror's SELBk line. A column left of the bias generator carries the
-Metal3 straps of VSS, VDD and EN and the Metal2 lines of VBE1, VBE2 and VP, and Metal2 bars
-join the column to the collector, base and emitter joiners of the HBT array. Every port is
-a Metal3 pin on the top edge, and nothing above Metal3 is used.
+with every pin exactly over the mirror's pin of the same name. Each SELBk and SELk is then
+joined by one straight Metal2 line, and no two joins cross. SELk leaves the drivers' top
+through a Via2 and rises on Metal3 to its pin. A column left of the bias generator carries
+the Metal3 straps of VSS, VDD and EN and the Metal2 lines of VBE1, VBE2 and VP, and Metal2
+bars join the column to the collector, base and emitter joiners of the HBT array. Every
+port is a Metal3 pin on the top edge, and nothing above Metal3 is used.
+
+The mirror stands 0.15 um above the bias generator's VSS rail and the drivers 0.21 um above
+the mirror, which keeps each NWell 0.24 um from the substrate tap next to it (NW.f).
 
 Two arrangements are drawn, and the one with the smaller bounding box is kept. They are
-listed below with their areas at the chosen sizing (runs/frontend_layout/report.md).
+listed below with their areas at the chosen sizing as signoff measures them.
 
 | arrangement | HBT array                                    | area at p = 3, m = 2 |
 |-------------|----------------------------------------------|----------------------|
-| beside      | left of the column, on the bias generator's bottom line, bars above it | 2325.2 um2 (kept) |
-| under       | under the bias generator, right of the column, bars between the two      | 2724.5 um2        |
+| beside      | left of the column, on the bias generator's bottom line, bars above it | 2086.6 um2 (kept) |
+| under       | under the bias generator, right of the column, bars between the two      | 2515.0 um2        |
 
-The beside arrangement is kept for the chosen sizing and for every p at m = 2, and the
-under arrangement wins at m = 4 once p reaches 7. Every substrate tap is on VSS: the HBT
-guard ring, the bias generator's NMOS rail and its rppd ring, and the drivers' tap.
+The beside arrangement is kept for the chosen sizing and for every p at m = 2. At m = 4
+the under arrangement wins once p reaches 5, where the mirror no longer fits in the corner
+and stands on the resistor. Every substrate tap is on VSS: the HBT guard ring, the bias
+generator's NMOS rail and its rppd ring, and the drivers' tap.
 
 
 ## 2 Tools
@@ -167,10 +176,14 @@ measures 39.95 um by 31.16 um (1244.7 um2), of which the resistor's corner leave
 14.6 um by 12.9 um free at the bottom left.
 
 select_drivers holds one inverter per SEL line, each a kit nmos and pmos standing upright
-in one column with one gate. The columns stand at the smallest legal pitch (1.02 um at the
-chosen sizing) or at a larger pitch that the top level gives, so that each inverter can
-face its switch pair. At the chosen sizing the cell measures 4.49 um by 2.75 um
-(12.35 um2), and 16.73 um by 2.75 um (46.0 um2) at p = 15.
+in one column with one gate. The drains are joined on the left stripe, and the gate contact
+stands right of them. SELBk leaves the drains on Metal2 for the bottom edge, and SELk runs
+on Metal2 from the top edge through the gate contact to the bottom edge. The columns stand
+at the mirror's pitch, and SELk lies right of SELBk by the mirror's spacing of its two
+switch gates (1.56 um and 0.51 um at the chosen sizing), so the bottom edge holds the
+mirror's top-edge pins in their order. A larger pitch can be given, and a pitch or spacing
+below the inverter's own smallest (1.02 um and 0.46 um) is refused. At the chosen sizing the
+cell measures 6.11 um by 2.75 um (16.8 um2), and 24.83 um by 2.75 um (68.3 um2) at p = 15.
 
 ## 4 Own checks and CI
 
@@ -182,7 +195,13 @@ row and its switch pairs inside one N+ tap ring, rppd_array holds one row of rpp
 inside one guard ring, cmim_array holds a grid of cmim units inside a ring of dummies,
 bias_generator holds the two matched rows of its bias core, guard_ring holds one ring,
 and guard_ring_pair holds two rings that share their middle side, ring 0 on the left and
-ring 1 on the right. The ring cells hold no device, and any other cell name is an error.
+ring 1 on the right. The ring cells hold no device. A cell of any other name is judged by
+the rppd_array and cmim_array instances that it places, and a cell that places none is an
+error. A GDS given to the check must hold exactly one top cell, and a GDS with none or
+several is an error. The number of mirror units (p + 1) and of references (k) is taken from
+the sizing file, design/sizing.toml unless `--sizing` names another, and not from the
+drawing. A sizing file that is missing or unreadable, or that lacks a positive p or k, is an
+error.
 
 The collector, base and emitter of each device are read on the Metal1 under the C, B and E
 labels that the npn13G2 PCell places on them. The check fails unless all three terminals
@@ -202,8 +221,11 @@ schematics hold no device.
 In unit_mirror the PMOS devices are found by the MOS4 extractor of klayout.db (gate poly
 over Activ under pSD in the NWell) on the flattened cell, and the port labels on Metal1 and
 Metal2 name their nets. A device alone on its Activ stands in the unit row, and the two
-devices on one Activ are the switch pair of the unit below them. The source of a device is
-the diffusion below its gate. The check fails unless the conditions below hold.
+devices on one Activ are the switch pair of the unit below them. The p + 1 units of the
+sizing are placed in the row where the most row devices and switch pairs agree with them,
+so a switch pair moved along the row leaves every unit and dummy with its own name. The
+source of a device is the diffusion below its gate. The check fails unless the conditions
+below hold.
 
 - Every unit and dummy has the same W, L and orientation, and lies within 4 database units
   of its position at the row's pitch.
@@ -211,8 +233,8 @@ the diffusion below its gate. The check fails unless the conditions below hold.
 - Every unit has its gate on VP and its source on VDD.
 - One switch pair stands over each unit, within 4 database units of its position in the
   row above. The pair of unit k has its gates on SELBk and SELk, its outer diffusions on
-  VBE1 and VBE2 and its middle diffusion on the drain of unit k, and there are as many
-  pairs as SEL ports.
+  VBE1 and VBE2 and its middle diffusion on the drain of unit k. There are p + 1 pairs,
+  and the SEL port labels run from SEL0 to SELp.
 - The N+ tap ring (Activ and Metal1 outside pSD) is closed around every device, has
   contacts and is on VDD.
 
@@ -227,10 +249,13 @@ listed below.
 | tap ring cut, missing or empty     | tap ring is not closed (then the cut side)            |
 | terminal off its net               | the device, then "has its" and the terminal           |
 | device off its position            | the device, then "is" and its offset in dbu           |
+| switch pair over no unit           | the pair, then "stands over no unit of the row"       |
+| pair count off the sizing          | the sizing (p = p) needs p + 1 switch pairs           |
+| SEL labels off the sizing          | the SEL labels drawn, then "drawn, where the sizing"  |
 
-A unit_mirror without a PMOS device or a SEL port label, or with nothing on Activ, GatPoly,
-pSD, NWell, Cont, Metal1, Via1, Metal2 or the text layers of Metal1 and Metal2, can't be
-judged and is an error.
+A unit_mirror without a PMOS device, or with nothing on Activ, GatPoly, pSD, NWell, Cont,
+Metal1, Via1, Metal2 or the text layers of Metal1 and Metal2, can't be judged and is an
+error.
 
 rppd_array and cmim_array are also read on the flattened cell. A segment of rppd_array is
 one PolyRes body, and its heads are the GatPoly shapes that touch the body at either end.
@@ -283,10 +308,16 @@ judged and is an error.
 In bias_generator both MOS kinds are extracted on the flattened cell, NMOS on N+ Activ
 outside the NWell and PMOS on P+ Activ inside it, with the port labels naming their nets.
 The PMOS copies are the PMOS with the gate on VP and one diffusion on VDD. The references
-are the largest set of NMOS that share a gate net and a diffusion net that reaches an rppd
-head, and the diode is the NMOS on the references' gate net with one diffusion on VSS that
-stands in their row. The check fails unless the conditions below hold.
+are the largest set of NMOS that share a gate net, a drain net and a diffusion net that
+reaches an rppd head. The diode is the NMOS on the references' gate net with one diffusion
+on VSS, in their row or of their size. A diode that has lost those nets is taken by its
+place, as the untied NMOS of the references' size between the dummies of the reference row.
+Where the row holds fewer connected devices than the k + 1 of the sizing, the span is
+widened to k + 1 positions, and an untied device on it is named as a reference and counted.
+The check fails unless the conditions below hold.
 
+- The copy row holds three copies (p1, p2 and p3, in every sizing), and the reference row
+  holds the k references of the sizing and the diode.
 - The copies stand in one row, and the k references and the diode in another, each at one
   pitch within 4 database units, with one W and L and one orientation, the source on the
   same side of the gate for every device.
@@ -295,6 +326,8 @@ stands in their row. The check fails unless the conditions below hold.
 - A dummy of the row's size with gate, source and drain on the supply (VSS for the
   reference row, VDD for the copies) stands at each end, on the pitch in the reference row
   and in line beside the end copy in the copy row.
+- The generator places exactly one rppd_array, and that array passes its own rule as
+  placed (see below).
 
 A device is named by its role (copy, reference, diode, or a dummy of either row) and its
 position, and the messages begin as listed below.
@@ -307,11 +340,32 @@ position, and the messages begin as listed below.
 | diode out of the interleaving      | the diode, then where it stands against the interleaving                 |
 | dummy missing                      | dummy position holds no device, or the end of the copy row holds no dummy |
 | dummy terminal off the supply      | the dummy, then "has its" and the terminal                               |
+| copies or references off the count | the row, then "holds" and the count                                      |
+| diode missing                      | no diode NMOS stands in the reference row                                |
+| diode or reference off its nets    | the device, then "has" and the nets                                      |
+| fault of the placed rppd_array     | rppd_array at x,y dbu, then the array's own message                      |
+| rppd_array not placed              | bias_generator holds 0 rppd_arrays                                       |
 
-A bias_generator without copies, references or a diode, with two sets of NMOS that could
-each be the references or two candidates for the diode, or with nothing on a layer that the
-rule reads (the mirror's layers, PolyRes, Via2 and Metal3), can't be judged and is an
-error.
+A bias_generator without copies or references, with two sets of NMOS that could each be
+the references or two candidates for the diode, or with nothing on a layer that the rule
+reads (the mirror's layers, PolyRes, Via2 and Metal3), can't be judged and is an error.
+
+Every rppd_array and cmim_array instance in the checked cell, at any depth of its
+hierarchy, is judged by the rule of the standalone array as placed. The shapes of the
+flattened cell within the instance's bounding box are mapped back into the array's own
+frame, so shapes that the parent draws over the array count as well as the array's own.
+The port labels of the placed array are taken from the parent's nets, traced through poly,
+Cont and the metal stack up to TopMetal1. A parent label that ends in _<n> (PLUS_0 in the
+pair cells) names the port without its suffix. Inside a bias_generator, MINUS and the
+dummies are tied to VSS and PLUS is the source net of the references, so the VSS net
+carries the names MINUS and VSS there and their join is no short. Every fault of a placed
+array is reported in the parent's result after the array's name and origin (rppd_array at
+36580,-6800 dbu:), with positions in the array's own frame. A placed array that can't be
+judged, for example one without port labels, is a fault of the parent.
+
+Note that the generator's Metal1 that ties its resistor's ring to the VSS rail runs along
+the whole ring side that faces the rail. A Metal1 cut across that side is bridged by it and
+is no fault, while a cut in Activ or pSD there is.
 
 The readout (wimtherm/readout.py) turns the VBE1 and VBE2 of the p+1 rotations of one die
 into a reading T = A mu + B. alpha is trimmed in closed form at 35 C and 1.20 V and then
