@@ -4,6 +4,8 @@
 
 import copy
 import math
+import re
+import tomllib
 
 import pytest
 
@@ -11,11 +13,7 @@ from wimtherm import design, kit
 from wimtherm.cells import cmim_array, pair, rppd_array
 from wimtherm.spice import deck, runner
 
-# from the kit's models: rppd sheet resistance and end resistance per width, Weff = w + 6 nm;
-# cap_cmim area and perimeter capacitance
-RPPD_SHEET   = 260.0
-RPPD_END     = 35e-6
-RPPD_WIDEN   = 0.006
+# from the kit's models: cap_cmim area and perimeter capacitance
 CMIM_AREA    = 1.5e-15
 CMIM_EDGE    = 40e-18
 
@@ -91,17 +89,46 @@ def test_pairs_share_one_ring_side():
 # Resistance and capacitance against the kit's model values
 # ---------------------------------------------------------------------------
 
+def kit_rppd():
+    """Typical sheet resistance, end resistance times width and the two width offsets of the kit's rppd."""
+    models = kit.kit_root() / "libs.tech" / "ngspice" / "models"
+    corners = (models / "cornerRES.lib").read_text()
+    typical = re.search(r"^\.LIB res_typ\s*$(.*?)^\.ENDL res_typ\b", corners, re.M | re.S | re.I).group(1)
+    rppd = re.search(r"^\.subckt rppd\b(.*?)^\.ends rppd\b", (models / "resistors_mod.lib").read_text(),
+                     re.M | re.S | re.I).group(1)
+
+    def number(pattern, text):
+        return float(re.search(pattern, text, re.M).group(1))
+
+    return {"sheet":        number(r"\brsh_rppd\s*=\s*([\d.eE+-]+)", typical),
+            "end":          number(r"\brzspec=([\d.eE+-]+)", rppd) * 1e6,
+            "subckt_widen": number(r"\bweff=w\+([\d.eE+-]+)", rppd) * 1e6,
+            "model_widen":  number(r"^\+xw=([\d.eE+-]+)", rppd)}
+
+
+def test_kit_rppd_figures():
+    assert kit_rppd() == pytest.approx({"sheet": 260.0, "end": 35.0, "subckt_widen": 0.006, "model_widen": 0.006})
+
+
 def test_rppd_array_resistance_against_squares(tmp_path):
-    """A DC run of the netlist at 27 C (no temperature coefficient) against the squares."""
+    """A DC run of the netlist at 27 C (no temperature coefficient) against the squares of the sizing table.
+
+    The kit widens the drawn width twice: the rppd subcircuit passes w + 6 nm to its r3_cmc
+    model, whose xw adds another 6 nm. The depletion and field terms of the model move the
+    1 V run by under 1e-5, so the hand value holds to 1e-4.
+    """
+    resistor = tomllib.loads(design.SIZING.read_text())["sizing"]["resistor"]
+    count, width, length = resistor["segments"], resistor["w"], resistor["l"]
+    figures = kit_rppd()
+    squares = length / (width + figures["subckt_widen"] + figures["model_widen"])
+    hand = count * (figures["sheet"] * squares + 2 * figures["end"] / width)
+
     sizing = design.sizing()
-    count, width, length = rppd_array.segments(sizing)
     lines = ["rppd array resistance", deck.model_header("tt", temp=27).rstrip(), rppd_array.netlist(sizing),
              f"Xarray PLUS 0 0 {rppd_array.NAME}", "Vtest PLUS 0 1",
              ".control", "op", runner.echo("current", "i(Vtest)"), runner.end_line(), ".endc", ".end", ""]
     resistance = 1 / abs(runner.run("\n".join(lines), tmp_path, "rppd")["current"])
-
-    segment = RPPD_SHEET * length / (width + RPPD_WIDEN) + 2 * RPPD_END / (width * 1e-6)
-    assert resistance == pytest.approx(count * segment, rel=0.03)
+    assert resistance == pytest.approx(hand, rel=1e-4)
 
 
 def test_cmim_array_capacitance_against_area(tmp_path):

@@ -166,6 +166,17 @@ def test_supply_against_branch_currents(tmp_path):
     assert total == pytest.approx(figure, rel=0.02)
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_supply_figure_is_the_greatest_rotation_in_both_orders(tmp_path, monkeypatch, order):
+    # greatest at rotation 1 or p - 1, never first or last
+    p = design.sizing()["p"]
+    drawn = [4.1 + 0.1 * k for k in range(p + 1)]
+    drawn[1] = 5.2
+    values = {f"idd_{k}": -current * 1e-6 for k, current in enumerate(drawn[::order])}
+    monkeypatch.setattr(common, "simulate", lambda *args: dict(values))
+    assert supply.measure(common.own_setup("tt", tmp_path)) == pytest.approx(5.2, rel=1e-12)
+
+
 # ---------------------------------------------------------------------------
 # Unit current at ss (DR-12, DR-21)
 # ---------------------------------------------------------------------------

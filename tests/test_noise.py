@@ -2,8 +2,11 @@
 # test_noise.py   reading-noise bench, its band integral and hand comparisons
 # ---------------------------------------------------------------------------
 
+import copy
 import math
+import re
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -33,6 +36,31 @@ def test_slopes_against_a_finite_difference_of_the_readout():
 
     # about -4.9 C/mV and +4.6 C/mV on the chosen sizing, nearly cancelling for a common shift
     assert -5.5e3 < k1 < -4.5e3 and 4.2e3 < k2 < 5.0e3
+
+
+def hand_slopes(vbe1, vbe2, alpha, a):
+    """dT/dVBE1 and dT/dVBE2 of T = A mu + B, mu = alpha dVBE / (VBE1 + alpha dVBE), dVBE = VBE2 - VBE1.
+
+    With D = VBE1 + alpha (VBE2 - VBE1), dD/dVBE1 = 1 - alpha and dD/dVBE2 = alpha, so
+    dmu/dVBE1 = (-alpha D - alpha dVBE (1 - alpha)) / D^2 = -alpha VBE2 / D^2 and
+    dmu/dVBE2 = (alpha D - alpha dVBE alpha) / D^2 = alpha VBE1 / D^2.
+    """
+    denominator = (vbe1 + alpha * (vbe2 - vbe1)) ** 2
+    return -a * alpha * vbe2 / denominator, a * alpha * vbe1 / denominator
+
+
+def test_slopes_against_hand_values_at_one_die():
+    # VBE1 0.6022 V, VBE2 0.6389 V, alpha 12.73, A 704 C:
+    # D = 0.6022 + 12.73 x 0.0367 = 1.069391 V, D^2 = 1.143597 V^2, A alpha = 8961.92 C
+    # k1 = -8961.92 x 0.6389 / 1.143597 = -5006.808 C/V, k2 = 8961.92 x 0.6022 / 1.143597 = 4719.204 C/V
+    k1, k2 = noise.slopes(0.6022, 0.6389, 12.73, HAND)
+    assert k1 == pytest.approx(-5006.80758, rel=1e-6)
+    assert k2 == pytest.approx(4719.20414, rel=1e-6)
+    assert (k1, k2) == pytest.approx(hand_slopes(0.6022, 0.6389, 12.73, HAND.a), rel=1e-12)
+
+    # the review's first sizing read -4.88 C/mV and +4.60 C/mV
+    assert k1 == pytest.approx(-4.88e3, rel=0.1)
+    assert k2 == pytest.approx(4.60e3, rel=0.1)
 
 
 # ---------------------------------------------------------------------------
@@ -169,6 +197,90 @@ def test_noisiest_rotation_refuses_no_figure():
         noise.worst([noise.Rotation(0, 0.6, 0.64, -4.9e3, 4.6e3, rms_c=math.nan)])
     with pytest.raises(common.BenchError):
         noise.worst([])
+
+
+# ---------------------------------------------------------------------------
+# Every rotation from its own noise plot
+# ---------------------------------------------------------------------------
+# The stand-in for ngspice below runs the bench's two decks. Each noise analysis adds a
+# spectrum plot and an integrated plot, numbered on from noise1 as ngspice 45 numbers them,
+# and wrdata writes the spectrum of the plot in use in ngspice's own format. The density of a
+# reading is sqrt((c1 e1)^2 + (c2 e2)^2) / sqrt(f), with c1 and c2 the coefficients of its
+# poly source on VBE1 and VBE2, and e1 and e2 the noise of the rotation selected at the time.
+
+TRIMMED_ALPHA = 12.75
+
+# VBE1 and VBE2 (V), then the noise of each at 1 Hz (V/sqrt(Hz)), of every rotation
+ROTATION_VBE   = [(0.6022, 0.6389), (0.6010, 0.6395), (0.6031, 0.6380), (0.6016, 0.6392)]
+ROTATION_NOISE = [(15e-6, 6e-6), (21e-6, 5e-6), (12e-6, 8e-6), (18e-6, 7e-6)]
+
+
+def operating_values():
+    """A trim die that trims to TRIMMED_ALPHA exactly, and rotations that differ at the run's point."""
+    target = (readout.TRIM_TEMP - HAND.b) / HAND.a
+    trim_dvbe = target * 0.6022 / (TRIMMED_ALPHA * (1 - target))
+    values = {}
+    for k, (vbe1, vbe2) in enumerate(ROTATION_VBE):
+        values.update({f"trim_vbe1_{k}": 0.6022, f"trim_vbe2_{k}": 0.6022 + trim_dvbe, f"trim_idd_{k}": -4e-6,
+                       f"op_vbe1_{k}": vbe1, f"op_vbe2_{k}": vbe2, f"op_idd_{k}": -4e-6})
+    return values
+
+
+def stand_in(deck, folder, name="run"):
+    if name == "noise_op":
+        return operating_values()
+    assert name == "noise"
+
+    lines = deck.splitlines()
+    coefficients = {}
+    for line in lines:
+        if line.startswith("Eread"):
+            fields = line.split()
+            coefficients[fields[1]] = {fields[4]: float(fields[9]), fields[6]: float(fields[10])}
+
+    plots, selected, rotation = [], None, None
+    for line in lines[lines.index(".control") + 1:]:
+        words = line.split()
+        if line.startswith("alter Vrot"):
+            rotation = int(float(line.split("=")[1]))
+        elif words and words[0] == "noise":
+            node = re.fullmatch(r"v\((\w+)\)", words[1]).group(1)
+            per_decade, low, high = int(words[4]), float(words[5]), float(words[6])
+            count = round(per_decade * math.log10(high / low))
+            frequency = [low * 10 ** (index / per_decade) for index in range(count + 1)]
+            e1, e2 = ROTATION_NOISE[rotation]
+            c1, c2 = coefficients[node]["VBE1"], coefficients[node]["VBE2"]
+            density = [math.hypot(c1 * e1, c2 * e2) / math.sqrt(f) for f in frequency]
+            plots += [(frequency, density), None]
+        elif words and words[0] == "setplot":
+            selected = plots[int(words[1].removeprefix("noise")) - 1]
+        elif words and words[0] == "wrdata":
+            if selected is None:
+                raise runner.SimulationError(name, [f"Error: no such vector {words[2]}"])
+            rows = [f" {f:.8e}  {d:.8e} " for f, d in zip(*selected)]
+            (Path(folder) / words[1]).write_text("\n".join([" frequency       onoise_spectrum", *rows]) + "\n")
+    return {}
+
+
+def test_each_rotation_is_read_from_its_own_noise_plot(tmp_path, monkeypatch):
+    sizing = copy.deepcopy(design.sizing())
+    sizing["p"] = len(ROTATION_VBE) - 1
+    setup = common.own_setup("tt", tmp_path, sizing=sizing)
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    monkeypatch.setattr(runner, "run", stand_in)
+    rotations = noise.run(setup, HAND)
+
+    assert [item.rotation for item in rotations] == list(range(len(ROTATION_VBE)))
+    for item, (vbe1, vbe2), (e1, e2) in zip(rotations, ROTATION_VBE, ROTATION_NOISE):
+        k1, k2 = hand_slopes(vbe1, vbe2, TRIMMED_ALPHA, HAND.a)
+        assert (item.k1, item.k2) == pytest.approx((k1, k2), rel=1e-9)
+
+        # c / sqrt(f) gives c sqrt(ln 100) from 1 Hz to 100 Hz
+        assert item.rms_c == pytest.approx(math.hypot(k1 * e1, k2 * e2) * math.sqrt(math.log(100)), rel=1e-6)
+
+    # the figures differ, so that one plot read for every rotation is seen
+    figures = [item.rms_c for item in rotations]
+    assert max(figures) > 1.2 * min(figures)
 
 
 # ---------------------------------------------------------------------------

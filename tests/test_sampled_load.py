@@ -344,11 +344,16 @@ def test_shortfall_of_one_rotation_is_not_diluted(tmp_path, monkeypatch):
     fake_log(monkeypatch, values)
     result = sampled_load.run(common.from_signoff())
 
+    # alpha that reads 35 C on the logged trim die, worked apart from the bench's trim code
     constants = readout.load_constants()
-    vbe1, dvbe = result.dc.vbe, result.dc.dvbe
-    slope = constants.a * result.alpha * (vbe1 + dvbe) / (vbe1 + result.alpha * dvbe) ** 2
+    vbe1, dvbe = 0.6022, 0.0367
+    target = (35 - constants.b) / constants.a
+    alpha = target * vbe1 / (dvbe * (1 - target))
+    slope = constants.a * alpha * (vbe1 + dvbe) / (vbe1 + alpha * dvbe) ** 2
     assert 4.0e3 < slope < 6.0e3
-    assert result.error_c == pytest.approx(20e-6 * slope, rel=0.02)
+
+    # the slope leaves out a second-order term of about 2e-4
+    assert result.error_c == pytest.approx(20e-6 * slope, rel=2e-3)
     assert 0.08 < result.error_c < 0.12
     assert result.error_c > 3 * 20e-6 * slope / (p + 1)
 
@@ -379,29 +384,55 @@ def test_pick_holds_the_weakest_unit_of_a_drawn_die(tmp_path):
         sorted(range(len(currents)), key=result.ranked_vbe1.__getitem__)
 
 
-def test_error_against_the_shortfall_formula(tmp_path):
+def test_error_against_the_shortfall_formula(tmp_path, monkeypatch):
     """A 2.4 us phase at tt, 35 C leaves about 0.1 mV on VBE1 of the starting sizing, about 0.3 C.
 
     The formula leaves out the node capacitance of VBE1 (more shortfall) and the small
     shortfall of VBE2 (less error), about 10 % each. They nearly cancel here, and 30 % still
-    catches a factor of 2 either way.
+    catches a factor of 2 either way. alpha is the fitted one of the sizing's readout
+    constants, and VBE1, VBE2 and the shortfalls are the values that ngspice printed.
+
+    A wrong alpha moves the slope by a few percent only (about 5 % when doubled), so the
+    printed shortfalls are also converted through T = A mu + B and held to 1e-4 against the
+    bench's error of every phase. The fitted alpha and the die's trim code differ by about
+    1e-5, which moves that conversion by about 1e-6.
     """
     phase = 2.4e-6
     setup = common.own_setup("tt", tmp_path, sizing=frontend.starting_sizing())
     constants = frontend.starting_constants()
-    result = sampled_load.run(setup, phase=phase, period=5e-6, phases=2, constants=constants)
-    alpha = result.alpha
+    alpha = design.constants(frontend.STARTING)["alpha"]
+    logs = []
+    simulate = common.simulate_lines
 
+    def logged(*args):
+        logs.append(simulate(*args))
+        return logs[-1]
+
+    monkeypatch.setattr(common, "simulate_lines", logged)
+    result = sampled_load.run(setup, phase=phase, period=5e-6, phases=2, constants=constants)
+    log = logs[0]
+    rotation = round(log["weakest"])
+    vbe1, vbe2 = log[f"ranked_{rotation}"], log[f"output_{rotation}"]
+    dvbe = vbe2 - vbe1
+
+    # formula
     thermal = EMISSION * BOLTZMANN * (setup.temp + 273.15) / CHARGE
-    vbe1, dvbe = result.dc.vbe, result.dc.dvbe
-    unit = own_rotation_current(setup, result.rotation)
+    unit = own_rotation_current(setup, rotation)
     shortfall = thermal * math.exp(-(unit * phase - LOAD_F * vbe1) / (LOAD_F * thermal))
     slope = constants.a * alpha * (vbe1 + dvbe) / (vbe1 + alpha * dvbe) ** 2
-    hand = shortfall * slope
-
     assert 50e-6 < shortfall < 200e-6
     assert not sampled_load.holds(result.errors)
-    assert result.error_c == pytest.approx(hand, rel=0.3)
+    assert result.error_c == pytest.approx(shortfall * slope, rel=0.3)
+
+    # conversion of the printed shortfalls
+    def reading(first, second):
+        return constants.a * alpha * (second - first) / (first + alpha * (second - first)) + constants.b
+
+    logged_phases = [n for n in range(2) if f"shortfall1_{n}" in log]
+    converted = [reading(vbe1 - log[f"shortfall1_{n}"], vbe2 - log[f"shortfall2_{n}"]) - reading(vbe1, vbe2)
+                 for n in logged_phases]
+    assert len(result.errors) == len(logged_phases)
+    assert result.errors == pytest.approx(converted, rel=1e-4)
 
 
 def test_bench_under_signoff_at_ss(tmp_path, monkeypatch, capsys):

@@ -367,6 +367,59 @@ def test_corner_stage_limits(tmp_path, monkeypatch, name, limit):
         corner_stage(monkeypatch, tmp_path, **{name: 1.01 * limit})
 
 
+# ---------------------------------------------------------------------------
+# Worst temperature and greatest rotation of a corner
+# ---------------------------------------------------------------------------
+
+def corner_benches(monkeypatch, errors, shifts):
+    """Reading errors in the order of CORNER_TEMPS, and the same supply shifts at every temperature."""
+    by_temp = dict(zip(stages.CORNER_TEMPS, errors))
+    monkeypatch.setattr(stages.accuracy, "errors",
+                        lambda setup, temps, constants: {temp: by_temp[temp] for temp in temps})
+    monkeypatch.setattr(stages.vdd_shift, "shift_table",
+                        lambda setup, temps, constants: {temp: dict(shifts) for temp in temps})
+
+
+@pytest.mark.parametrize("errors", [(0.12, -0.31), (-0.31, 0.12)], ids=["worst second", "worst first"])
+@pytest.mark.parametrize("shifts", [{1.08: 0.02, 1.32: -0.04}, {1.08: -0.04, 1.32: 0.02}],
+                         ids=["shift high", "shift low"])
+def test_corner_figures_take_the_worst_in_both_orders(tmp_path, monkeypatch, errors, shifts):
+    corner_benches(monkeypatch, errors, shifts)
+    figures = stages.corner_figures(stages.Evaluation(design.sizing(), tmp_path), "tt")
+    assert figures == {"error_c": -0.31, "shift_c": -0.04}
+
+
+@pytest.mark.parametrize("errors", [(0.1, 0.6), (0.6, 0.1)], ids=["second past", "first past"])
+def test_corner_stage_prunes_on_either_temperature(tmp_path, monkeypatch, errors):
+    corner_benches(monkeypatch, errors, {1.08: 0.01, 1.32: -0.01})
+    monkeypatch.setattr(stages, "fit_constants", lambda evaluation: None)
+    monkeypatch.setattr(stages, "corner_current", lambda evaluation, corner: 4.0)
+    monkeypatch.setattr(stages, "corner_noise", lambda evaluation, corner: 0.05)
+    with pytest.raises(stages.Infeasible, match="tt error_c"):
+        stages.stage_corners(stages.Evaluation(design.sizing(), tmp_path))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_corner_current_is_the_greatest_rotation_in_both_orders(tmp_path, monkeypatch, order):
+    # the greatest lies inside the list in either order, never first or last
+    lists = [[4.1, 4.6, 4.3, 4.2], [4.4, 5.2, 4.7, 4.5]][::order]
+    drawn = dict(zip(stages.CORNER_TEMPS, (values[::order] for values in lists)))
+    monkeypatch.setattr(stages.supply, "currents", lambda setup: drawn[setup.temp])
+    assert stages.corner_current(stages.Evaluation(design.sizing(), tmp_path), "ff") == 5.2
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_sample_current_is_the_greatest_rotation_in_both_orders(tmp_path, monkeypatch, order):
+    drawn = {"sample1": [4.1, 4.9, 4.3, 4.2], "sample2": [4.4, 4.7, 5.2, 4.5], "sample3": [3.9, 4.6, 4.0, 4.1]}
+
+    def currents(setup):
+        assert setup.temp == stages.SUPPLY_TEMP
+        return drawn[setup.folder.parent.name][::order]
+
+    monkeypatch.setattr(stages.supply, "currents", currents)
+    assert stages.sample_currents(stages.Evaluation(design.sizing(), tmp_path), "ff", 3) == [4.9, 5.2, 4.6]
+
+
 class Figure:
     def __init__(self, **values):
         self.__dict__.update(values)
@@ -454,6 +507,65 @@ def test_sample_with_missing_output_fails_the_stage(tmp_path, monkeypatch):
     monkeypatch.setattr(stages.supply, "currents", currents)
     with pytest.raises(common.BenchError):
         stages.stage_monte_carlo(stages.Evaluation(design.sizing(), tmp_path), samples=3)
+
+
+# ---------------------------------------------------------------------------
+# Monte Carlo figures of spread samples
+# ---------------------------------------------------------------------------
+# Thirty samples split in halves at mean - d and mean + d have a sample sigma of
+# d sqrt(30/29) = 1.017095 d. The chi-square table gives 17.708 at 5 % for 29 degrees of
+# freedom, so the guarded sigma is d sqrt(30/17.708) = 1.301595 d.
+
+PLAIN   = 1.017095
+GUARDED = 1.301595
+
+
+def halves(mean, offset):
+    return [mean - offset, mean + offset] * 15
+
+
+def spread_stage(monkeypatch, evaluation, wide, error_offset=0.1, current_offset=0.3):
+    """Monte Carlo stage on stubbed samples whose reading spreads most at the temperature wide."""
+    narrow = next(temp for temp in stages.SAMPLE_TEMPS if temp != wide)
+    errors = {"ss": {wide: halves(-0.05, error_offset), narrow: halves(0.02, 0.02)},
+              "tt": {wide: halves(0.03, 0.05), narrow: halves(0.02, 0.02)}}
+    currents = {"ff": halves(4.8, current_offset), "tt": halves(4.0, 0.2)}
+    monkeypatch.setattr(stages, "sample_errors", lambda evaluation, corner, samples: errors[corner])
+    monkeypatch.setattr(stages, "sample_currents", lambda evaluation, corner, samples: currents[corner])
+    stages.stage_monte_carlo(evaluation, samples=30)
+
+
+@pytest.mark.parametrize("wide", stages.SAMPLE_TEMPS)
+def test_monte_carlo_figures_at_the_guarded_sigma_and_the_worst_temperature(tmp_path, monkeypatch, wide):
+    evaluation = stages.Evaluation(design.sizing(), tmp_path)
+    spread_stage(monkeypatch, evaluation, wide)
+    figures = evaluation.figures["monte_carlo"]
+
+    # supply: mean plus three sigma
+    assert figures["ff_current_guarded_ua"] == pytest.approx(4.8 + 3 * 0.3 * GUARDED, rel=1e-4)
+    assert figures["ff_current_3sigma_ua"] == pytest.approx(4.8 + 3 * 0.3 * PLAIN, rel=1e-4)
+    assert figures["tt_current_guarded_ua"] == pytest.approx(4.0 + 3 * 0.2 * GUARDED, rel=1e-4)
+
+    # reading: the bound farther from zero at the wide temperature (the narrow one gives 0.098 C)
+    assert figures["ss_error_guarded_c"] == pytest.approx(-0.05 - 3 * 0.1 * GUARDED, rel=1e-4)
+    assert figures["ss_error_3sigma_c"] == pytest.approx(-0.05 - 3 * 0.1 * PLAIN, rel=1e-4)
+    assert figures["tt_error_guarded_c"] == pytest.approx(0.03 + 3 * 0.05 * GUARDED, rel=1e-4)
+
+
+@pytest.mark.parametrize("wide", stages.SAMPLE_TEMPS)
+@pytest.mark.parametrize("figure, change, guarded, plain", [
+    ("ff_current_guarded_ua", {"current_offset": 0.35}, 4.8 + 3 * 0.35 * GUARDED, 4.8 + 3 * 0.35 * PLAIN),
+    ("ss_error_guarded_c", {"error_offset": 0.12}, -0.05 - 3 * 0.12 * GUARDED, -0.05 - 3 * 0.12 * PLAIN),
+], ids=["supply", "reading"])
+def test_monte_carlo_spread_past_the_limit_only_at_the_guarded_sigma(tmp_path, monkeypatch, wide, figure, change,
+                                                                      guarded, plain):
+    # guarded 6.167 uA and -0.519 C are past the rows, plain 5.868 uA and -0.416 C within
+    evaluation = stages.Evaluation(design.sizing(), tmp_path)
+    with pytest.raises(stages.Infeasible, match=figure):
+        spread_stage(monkeypatch, evaluation, wide, **change)
+    figures = evaluation.figures["monte_carlo"]
+    assert figures[figure] == pytest.approx(guarded, rel=1e-4)
+    assert figures[figure.replace("guarded", "3sigma")] == pytest.approx(plain, rel=1e-4)
 
 
 # ---------------------------------------------------------------------------
