@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from wimtherm.benches import common, sampled_load   # noqa: E402
 from highest_clock import commit                     # noqa: E402
+from held_unit import own_rotation_current           # noqa: E402
 
 FOLDER  = ROOT / "build" / "sampled_load_figures"
 TEMPS   = (20, 50)
@@ -35,16 +36,18 @@ def main():
     print(f"commit {commit()}, {sampled_load.PHASE * 1e6:g} us phase every {sampled_load.PERIOD * 1e6:g} us, "
           f"{sampled_load.PHASES} phases")
     print(f"{'corner':<6} {'temp':>4} {'seed':>4} {'rot':>3} {'unit nA':>8} {'VBE1 mV':>8} "
-          f"{'shortfall1 uV':>13} {'error_c':>11} {'CPU s':>6}")
+          f"{'shortfall1 uV':>13} {'error_c':>11} {'phases':>6} {'CPU s':>6}")
     for corner, temp, seed in dies:
         name = f"{corner}_{temp}" + (f"_s{seed}" if seed else "")
         setup = common.own_setup(corner, FOLDER / name, temp=temp, seed=seed)
         before = cpu()
         result = sampled_load.run(setup)
         spent = cpu() - before
+        unit = own_rotation_current(setup, result.rotation)
         shortfall = max(result.dc.vbe - sampled.vbe for sampled in result.sampled)
-        print(f"{corner:<6} {temp:>4} {seed or '-':>4} {result.rotation:>3} {result.unit_a * 1e9:>8.2f} "
-              f"{result.dc.vbe * 1e3:>8.2f} {shortfall * 1e6:>13.4f} {result.error_c:>+11.2e} {spent:>6.2f}")
+        print(f"{corner:<6} {temp:>4} {seed or '-':>4} {result.rotation:>3} {unit * 1e9:>8.2f} "
+              f"{result.dc.vbe * 1e3:>8.2f} {shortfall * 1e6:>13.4f} {result.error_c:>+11.2e} "
+              f"{len(result.errors):>6} {spent:>6.2f}")
 
 
 if __name__ == "__main__":

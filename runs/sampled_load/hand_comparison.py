@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from tests.cases import frontend                   # noqa: E402
 from wimtherm.benches import common, sampled_load   # noqa: E402
+from held_unit import own_rotation_current          # noqa: E402
 
 FOLDER    = ROOT / "build" / "sampled_load_hand"
 PHASE     = 2.4e-6
@@ -36,15 +37,16 @@ def main():
         setup = common.own_setup("tt", FOLDER / f"step{step * 1e9:g}", sizing=frontend.starting_sizing())
         result = sampled_load.run(setup, phase=PHASE, period=PERIOD, phases=PHASES, constants=constants)
         alpha = result.alpha
+        unit = own_rotation_current(setup, result.rotation)
 
         thermal = EMISSION * BOLTZMANN * (setup.temp + 273.15) / CHARGE
         vbe1, dvbe = result.dc.vbe, result.dc.dvbe
-        formula = thermal * math.exp(-(result.unit_a * PHASE - LOAD_F * vbe1) / (LOAD_F * thermal))
+        formula = thermal * math.exp(-(unit * PHASE - LOAD_F * vbe1) / (LOAD_F * thermal))
         slope = constants.a * alpha * (vbe1 + dvbe) / (vbe1 + alpha * dvbe) ** 2
         bench1 = max(vbe1 - sampled.vbe for sampled in result.sampled)
         bench2 = max(vbe1 + dvbe - sampled.vbe - sampled.dvbe for sampled in result.sampled)
         hand = formula * slope
-        print(f"{step * 1e9:>7g} {result.unit_a * 1e9:>8.2f} {vbe1 * 1e3:>8.3f} {bench1 * 1e6:>9.2f} "
+        print(f"{step * 1e9:>7g} {unit * 1e9:>8.2f} {vbe1 * 1e3:>8.3f} {bench1 * 1e6:>9.2f} "
               f"{bench2 * 1e6:>8.2f} {formula * 1e6:>10.2f} {slope * 1e-3:>6.3f} {result.error_c:>8.4f} "
               f"{hand:>7.4f} {result.error_c / hand:>6.3f}")
 

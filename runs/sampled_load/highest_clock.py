@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from wimtherm.benches import common, sampled_load   # noqa: E402
+from held_unit import own_rotation_current          # noqa: E402
 
 FOLDER    = ROOT / "build" / "highest_clock"
 SHORTEST  = 1.0e-6
@@ -42,6 +43,7 @@ class Clock:
     result:   sampled_load.Result
     adc:      sampled_load.Result
     runs:     int
+    unit_a:   float
 
     @property
     def highest_khz(self):
@@ -52,9 +54,13 @@ class Clock:
 # Trials
 # ---------------------------------------------------------------------------
 
+def die_setup(die, tag):
+    return common.own_setup(die.corner, FOLDER / die.name / tag, temp=die.temp, seed=die.seed)
+
+
 def trial(die, phase, tag):
     """The bench at a clock of 1/(2 phase); a reading lost below 0.3 V fails the rule."""
-    setup = common.own_setup(die.corner, FOLDER / die.name / tag, temp=die.temp, seed=die.seed)
+    setup = die_setup(die, tag)
     try:
         result = sampled_load.run(setup, phase=phase, period=2 * phase)
     except common.CircuitFailure:
@@ -81,7 +87,8 @@ def bisect(die):
             failing = middle
 
     _, adc = trial(die, 1 / (2 * ADC_CLOCK), "adc")
-    return Clock(die, passing, failing, result, adc, STEPS + 3)
+    unit = own_rotation_current(die_setup(die, "unit"), result.rotation)
+    return Clock(die, passing, failing, result, adc, STEPS + 3, unit)
 
 
 # ---------------------------------------------------------------------------
@@ -105,7 +112,7 @@ def table(clocks):
           f"{'fails us':>9} {'clock kHz':>9} {'error C':>8} {'214k C':>8}")
     for clock in clocks:
         result = clock.result
-        print(f"{clock.die.name:<10} {clock.die.temp:>4g} {result.rotation:>3} {result.unit_a * 1e9:>8.2f} "
+        print(f"{clock.die.name:<10} {clock.die.temp:>4g} {result.rotation:>3} {clock.unit_a * 1e9:>8.2f} "
               f"{result.dc.vbe * 1e3:>8.2f} {clock.passing * 1e6:>9.4f} {clock.failing * 1e6:>9.4f} "
               f"{clock.highest_khz:>9.1f} {result.error_c:>+8.4f} {adc_text(clock):>8}")
 
@@ -141,9 +148,12 @@ def main():
     print(f"highest clock at ss: {slowest.highest_khz:.1f} kHz ({slowest.die.name}, "
           f"phase {slowest.passing * 1e6:.4f} us)")
 
+    # the CPU time includes the one operating point per die that gives its unit current
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = usage.ru_utime + usage.ru_stime
     runs = sum(clock.runs for clock in clocks)
-    print(f"{runs} bench runs, {(usage.ru_utime + usage.ru_stime) / runs:.2f} s CPU per run")
+    print(f"{runs} bench runs and {len(clocks)} operating points, {spent:.0f} s CPU, "
+          f"{spent / runs:.2f} s per bench run")
 
 
 if __name__ == "__main__":

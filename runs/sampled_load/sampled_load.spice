@@ -16,7 +16,7 @@ Sampled 1 pF load on a diode-connected npn13G2
 *==============================================================================
 * p must equal p of design/sizing.toml, which reading_error.py checks.
 .param iunit   = 50n
-.param p       = 7
+.param p       = 3
 .param csample = 1p
 .param vctl    = 1.2
 
@@ -74,15 +74,15 @@ foreach current $sweep
   let deficit_last  = vbe1_dc - vbe1_last
 
   * The deficits are echoed as differences, because echo keeps six digits.
-  echo "result vbe1_dc_$current = $&vbe1_dc"
-  echo "result vbe2_dc_$current = $&vbe2_dc"
-  echo "result deficit_first_$current = $&deficit_first"
-  echo "result deficit_last_$current = $&deficit_last"
+  echo "result_vbe1_dc_$current = $&vbe1_dc"
+  echo "result_vbe2_dc_$current = $&vbe2_dc"
+  echo "result_deficit_first_$current = $&deficit_first"
+  echo "result_deficit_last_$current = $&deficit_last"
 end
 
-echo "result p = $&ratio"
-echo "result currents = $#sweep"
-echo "result end_of_run = 1"
+echo "result_p = $&ratio"
+echo "result_currents = $#sweep"
+echo "result_end_of_run = 1"
 quit
 .endc
 

@@ -2,17 +2,17 @@
 
 ## 1 Bench
 
-The testbench `sampled_load.spice` contains two diode-connected npn13G2 devices (le=0.9u, we=0.07u), each with the collector tied to the base and the emitter and bn at 0 V. The model is taken from the `hbt_typ` section of `cornerHBT.lib` at 35 C, with the kit's self-heating left on. Q1 is fed by an ideal DC unit current. Q2 is fed by p = 7 times that current through a current-controlled source, where p is the value of design/sizing.toml. Q2 carries no load, because VBE2 with p units settles within a microvolt, so VBE2 is read at DC only.
+The testbench `sampled_load.spice` contains two diode-connected npn13G2 devices (le=0.9u, we=0.07u), each with the collector tied to the base and the emitter and bn at 0 V. The model is taken from the `hbt_typ` section of `cornerHBT.lib` at 35 C, with the kit's self-heating left on. Q1 is fed by an ideal DC unit current. Q2 is fed by p = 3 times that current through a current-controlled source, where p is the value of design/sizing.toml. Q2 carries no load, because VBE2 with p units settles within a microvolt, so VBE2 is read at DC only.
 
-A 1 pF capacitor is reset to 0 V and then connected to the VBE1 node for a 5 us sampling phase every 10 us (100 kHz), for 12 cycles. Both switches are ngspice `sw` elements (Ron 100 Ω, Roff 1e15 Ω) driven by pulse sources with 1 ns edges and 100 ns of non-overlap.
+A 1 pF capacitor is reset to 0 V and then connected to the VBE1 node for a 5 us sampling phase every 10 us (100 kHz), for 12 cycles. Both switches are ngspice `sw` elements (Ron 100 Ω, Roff 1e15 Ω) driven by pulse sources with 1 ns edges and 100 ns of non-overlap. The ideal sources and switches make this a probe of the load alone, and no signed-off block contains them.
 
 The transient starts from the DC operating point, with the reset switch closed and the sample switch open, and runs at a fixed 5 ns step. The DC values of VBE1 and VBE2 are read from that operating point, so they are the values without the capacitor. Gear integration is used because the trapezoidal rule rang by about 60 uV at the 5 ns step.
 
 ## 2 Conversion to a reading error
 
-The reading error is computed by `reading_error.py` beside the deck, with the project's readout and the constants of design/sizing.toml (A = 685.59, B = -275.98). For each unit current, alpha is trimmed on the DC die (VBE = VBE1, dVBE = VBE2 - VBE1) so that it reads 35 C. The sampled die has VBE1 reduced by the deficit at the end of the phase and VBE2 at its DC value, so its dVBE grows by the same deficit. The error is the reading of the sampled die minus the reading of the DC die, both with the same alpha. The script fails on a missing, garbled or non-finite value, on a truncated log, on any error line of the log, when the deck's ratio of Q2 to Q1 current differs from p, and when the readout constants belong to another sizing.
+The reading error is computed by `reading_error.py` beside the deck, with the project's readout and the constants of design/sizing.toml (A = 694.06, B = -271.09). For each unit current, alpha is trimmed on the DC die (VBE = VBE1, dVBE = VBE2 - VBE1) so that it reads 35 C. The sampled die has VBE1 reduced by the deficit at the end of the phase and VBE2 at its DC value, so its dVBE grows by the same deficit. The error is the reading of the sampled die minus the reading of the DC die, both with the same alpha. The script fails on a missing, garbled or non-finite value, on a truncated log, on any error line of the log, when the deck's ratio of Q2 to Q1 current differs from p, and when the readout constants belong to another sizing.
 
-An earlier version of this report converted the deficit at 0.23 C per mV, which is the rate for a common shift of VBE1 and VBE2. Only VBE1 falls short, however, and the readout multiplies the resulting growth of dVBE by alpha (about 9.5). Near the floor the readout turns the deficit into 3.49 C per mV, 15 times the earlier rate, so the 0.1 C limit is a deficit of about 29 uV. A hand calculation of dT/dVBE1 = A·alpha·(VBE1 + dVBE)/(VBE1 + alpha·dVBE)² at 160 nA gives the same 3.49 C per mV. The deficits themselves are unchanged, and this run reproduces those of the earlier run to every printed digit.
+Only VBE1 falls short, and the readout multiplies the resulting growth of dVBE by alpha. Near the floor the readout turns the deficit into 6.00 C per mV at p = 3, so the 0.1 C limit is a deficit of about 17 uV. The rate follows dT/dVBE1 = A·alpha·(VBE1 + dVBE)/(VBE1 + alpha·dVBE)², which grows as dVBE shrinks with p. An earlier run of this deck at p = 7, the sizing of that time, gave 3.49 C per mV and the same deficits.
 
 ## 3 Results
 
@@ -20,24 +20,24 @@ The table gives the DC values and the VBE1 deficit at the end of the twelfth sam
 
 | Unit current | VBE1 DC (mV) | VBE2 DC (mV) | VBE1 deficit (uV) | Reading error (C) |
 |-------------:|-------------:|-------------:|------------------:|------------------:|
-| 50 nA        | 572.512      | 625.468      | 321291            | lost              |
-| 100 nA       | 591.374      | 644.338      | 92001             | 188.9             |
-| 140 nA       | 600.530      | 653.501      | 706.8             | 2.454             |
-| 145 nA       | 601.485      | 654.457      | 295.5             | 1.029             |
-| 150 nA       | 602.407      | 655.380      | 122.9             | 0.428             |
-| 155 nA       | 603.300      | 656.273      | 50.9              | 0.178             |
-| 160 nA       | 604.164      | 657.138      | 21.1              | 0.074             |
-| 165 nA       | 605.001      | 657.977      | 8.7               | 0.030             |
-| 250 nA       | 616.309      | 669.300      | < 0.1             | < 0.001           |
-| 1 uA         | 654.051      | 707.175      | < 0.1             | < 0.001           |
+| 50 nA        | 572.512      | 602.407      | 321291            | lost              |
+| 100 nA       | 591.374      | 621.272      | 92001             | 243.7             |
+| 140 nA       | 600.530      | 630.430      | 706.8             | 4.205             |
+| 145 nA       | 601.485      | 631.386      | 295.5             | 1.768             |
+| 150 nA       | 602.407      | 632.308      | 122.9             | 0.737             |
+| 155 nA       | 603.300      | 633.201      | 50.9              | 0.305             |
+| 160 nA       | 604.164      | 634.065      | 21.1              | 0.127             |
+| 165 nA       | 605.001      | 634.903      | 8.7               | 0.052             |
+| 250 nA       | 616.309      | 646.216      | < 0.1             | < 0.001           |
+| 1 uA         | 654.051      | 684.003      | < 0.1             | < 0.001           |
 
-At 50 nA the sampled VBE1 reaches only 0.251 V, which lies below the 0.3 V that the readout accepts, so the reading is lost. At 100 nA the error of 189 C only shows that the reading is lost as well. In a probe run at 1 uA the VBE1 node fell to about 1 mV when the sample switch closed and then rose at close to I/C. At low current the node is therefore slew-limited, and at 50 nA it climbs at about 50 mV/us to 0.25 V by the end of the phase.
+At 50 nA the sampled VBE1 reaches only 0.251 V, which lies below the 0.3 V that the readout accepts, so the reading is lost. At 100 nA the error of 244 C only shows that the reading is lost as well. In a probe run at 1 uA the VBE1 node fell to about 1 mV when the sample switch closed and then rose at close to I/C. At low current the node is therefore slew-limited, and at 50 nA it climbs at about 50 mV/us to 0.25 V by the end of the phase.
 
 ## 4 Floor
 
-A 5 us phase from a discharged 1 pF stays within 0.1 C from 160 nA upward (0.074 C), while 155 nA fails (0.178 C). Interpolating the logarithm of the error linearly between these two points puts the floor at 158 nA. The floor of this bench is therefore about 160 nA at tt and 35 C. The earlier figure of about 145 nA came from the common-shift rate of section 2 and is withdrawn.
+A 5 us phase from a discharged 1 pF stays within 0.1 C from 165 nA upward (0.052 C), while 160 nA fails (0.127 C). Interpolating the logarithm of the error linearly between these two points puts the floor at 161.3 nA. The floor of this bench is therefore about 160 nA at tt and 35 C. At p = 7 the same deficits put it at 158 nA, and an earlier figure of about 145 nA came from converting the deficit at the rate of a common shift of VBE1 and VBE2 and is withdrawn.
 
-Between 155 nA and 160 nA the error grows by about e^0.27 for every 1 % less current. The floor carries no margin for the effects in section 5.
+Between 160 nA and 165 nA the error grows by about e^0.29 for every 1 % less current. The floor carries no margin for the effects in section 5.
 
 ## 5 Limitations
 
@@ -54,7 +54,7 @@ The readout constants are those fitted for the front end of design/sizing.toml, 
 
 ## 6 Reproduction
 
-The figures come from a run of the deck from `runs/sampled_load` with the commands below, and the table of section 3 is the output of the last command. Repeated runs gave identical values. The current sweep is a `foreach` loop that applies `alter` to the unit current source.
+The figures of sections 2 to 4 come from a run of the deck at p = 3 with the commands below, run from a scratch copy of `runs/sampled_load`, and the table of section 3 is the output of the last command. The current sweep is a `foreach` loop that applies `alter` to the unit current source.
 
 ```
 cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
@@ -63,11 +63,14 @@ PDK=ihp-sg13g2 ngspice -b sampled_load.spice -o sampled_load.log
 ../../.venv/bin/python reading_error.py sampled_load.log
 ```
 
-The log held no error, warning or aborted analysis. All ten operating points and ten transients completed, and all 40 values were present. The run took 8.8 s of CPU time in 8.9 s of wall time.
+The log held no error, warning or aborted analysis. All ten operating points and ten transients completed, and all 40 values were present. The run took 8.5 s of CPU time in 9.1 s of wall time.
 
-A second run of the same deck with the step and the maximum step set to 2 ns moved no deficit by more than 0.3 uV and no reading error by more than 0.001 C, and it gave the same floor bracket. The `.spiceinit` copy and both logs were deleted afterwards.
+A second run of the same deck with the step and the maximum step set to 2 ns moved no deficit by more than 0.3 uV and no reading error by more than 0.002 C, and it gave the same floor bracket and estimate.
 
 ## 7 Bench on the front end
+
+This section describes the bench as first written, on the starting sizing. Section 10
+gives the present bench and its figures.
 
 ### 7.1 Bench
 
@@ -238,3 +241,122 @@ will set the clock that the unit current must carry.
 The run was `.venv/bin/python runs/sampled_load/highest_clock.py --samples 30 --workers 4`
 at commit 44e1c61. It made 682 bench runs at 6.44 s of CPU each and took 24 minutes on a
 machine shared with other runs.
+
+## 10 Bench ranked by VBE1
+
+### 10.1 Bench
+
+The bench now ranks the units by VBE1. One DC sweep of ROT solves every rotation, and the
+unit whose own rotation gives the lowest VBE1 carries the least current and is held. Each
+sweep point starts from the solution of the point before, and such a start can stop short
+of the solution at the default reltol. Every bench therefore runs at reltol 1e-5. The
+transient ends 1 us after the first phase when VBE1 and VBE2 are then back within 10 nV of
+their start, and the first phase gives the figure. Otherwise every phase is read.
+
+The bench's result no longer carries the current of the held unit. The three scripts below
+read it from an operating point of the held rotation, probed on the unit's own device of
+the schematic (`held_unit.py`, the same probe as the project's sampled-load test).
+
+### 10.2 Step bound and hand comparison
+
+`hand_comparison.py` printed the table below on the starting sizing at tt, 35 C with a
+2.4 us phase every 5 us. The held unit carries 315.47 nA at VBE1 = 603.776 mV, as in
+sections 7.2 and 9. The die has not recovered 1 us after the first phase, so both phases
+are read.
+
+| Step bound | VBE1 shortfall (uV) | VBE2 shortfall (uV) | Error (C) | Shortfall against 1 ns |
+|-----------:|--------------------:|--------------------:|----------:|-----------------------:|
+|      20 ns |              105.61 |                9.71 |    0.3373 |                -6.24 % |
+|      10 ns |              111.01 |                9.71 |    0.3561 |                -1.45 % |
+|       5 ns |              112.25 |                9.71 |    0.3605 |                -0.34 % |
+|       1 ns |              112.64 |                9.71 |    0.3618 |                        |
+
+The hand error of section 7.2 is unchanged at 0.3245 C (92.93 uV at 3.491 C per mV). The
+bench reads 9.7 % above it at the 10 ns bound and 11.5 % above it at 1 ns.
+
+Against section 9 the VBE1 shortfalls moved by 0.01 uV to 0.02 uV, the error at 5 ns from
+0.3604 C to 0.3605 C, and the 10 ns bound now reads 1.45 % low instead of 1.5 %. The held
+unit's current and DC point are the same, and the shifts lie within the scatter of the
+earlier reltol of 1e-3. At reltol 1e-5 the two phases of a run agree within 1.3 nV. A
+repeat in a scratch copy with reltol set back to 1e-3 left them up to 54 nV apart and
+printed 105.62 uV, 111.00 uV, 112.25 uV and 112.65 uV.
+
+### 10.3 Figures at the corners
+
+`bench_figures.py` ran the bench at its default timing (5 us phases at 100 kHz) on the
+present sizing, at the three corners at 20 C and 50 C and on the first six Monte Carlo
+samples at ss. It printed the table below. A second run gave the same figures, and the CPU
+column is taken from it.
+
+| Corner | Temp (C) | Sample | Rotation | Unit (nA) | VBE1 (mV) | VBE1 shortfall (uV) | error_c (C) | Phases read | CPU (s) |
+|--------|---------:|-------:|---------:|----------:|----------:|--------------------:|------------:|------------:|--------:|
+| tt     |       20 |      - |        3 |    362.65 |    631.06 |              0.0002 |   +1.54e-07 |           1 |    3.01 |
+| tt     |       50 |      - |        0 |    400.74 |    586.67 |              0.0001 |   +7.51e-08 |           1 |    2.75 |
+| ss     |       20 |      - |        2 |    313.01 |    635.00 |              0.0004 |   +2.00e-07 |           1 |    2.31 |
+| ss     |       50 |      - |        2 |    343.95 |    590.87 |              0.0002 |   +7.56e-08 |           1 |    2.61 |
+| ff     |       20 |      - |        3 |    427.64 |    629.36 |             -0.0004 |   +4.46e-08 |           1 |    2.03 |
+| ff     |       50 |      - |        2 |    478.87 |    585.17 |             -0.0005 |   -2.33e-08 |           1 |    1.92 |
+| ss     |       20 |      1 |        3 |    321.50 |    634.63 |             -0.0000 |   +4.69e-08 |           1 |    1.86 |
+| ss     |       50 |      1 |        3 |    352.13 |    590.36 |              0.0003 |   +1.56e-07 |           1 |    1.93 |
+| ss     |       20 |      2 |        2 |    292.27 |    634.21 |              0.0002 |   +1.04e-07 |           1 |    2.75 |
+| ss     |       50 |      2 |        2 |    323.42 |    590.20 |              0.0001 |   +1.20e-07 |           1 |    2.45 |
+| ss     |       20 |      3 |        2 |    324.31 |    637.79 |              0.0001 |   +1.31e-07 |           1 |    2.15 |
+| ss     |       50 |      3 |        1 |    354.99 |    593.85 |              0.0001 |   +1.37e-07 |           1 |    1.98 |
+| ss     |       20 |      4 |        3 |    277.52 |    629.63 |             -0.0004 |   -1.27e-08 |           1 |    1.96 |
+| ss     |       50 |      4 |        3 |    308.57 |    585.25 |              0.0000 |   +7.71e-08 |           1 |    1.92 |
+| ss     |       20 |      5 |        3 |    295.17 |    630.56 |             -0.0002 |   -3.08e-08 |           1 |    2.00 |
+| ss     |       50 |      5 |        3 |    326.46 |    586.13 |             -0.0001 |   +9.66e-09 |           1 |    2.58 |
+| ss     |       20 |      6 |        0 |    306.94 |    633.49 |              0.0002 |   +1.07e-07 |           1 |    2.07 |
+| ss     |       50 |      6 |        0 |    337.99 |    589.25 |             -0.0002 |   -1.44e-08 |           1 |    2.37 |
+
+Every figure lies within 2.0e-7 C of DC, against the limit of 0.1 C. The table replaces
+that of section 7.3, which was taken on the starting sizing at a 20 ns step and reltol
+1e-3 and read up to 53 nV of shortfall. The shortfalls are now within 0.5 nV and change
+sign, which is the numerical floor of the 10 ns step at reltol 1e-5. Every die was back
+within 10 nV 1 us after the first phase, so each run read one phase and took 1.9 s to
+3.0 s of CPU (2.3 s on average). The units of a nominal die are equal, and their VBE1
+values at ss, 20 C lie within 0.4 nV of each other. The rotation held on a nominal die
+therefore carries no meaning.
+
+### 10.4 Highest clock at ss
+
+The whole search of section 9 (62 dies, 682 bench runs) was not run again. The nominal
+dies took 2.7 s of CPU per bench run, and at that rate the whole search would take about
+31 CPU minutes. `highest_clock.py --samples 0` ran the two nominal ss dies only and
+printed the rows below.
+
+| Die        | Temp (C) | Rotation | Unit (nA) | VBE1 (mV) | Shortest phase (us) | Highest clock (kHz) | Error at that phase (C) | Error at 214 kHz (C) |
+|------------|---------:|---------:|----------:|----------:|--------------------:|--------------------:|------------------------:|---------------------:|
+| ss nominal |       20 |        2 |    313.01 |    635.00 |              2.6406 |               189.3 |                 +0.0986 |              +3.6961 |
+| ss nominal |       50 |        2 |    343.95 |    590.87 |              2.3437 |               213.3 |                 +0.0940 |              +0.1025 |
+
+The unit currents, shortest phases and clocks equal those of section 9. The error at
+214 kHz at 20 C moved from +3.6964 C to +3.6961 C, because the die is back within 10 nV
+1 us after the first phase and the bench now reads that phase only. Read through all five
+phases, the same die gave +3.6961 C, +3.6962 C, +3.6965 C, +3.6965 C and +3.6965 C, so the
+later phases read up to 0.0004 C more than the first. The sampled dies of section 9, with
+the highest clock of 154.6 kHz (sample 22 at 20 C) and the count of dies within 0.1 C at
+214 kHz, come from the earlier bench and were not run again.
+
+### 10.5 Reproduction
+
+The figures of this section were printed by the commands below, run from the project's
+root on commit 11f9681 with the present sizing and benches. The layout generators of
+select_drivers, thermal_frontend and unit_mirror and the matching check held changes not
+yet committed. These leave the schematic netlist that the scripts simulate unchanged at
+both sizings.
+
+```
+PDK=ihp-sg13g2 .venv/bin/python runs/sampled_load/hand_comparison.py
+PDK=ihp-sg13g2 .venv/bin/python runs/sampled_load/bench_figures.py
+PDK=ihp-sg13g2 .venv/bin/python runs/sampled_load/highest_clock.py --samples 0 --workers 1
+```
+
+The three took 31 s, 49 s and 60 s of CPU. The runs write their decks and logs under
+build/, which is not committed.
+
+The reproduction of section 6 no longer runs. `reading_error.py` stops at the first value
+of the deck's log, because the deck prints `result name = value` where the project's
+runner now reads `result_name = value`. The deck also still sets p = 7, while
+design/sizing.toml gives p = 3, which the script checks as well. Sections 1 to 6 therefore
+describe the starting sizing (p = 7) only.
