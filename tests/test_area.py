@@ -92,9 +92,10 @@ def test_area_is_the_bounding_box_of_the_front_end(sizing, committed):
 
 
 def test_area_against_the_blocks_that_it_holds(sizing, committed):
-    """The blocks' own boxes bound the front end from below; the routing and the gaps around
-    the blocks take about 17 % of the committed sizing's box, so 1.35 also catches a block
-    placed twice or a routing column that has run away."""
+    """The blocks' own boxes bound the front end from below. The routing and the gaps around
+    the blocks take about 5 % of the committed sizing's box (1990.3 um2 of blocks in
+    2086.6 um2), so 1.35 also catches the bias generator placed twice or a routing column
+    that has run away."""
     layout = kit.new_layout()
     pitch = unit_mirror.plan(sizing).pitch
     blocks = sum(block_area(layout, drawing) for drawing in (

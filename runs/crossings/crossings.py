@@ -5,7 +5,9 @@
 import importlib
 import math
 import re
+import resource
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -33,9 +35,11 @@ class Point:
 
 
 POINTS = [
-    Point(CORNERS["tt"], "locked"),
-    Point(CORNERS["ss"], "locked, crossing 1"),
-    Point(CORNERS["ff"], "locked"),
+    Point(CORNERS["tt"],         "locked"),
+    Point(CORNERS["ss"],         "locked, crossing 1"),
+    Point(CORNERS["ff"],         "locked"),
+    Point(CORNERS["ff_hbt_wcs"], "locked"),
+    Point(CORNERS["ss_hbt_bcs"], "locked"),
     Point(Corner("ff_1v08",     "ff", 1.08, 50, "bcs", "bcs", "bcs"), "crossing 2"),
     Point(Corner("ss_bcs_cold", "ss", 1.08, 20, "bcs", "bcs", "bcs"), "crossing 3"),
     Point(Corner("ss_bcs_hot",  "ss", 1.32, 50, "bcs", "bcs", "bcs"), "crossing 3"),
@@ -137,6 +141,13 @@ def badness(bench, value):
     return abs(value) / bench.high
 
 
+def worst_point(bench, points, results):
+    """The point whose figure leans farthest toward the limit. A tie keeps the first."""
+    if not points:
+        raise ValueError(f"no points to judge {bench.name} on")
+    return max(points, key=lambda point: badness(bench, results[point.corner.name, bench.name].value))
+
+
 def limit(bench):
     text = f"<= {bench.high:g}" if bench.low == -math.inf else f"+/-{bench.high:g}"
     return text + (" (stretch)" if bench.stretch else "")
@@ -162,16 +173,28 @@ def table(header, rows):
     return lines + ["| " + " | ".join(row) + " |" for row in rows]
 
 
+def cpu_seconds():
+    """User and system time of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def provenance():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.strip()
     status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "wimtherm", "design"],
                             cwd=ROOT, capture_output=True, text=True, check=True).stdout.splitlines()
     changed = sorted(line[3:] for line in status if line[3:].endswith((".py", ".toml")))
-    blobs = [subprocess.run(["git", "hash-object", path], cwd=ROOT, capture_output=True, text=True,
-                            check=True).stdout.strip()[:7] for path in changed]
-    listed = ", ".join(f"{path} (blob {blob})" for path, blob in zip(changed, blobs))
+    listed = ", ".join(f"{path} ({blob(path)})" for path in changed)
     return commit + (" with uncommitted files " + listed if changed else "")
+
+
+def blob(path):
+    if not (ROOT / path).is_file():
+        return "deleted"
+    return "blob " + subprocess.run(["git", "hash-object", path], cwd=ROOT, capture_output=True, text=True,
+                                    check=True).stdout.strip()[:7]
 
 
 # ---------------------------------------------------------------------------
@@ -179,6 +202,7 @@ def provenance():
 # ---------------------------------------------------------------------------
 
 def main():
+    start_wall, start_cpu = time.perf_counter(), cpu_seconds()
     before = provenance()
     functions = {bench.name: measurer(bench) for bench in BENCHES}
     jobs = [(point, bench.name, functions[bench.name]) for point in POINTS for bench in BENCHES
@@ -222,7 +246,7 @@ def main():
         worst = []
         for role in ("locked", "crossing"):
             group = [point for point in POINTS if role in point.role]
-            point = max(group, key=lambda point: badness(bench, results[point.corner.name, bench.name].value))
+            point = worst_point(bench, group, results)
             worst.append(f"{cell(bench, results[point.corner.name, bench.name])} at {point.corner.name}")
         rows.append([bench.name, limit(bench), *worst])
     print("\n".join(table(["bench", "limit", "worst locked corner", "worst crossing"], rows)))
@@ -230,6 +254,9 @@ def main():
     missing = [bench.name for bench in BENCHES if functions[bench.name] is None]
     if missing:
         print("\nnot run, no measure function yet: " + ", ".join(missing))
+
+    print(f"\n{len(jobs)} bench runs, {time.perf_counter() - start_wall:.0f} s wall, "
+          f"{cpu_seconds() - start_cpu:.0f} s CPU")
 
 
 if __name__ == "__main__":
