@@ -144,8 +144,8 @@ Each figure is given for two views. The schematic is the netlist that the projec
 the sizing. The extracted view is the netlist that `signoff extract` writes from the drawn
 layout with wire resistance, which is the netlist that the sign-off simulates. The project's
 path reproduces signoff on both views. At ff_hbt_wcs and 50 C the nominal die reads -0.3992 C
-on the schematic and -0.3977 C after extraction, and seeds 1 and 2 read -0.3831 C and
--0.4163 C on the schematic and -0.3953 C and -0.4211 C after extraction, and `signoff sim`
+on the schematic and -0.3976 C after extraction, and seeds 1 and 2 read -0.3831 C and
+-0.4163 C on the schematic and -0.3844 C and -0.4057 C after extraction, and `signoff sim`
 printed the same values (runs 8 to 11). One seed draws a different die on each view,
 because ngspice draws the mismatch of each device in netlist order and the extracted netlist
 orders its devices differently (Front-End Layout, section 2). The two views therefore differ
@@ -157,15 +157,15 @@ The figures of 30 samples are given below (runs 4 and 5).
 |-----------|---------:|------------:|---------:|----------:|-------------------:|-------------------:|------------------------:|
 | schematic |       20 |     +0.1672 |  +0.1692 |    0.0525 |            +0.0118 |            +0.3266 |                 +0.3266 |
 | schematic |       50 |     -0.2363 |  -0.2286 |    0.0554 |            -0.3947 |            -0.0624 |                 -0.3947 |
-| extracted |       20 |     +0.1744 |  +0.1685 |    0.0409 |            +0.0457 |            +0.2913 |                 +0.2913 |
-| extracted |       50 |     -0.2269 |  -0.2280 |    0.0438 |            -0.3594 |            -0.0966 |                 -0.3594 |
+| extracted |       20 |     +0.1745 |  +0.1695 |    0.0394 |            +0.0512 |            +0.2879 |                 +0.2879 |
+| extracted |       50 |     -0.2268 |  -0.2316 |    0.0390 |            -0.3484 |            -0.1147 |                 -0.3484 |
 
 The review run of DR-42 gave a nominal -0.236 C and a 3 sigma of -0.395 C at 50 C on the
 schematic. This run gives -0.2363 C and -0.3947 C there, which reproduces the review. After
-extraction the nominal die reads -0.2269 C and the 3 sigma of 30 samples is -0.3594 C. The
-worse side lies at 50 C in both views, with 0.105 C of margin on the schematic and 0.141 C
+extraction the nominal die reads -0.2268 C and the 3 sigma of 30 samples is -0.3484 C. The
+worse side lies at 50 C in both views, with 0.105 C of margin on the schematic and 0.152 C
 after extraction. The errors of one die at 20 C and 50 C correlate at -0.98 on the schematic
-and -0.97 after extraction, because the trim at 35 C leaves each die tilted about that point.
+and -0.96 after extraction, because the trim at 35 C leaves each die tilted about that point.
 
 The same point scored on 100 samples is given below (runs 6 and 7). Seeds 1 to 30 of these
 runs gave the same values as the runs of 30 samples.
@@ -174,13 +174,13 @@ runs gave the same values as the runs of 30 samples.
 |-----------|---------:|---------:|----------:|-------------------:|-------------------:|------------------------:|------------------:|------------:|
 | schematic |       20 |  +0.1698 |    0.0515 |            +0.0153 |            +0.3243 |                 +0.3243 |           +0.0071 |    0 of 100 |
 | schematic |       50 |  -0.2299 |    0.0538 |            -0.3914 |            -0.0684 |                 -0.3914 |           -0.3417 |    0 of 100 |
-| extracted |       20 |  +0.1701 |    0.0475 |            +0.0278 |            +0.3125 |                 +0.3125 |           +0.0324 |    0 of 100 |
-| extracted |       50 |  -0.2301 |    0.0482 |            -0.3746 |            -0.0856 |                 -0.3746 |           -0.3334 |    0 of 100 |
+| extracted |       20 |  +0.1723 |    0.0424 |            +0.0452 |            +0.2993 |                 +0.2993 |           +0.0572 |    0 of 100 |
+| extracted |       50 |  -0.2316 |    0.0461 |            -0.3698 |            -0.0935 |                 -0.3698 |           -0.3245 |    0 of 100 |
 
 None of the 100 samples lies past -0.5 C on either view. The lowest error at 50 C is
--0.3417 C (seed 61) on the schematic and -0.3334 C (seed 43) after extraction, and no sample
-exceeds +0.5 C at 20 C. Two extracted samples (seeds 74 and 96) stalled once and converged on
-the bench's retry with gmin at 1e-12. The crossing
+-0.3417 C (seed 61) on the schematic and -0.3245 C (seed 58) after extraction, and no sample
+exceeds +0.5 C at 20 C. One extracted sample (seed 3) stalled once and converged on the
+bench's retry with gmin at 1e-12. The crossing
 therefore holds temp_error with about 0.1 C to spare. The binding case of DR-42 remains the
 locked split corner ff_hbt_wcs, whose 3 sigma in the sign-off reaches -0.552 C on the
 schematic and -0.514 C after extraction (Front-End Layout, section 2).
@@ -206,7 +206,7 @@ this file.
 ## 7 Runs
 
 Every figure was printed by one of the commands below, run from the project root with
-PDK=ihp-sg13g2 at commit 11f9681 and the scripts of this folder. Commands marked (module)
+PDK=ihp-sg13g2 at the commits given after the table and with the scripts of this folder. Commands marked (module)
 start with `.venv/bin/python -m`. The times were taken with /usr/bin/time on 8 cores shared
 with other work, and the CPU time is user plus system time of the command and its children.
 
@@ -214,26 +214,26 @@ with other work, and the CPU time is user plus system time of the command and it
 |----:|----------------------------------------------------------------------------------------------------------------------------------------------------------------|-------------:|---------:|--------:|
 |   1 | (module) `runs.crossings.crossings`                                                                                                                            |           90 |     52.0 |   149.7 |
 |   2 | `make gds`                                                                                                                                                     |            0 |      1.8 |     1.8 |
-|   3 | `signoff extract signoff/thermal_frontend.toml thermal_frontend --to build/crossings/extracted --out build/crossings/extract_run -j 1`                         |            0 |      3.1 |     3.7 |
+|   3 | `signoff extract signoff/thermal_frontend.toml thermal_frontend --to build/crossings/extracted --out build/crossings/extract_run -j 1`                         |            0 |      4.3 |     4.5 |
 |   4 | (module) `runs.crossings.monte_carlo --view schematic --samples 30`                                                                                            |           35 |     21.8 |    52.0 |
-|   5 | (module) `runs.crossings.monte_carlo --view extracted --samples 30`                                                                                            |           35 |     34.8 |    85.9 |
+|   5 | (module) `runs.crossings.monte_carlo --view extracted --samples 30`                                                                                            |           35 |     38.3 |    89.6 |
 |   6 | (module) `runs.crossings.monte_carlo --view schematic --samples 100`                                                                                           |          105 |     60.2 |   164.0 |
-|   7 | (module) `runs.crossings.monte_carlo --view extracted --samples 100`                                                                                           |          105 |     95.5 |   257.3 |
+|   7 | (module) `runs.crossings.monte_carlo --view extracted --samples 100`                                                                                           |          105 |    103.5 |   261.2 |
 |   8 | (module) `runs.crossings.monte_carlo --view schematic --corner ff_hbt_wcs --samples 2 --split 0`                                                               |            3 |      4.7 |     7.5 |
-|   9 | (module) `runs.crossings.monte_carlo --view extracted --corner ff_hbt_wcs --samples 2 --split 0`                                                               |            3 |      5.9 |    11.0 |
+|   9 | (module) `runs.crossings.monte_carlo --view extracted --corner ff_hbt_wcs --samples 2 --split 0`                                                               |            3 |      6.3 |    10.5 |
 |  10 | `signoff sim signoff/thermal_frontend.toml accuracy --corner ff_hbt_wcs --schematic --samples 2 --at temp=50 --out build/crossings/signoff_sim_schematic -j 1` |            3 |      6.5 |     6.4 |
-|  11 | `signoff sim signoff/thermal_frontend.toml accuracy --corner ff_hbt_wcs --samples 2 --at temp=50 --out build/crossings/signoff_sim -j 1`                       |            3 |     14.5 |    14.3 |
+|  11 | `signoff sim signoff/thermal_frontend.toml accuracy --corner ff_hbt_wcs --samples 2 --at temp=50 --out build/crossings/signoff_sim -j 1`                       |            3 |     12.3 |    12.2 |
 
 Run 1 was repeated and printed identical tables in 57.3 s of wall time and 158.6 s of CPU.
 Runs 2 and 3 give the extracted netlist of runs 5, 7 and 9, and run 11 extracts the same
-layout again on its own and gave a netlist identical to that of run 3. Every run of monte_carlo
+layout again on its own and simulated a front-end subcircuit identical to that of run 3. Every run of monte_carlo
 includes the nominal die and writes every sample's errors to values.csv in its folder under
 build/crossings/monte_carlo, and runs 4 to 7 run seeds 1 and 2 again with one process per
 temperature.
 
-The working tree held uncommitted changes to layout generators and to the matching check
-while these runs were made. The schematic netlist of the front end that the tree wrote was
-identical to that of commit 11f9681, and run 2 drew the layout of 11f9681 (no XOR difference
-from a drawing of that commit), so no figure depends on those changes. The tests of the
+Runs 1, 4, 6, 8 and 10 ran at commit 11f9681. The schematic netlist of the front end is the
+same at commit a277188, whose layout has the straight select lines and the full VP line of
+the Front-End Layout report, so the schematic figures stand for both. Runs 2, 3, 5, 7, 9
+and 11 drew, extracted and simulated the layout of commit a277188. The tests of the
 scripts run with
 `PDK=ihp-sg13g2 .venv/bin/python -m pytest -q -p no:cacheprovider tests/test_crossings_monte_carlo.py`.
