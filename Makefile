@@ -10,7 +10,7 @@ CONFIG        := signoff/thermal_frontend.toml
 
 MATCHING_GDS  := build/gds/npn_array_m2.gds build/gds/npn_array_m4.gds build/gds/unit_mirror.gds \
                  build/gds/rppd_array.gds build/gds/cmim_array.gds build/gds/bias_generator.gds \
-                 build/gds/guard_ring.gds build/gds/guard_ring_pair.gds
+                 build/gds/guard_ring.gds build/gds/guard_ring_pair.gds build/gds/thermal_frontend.gds
 
 .PHONY: all venv gds constants check-matching signoff test clean
 

@@ -187,11 +187,33 @@ def test_diode_is_the_candidate_nearest_the_references(tmp_path, drawn, end, ter
 
 
 # A reference with its source on VSS is a second diode candidate, farther from the middle.
-# Only the role and place that begin the fault are compared.
+# Its drain stays on the references' drain net, so the source alone is named.
 @pytest.mark.parametrize("reference", [REFERENCES[0], REFERENCES[1]])
 def test_diode_is_taken_before_a_reference_on_vss(tmp_path, drawn, reference):
     damaged = drawn.copy()
     role.source_to_vss(damaged, reference)
-    faults = judge(tmp_path, damaged.layout, "bias_generator").faults
-    assert len(faults) == 1
-    assert faults[0].startswith(f"reference at {bias.place(drawn, reference)} dbu has its source")
+    assert judge(tmp_path, damaged.layout, "bias_generator").faults == [
+        f"reference at {bias.place(drawn, reference)} dbu has its source off the nets of the other references"]
+
+
+# ---------------------------------------------------------------------------
+# Terminals of a reference off its nets
+# ---------------------------------------------------------------------------
+
+RS, N2, VN, VSS = ("", "$5"), ("", "$9"), ("", "$1"), ("VSS", "VSS")
+
+
+def reference(source, drain, gate=VN):
+    nets = {"gate": gate, "source": source, "drain": drain}
+    return matching.Transistor(0, 0, 2000, 925, "vertical", nets, role="reference", kind="NMOS")
+
+
+@pytest.mark.parametrize("source, drain, gate, off", [
+    (RS, N2, VN, None), (N2, RS, VN, None), (VSS, N2, VN, "source"), (N2, VSS, VN, "source"),
+    (RS, VSS, VN, "drain"), (VSS, RS, VN, "drain"), (RS, RS, VN, "drain"), (N2, N2, VN, "source"),
+    (VSS, VSS, VN, "source and drain"), (RS, N2, VSS, "gate"), (VSS, VSS, VSS, "gate, source and drain")])
+def test_stray_names_only_the_terminals_off_their_nets(source, drain, gate, off):
+    result = matching.Result("bias_generator")
+    matching.check_strays([reference(source, drain, gate)], [reference(RS, N2)], VN[1], RS[1], result)
+    assert result.faults == ([] if off is None else
+                             [f"reference at 0,0 dbu has its {off} off the nets of the other references"])

@@ -9,7 +9,7 @@ from .common import (ARRAY_LAYERS, ARRAY_TOLERANCE_DBU, BIAS, BIAS_LAYERS, BIAS_
                      TERMINALS, TERMINAL_SEARCH, TOP_NET, VIAS, MatchingError, Result, check_nets,
                      check_row_likeness, commonest, mirror_terminal_fault, names, net_text, pitch_fault,
                      sides_text, size_text, touched_sides, word_list)
-from .reading import centre_of, inner_point, read, region, require, texts
+from .reading import centre_of, flattened, inner_point, read, region, require, texts
 from .nets import Nets, StackNets, check_shorts
 from .grid import Grid, clusters, consensus, fit, fit_axis, fit_lines, fit_matched, fit_row, lines, offset, pitch
 from .counts import BIAS_COPIES
@@ -21,10 +21,11 @@ from .mirror import (MirrorNets, SwitchPair, Transistor, by_activ, check_mirror,
 from .passives import (CapacitorNets, Passive, ResistorNets, anchors, capacitors, check_capacitors,
                        check_resistors, check_series, dummy_like, place_capacitors, place_resistors, resistors,
                        ring_place, series_start)
-from .placed import (PLACED_RULES, Placement, clip, count_placements, family, judge_placed, placements, port_name,
-                     tally)
-from .bias import (BiasNets, MatchedRow, bias_nets, check_bias, check_diode, check_interleaving, check_sources,
-                   check_strays, check_ties, find_copies, find_diode, find_references, key_on, line_devices,
-                   nearest_dummies, on, one_diffusion_on, other_diffusion, pitch_dummies, place_matched,
-                   resistor_ports, source_side, tied, widen)
-from .command import check, judge_arrays, main
+from .placed import (PLACED_RULES, Placement, Rule, base_name, clip, count_placements, family, footprint,
+                     joined_ports, judge_placed, placements, port_name, port_names, surroundings, tally, walk)
+from .bias import (BIAS_STACK, PARENT_STACK, BiasNets, MatchedRow, check_bias, check_diode, check_interleaving,
+                   check_sources, check_strays, check_ties, find_copies, find_diode, find_references, key_on,
+                   line_devices, nearest_dummies, on, one_diffusion_on, other_diffusion, pitch_dummies,
+                   place_matched, resistor_ports, source_side, tied, widen)
+from . import frontend
+from .command import RULES, check, judge_parent, main

@@ -14,15 +14,20 @@ from .common import (BIAS_LAYERS, BIAS_NET, DUMMY_NET, DUMMY_REACH, GRID_TOLERAN
                      check_row_likeness, commonest, mirror_terminal_fault, names, pitch_fault, word_list)
 from .grid import consensus, fit_matched
 from .mirror import MirrorNets
-from .nets import check_shorts
-from .placed import count_placements, judge_placed, placements
-from .reading import inner_point, region, require
+from .nets import StackNets, check_shorts
+from .placed import PLACED_RULES, count_placements, judge_placed, placements
+from .reading import flattened, inner_point, region, require
+
+
+# Metal and via layers above Cont, for the generator alone and for a parent of placed cells
+BIAS_STACK   = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+PARENT_STACK = tuple(StackNets.STACK[1:])
 
 
 class BiasNets(MirrorNets):
     """NMOS and PMOS devices and their nets, with the port labels as net names, on a flat layout."""
 
-    def __init__(self, layout, top):
+    def __init__(self, layout, top, stack=BIAS_STACK):
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.dbu = layout.dbu
 
@@ -36,7 +41,7 @@ class BiasNets(MirrorNets):
         activ, select, well, body = (polygons(name) for name in ("Activ", "pSD", "NWell", "PolyRes"))
         poly = polygons("GatPoly") - body
         contact = polygons("Cont")
-        self.layers = {name: polygons(name) for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")}
+        self.layers = {name: polygons(name) for name in stack}
         self.layers["GatPoly"] = poly
         self.p_active = activ & select & well
         self.n_active = activ - select - well
@@ -56,16 +61,20 @@ class BiasNets(MirrorNets):
         self.l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"),
                                  {"SD": n_diffusion, "G": n_gate, "P": poly})
 
-        stack = [contact, self.layers["Metal1"], self.layers["Via1"], self.layers["Metal2"], self.layers["Via2"],
-                 self.layers["Metal3"]]
-        for layer in (p_diffusion, n_diffusion, poly, n_tap, p_tap, well, *stack):
+        layers = [contact] + [self.layers[name] for name in stack]
+        for layer in (p_diffusion, n_diffusion, poly, n_tap, p_tap, well, *layers):
             self.l2n.connect(layer)
         for layer in (p_diffusion, n_diffusion, poly, n_tap, p_tap):
             self.l2n.connect(layer, contact)
         self.l2n.connect(n_tap, well)
-        for lower, upper in zip(stack, stack[1:]):
+        for lower, upper in zip(layers, layers[1:]):
             self.l2n.connect(lower, upper)
-        for metal in ("Metal1", "Metal2", "Metal3"):
+        if "TopMetal1" in stack:
+            plate, cut = polygons("MIM"), polygons("Vmim")
+            self.l2n.connect(plate)
+            self.l2n.connect(plate, cut)
+            self.l2n.connect(cut, self.layers["TopMetal1"])
+        for metal in (name for name in stack if "Metal" in name):
             self.l2n.connect(self.layers[metal], labels(f"{metal}.text"))
         self.l2n.extract_netlist()
 
@@ -329,9 +338,15 @@ def check_strays(strays, references, gate, source, result):
         off = []
         if device.key("gate") != gate:
             off.append("gate")
-        if source not in (device.key("source"), device.key("drain")):
+
+        # The drain is looked for on the diffusion that the source leaves, so that a source off RS
+        # does not flag a drain that is still on the references' drain net.
+        diffusions = [device.key("source"), device.key("drain")]
+        if source in diffusions:
+            diffusions.remove(source)
+        else:
             off.append("source")
-        if drain != other_diffusion(device, source):
+        if drain not in diffusions:
             off.append("drain")
         if off:
             result.faults.append(f"{device} has its {word_list(off)} off the nets of the other references")
@@ -381,14 +396,14 @@ def check_interleaving(references, diode, result):
                              f"its right, where the interleaving puts {wanted[0]} and {wanted[1]}")
 
 
-def check_bias(layout, top, sizing):
+def check_bias(layout, top, sizing, joined=()):
     k = counts.references(sizing)
 
-    # Placed arrays are found before flattening, which drops the instances.
-    arrays = placements(layout, top)
-    top.flatten(True)
-    require(layout, top, BIAS_LAYERS)
-    nets = BiasNets(layout, top)
+    # Devices are read on a flat copy, and the placed arrays on the hierarchy as drawn.
+    arrays = placements(layout, top, PLACED_RULES)
+    flat, flat_top = flattened(layout, top)
+    require(flat, flat_top, BIAS_LAYERS)
+    nets = BiasNets(flat, flat_top)
     found = nets.transistors()
     nmos = [device for device in found if device.kind == "NMOS"]
     pmos = [device for device in found if device.kind == "PMOS"]
@@ -399,7 +414,7 @@ def check_bias(layout, top, sizing):
 
     result = Result(top.name)
     result.figures.update({"devices": len(found), "copies": len(copies), "references": len(references)})
-    check_shorts(nets, result)
+    check_shorts(nets, result, joined)
     if diode is None:
         result.faults.append(f"no diode NMOS stands in the reference row (gate on the references' gate net, "
                              f"one diffusion on {DUMMY_NET})")
@@ -438,18 +453,10 @@ def check_bias(layout, top, sizing):
         check_interleaving(references + strays, diode, result)
 
     count_placements(arrays, {RESISTORS: 1}, top.name, result)
-    judge_placed(layout, top, arrays, nets, result, resistor_ports(source))
+    judge_placed(layout, top, arrays, nets, result, PLACED_RULES, sizing, resistor_ports(source))
     return result
 
 
 def resistor_ports(source):
     """Port names of the generator's rppd_array: MINUS is tied to VSS, and PLUS is the references' source net."""
     return {DUMMY_NET: [MINUS_NET, DUMMY_NET], source: [PLUS_NET]}
-
-
-def bias_nets(layout, top):
-    """Nets of a flat cell that holds a bias generator, and the port names of the generator's rppd_array."""
-    nets = BiasNets(layout, top)
-    nmos = [device for device in nets.transistors() if device.kind == "NMOS"]
-    _, _, source = find_references(nmos, nets.resistor_keys, top.name)
-    return nets, resistor_ports(source)

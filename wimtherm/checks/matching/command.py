@@ -4,51 +4,53 @@
 
 import argparse
 
-from . import counts
-from .bias import bias_nets, check_bias
-from .common import BIAS, CAPACITORS, MIRROR, RESISTORS, MatchingError, Result
-from .mirror import check_mirror
-from .nets import StackNets
-from .npn import check_npn, has_rule
-from .passives import check_capacitors, check_resistors
-from .placed import judge_placed, placements, tally
-from .reading import read
+from . import counts, frontend
+from .bias import PARENT_STACK, BiasNets, check_bias
+from .common import BIAS, MatchingError, Result
+from .npn import check_npn
+from .placed import PLACED_RULES, Rule, count_placements, family, judge_placed, placements, tally
+from .reading import flattened, read
+
+RULES = {**PLACED_RULES, BIAS: Rule(BIAS, check_bias, ("Metal1", "Metal2", "Metal3"), True)}
 
 
 def check(path, sizing=None):
     """sizing is the sizing file, design/sizing.toml by default."""
     layout, top = read(path)
-    if top.name == BIAS:
-        return check_bias(layout, top, counts.load(sizing))
+    found = placements(layout, top, RULES)
+    own = family(top.name, RULES)
+    if own is None and not found:
+        return check_npn(layout, top)
 
-    # Placed arrays are found before a rule flattens the cell.
-    arrays = placements(layout, top)
-    if top.name == MIRROR:
-        result = check_mirror(layout, top, counts.load(sizing))
-    elif top.name == RESISTORS:
-        result = check_resistors(layout, top)
-    elif top.name == CAPACITORS:
-        result = check_capacitors(layout, top)
-    elif arrays and not has_rule(top.name):
-        result = Result(top.name)
-        tally(arrays, result)
+    kinds = [own] + [placement.family for placement in found]
+    needed = top.name == frontend.NAME or any(key and RULES[key].sized for key in kinds)
+    table = counts.load(sizing) if needed else None
+    if own == BIAS:
+        return check_bias(layout, top, table)
+
+    # A rule flattens its cell, so it is handed a copy when placed cells are judged as well.
+    if own:
+        judged = layout.dup() if found else layout
+        result = RULES[own].judge(judged, judged.cell(top.cell_index()), table, ())
     else:
-        result = check_npn(layout, top)
-    if arrays:
-        judge_arrays(layout, top, arrays, result)
+        result = Result(top.name)
+    if found:
+        judge_parent(layout, top, found, table, result)
     return result
 
 
-def judge_arrays(layout, top, arrays, result):
-    """Placed arrays, named by the parent's labels or through the bias generator that places them."""
-    top.flatten(True)
-    in_bias = [placement for placement in arrays if placement.parent == BIAS]
-    labelled = [placement for placement in arrays if placement.parent != BIAS]
-    if in_bias:
-        nets, ports = bias_nets(layout, top)
-        judge_placed(layout, top, in_bias, nets, result, ports)
-    if labelled:
-        judge_placed(layout, top, labelled, StackNets(layout, top), result)
+def judge_parent(layout, top, found, sizing, result):
+    """Placed cells, named by the parent's labels and, in the front end, by the nets traced for VP and SELBk."""
+    flat, flat_top = flattened(layout, top)
+    nets = BiasNets(flat, flat_top, PARENT_STACK)
+    ports, bindings = {}, {}
+    if top.name == frontend.NAME:
+        count_placements(found, frontend.expected(sizing), top.name, result)
+        ports = frontend.inner_ports(nets.transistors(), frontend.net_labels(nets), found, sizing, result)
+        bindings = frontend.BINDINGS
+    else:
+        tally(found, result)
+    judge_placed(layout, top, found, nets, result, RULES, sizing, ports, bindings)
 
 
 def main(argv=None):

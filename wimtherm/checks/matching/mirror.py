@@ -334,7 +334,7 @@ def check_tap_ring(layout, top, nets, found, result):
             result.faults.append(f"tap ring is on {net_text(net)}, not {SUPPLY_NET}")
 
 
-def check_mirror(layout, top, sizing):
+def check_mirror(layout, top, sizing, joined=()):
     units_wanted = counts.mirror_units(sizing)
 
     # Flattened first, because the extractor otherwise places each device in its PCell's own frame.
@@ -347,7 +347,7 @@ def check_mirror(layout, top, sizing):
 
     result = Result(top.name)
     result.figures["devices"] = len(found)
-    check_shorts(nets, result)
+    check_shorts(nets, result, joined)
 
     # counts from the sizing
     sizing_text = f"the sizing (p = {units_wanted - 1})"

@@ -58,7 +58,7 @@ def rule(cell_name):
         return False, 2
     raise MatchingError(f"{cell_name}: no matching rule for this cell (npn_array_m<m>, {MIRROR}, "
                         f"{RESISTORS}, {CAPACITORS}, {BIAS}, guard_ring, guard_ring_pair and a cell that places "
-                        f"{RESISTORS} or {CAPACITORS} have one)")
+                        "one of the first five have one)")
 
 
 def has_rule(cell_name):
@@ -325,13 +325,13 @@ def check_centroids(found, result):
                              f"(limit {CENTROID_LIMIT_DBU} dbu)")
 
 
-def check_npn(layout, top):
+def check_npn(layout, top, joined=()):
     holds_devices, rings = rule(top.name)
     if holds_devices:
         require(layout, top, ARRAY_LAYERS)
     result = Result(top.name)
     nets = Nets(layout, top)
-    check_shorts(nets, result)
+    check_shorts(nets, result, joined)
 
     if not holds_devices:
         result.figures["devices"] = 0

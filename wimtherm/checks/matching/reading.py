@@ -26,6 +26,14 @@ def read(path):
     return layout, tops[0]
 
 
+def flattened(layout, top):
+    """A flat copy of top, which leaves the hierarchy of the read layout for the placed cells."""
+    copy = layout.dup()
+    cell = copy.cell(top.cell_index())
+    cell.flatten(True)
+    return copy, cell
+
+
 def region(layout, top, name):
     index = layout.find_layer(kit.layer_info(name))
     if index is None:

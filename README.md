@@ -52,8 +52,9 @@ at one pitch (eight of 0.5/20.7 um), joined in series in Metal1 at alternate end
 to MINUS, with a dummy segment at each end whose heads run to a substrate guard ring on
 VSS. The segments' SalBlock, EXTBlock and pSD merge into one region across the row. The
 array measures 12.4 um by 25.32 um (314.0 um2). A DC run of its netlist at 27 C gives
-85.21 kOhm, against 86.21 kOhm from 260 Ohm per square on the width plus 6 nm and
-35 Ohm um of end resistance per head (tests/test_arrays.py).
+85.21 kOhm, which the squares of the sizing table reproduce within 1e-4 with the kit's
+260 Ohm per square and 35 Ohm um of end resistance per head, once the width is widened
+twice by 6 nm (by the rppd subcircuit and by its model's xw, tests/test_arrays.py).
 
 cmim_array holds cap_cmim units of one size on a grid inside one ring of dummy units. One
 Metal5 plate joins the units' bottom plates (BOTTOM) and one TopMetal1 plate their top
@@ -188,20 +189,21 @@ cell measures 6.11 um by 2.75 um (16.8 um2), and 24.83 um by 2.75 um (68.3 um2) 
 ## 4 Own checks and CI
 
 `make check-matching` is the project's own layout rule. It reads the GDS of npn_array_m2,
-npn_array_m4, unit_mirror, rppd_array, cmim_array, bias_generator, guard_ring and
-guard_ring_pair with klayout.db, and the cell name says what the cell must hold. An
-npn_array_m<m> holds npn13G2 devices inside one guard ring, unit_mirror holds the PMOS unit
-row and its switch pairs inside one N+ tap ring, rppd_array holds one row of rppd segments
-inside one guard ring, cmim_array holds a grid of cmim units inside a ring of dummies,
-bias_generator holds the two matched rows of its bias core, guard_ring holds one ring,
-and guard_ring_pair holds two rings that share their middle side, ring 0 on the left and
-ring 1 on the right. The ring cells hold no device. A cell of any other name is judged by
-the rppd_array and cmim_array instances that it places, and a cell that places none is an
-error. A GDS given to the check must hold exactly one top cell, and a GDS with none or
-several is an error. The number of mirror units (p + 1) and of references (k) is taken from
-the sizing file, design/sizing.toml unless `--sizing` names another, and not from the
-drawing. A sizing file that is missing or unreadable, or that lacks a positive p or k, is an
-error.
+npn_array_m4, unit_mirror, rppd_array, cmim_array, bias_generator, guard_ring,
+guard_ring_pair and thermal_frontend with klayout.db, and the cell name says what the cell
+must hold. An npn_array_m<m> holds npn13G2 devices inside one guard ring, unit_mirror holds
+the PMOS unit row and its switch pairs inside one N+ tap ring, rppd_array holds one row of
+rppd segments inside one guard ring, cmim_array holds a grid of cmim units inside a ring of
+dummies, bias_generator holds the two matched rows of its bias core, guard_ring holds one
+ring, and guard_ring_pair holds two rings that share their middle side, ring 0 on the left
+and ring 1 on the right. The ring cells hold no device. A cell of any other name is judged
+by the npn_array_m<m>, unit_mirror, bias_generator, rppd_array and cmim_array instances
+that it places, and a cell that places none is an error. A GDS given to the check must
+hold exactly one top cell, and a GDS with none or several is an error. The number of
+mirror units (p + 1), of references (k) and of HBT devices per group in the front end (m)
+is taken from the sizing file, design/sizing.toml unless `--sizing` names another, and not
+from the drawing. A sizing file that is missing or unreadable, or that lacks a positive p,
+k or m where the rule needs it, is an error.
 
 The collector, base and emitter of each device are read on the Metal1 under the C, B and E
 labels that the npn13G2 PCell places on them. The check fails unless all three terminals
@@ -350,18 +352,46 @@ A bias_generator without copies or references, with two sets of NMOS that could 
 the references or two candidates for the diode, or with nothing on a layer that the rule
 reads (the mirror's layers, PolyRes, Via2 and Metal3), can't be judged and is an error.
 
-Every rppd_array and cmim_array instance in the checked cell, at any depth of its
-hierarchy, is judged by the rule of the standalone array as placed. The shapes of the
-flattened cell within the instance's bounding box are mapped back into the array's own
-frame, so shapes that the parent draws over the array count as well as the array's own.
-The port labels of the placed array are taken from the parent's nets, traced through poly,
-Cont and the metal stack up to TopMetal1. A parent label that ends in _<n> (PLUS_0 in the
-pair cells) names the port without its suffix. Inside a bias_generator, MINUS and the
+Every npn_array_m<m>, unit_mirror, bias_generator, rppd_array and cmim_array instance in
+the checked cell, at any depth of its hierarchy, is judged by the rule of the standalone
+cell as placed. A placed cell with a rule is not searched further, so the rppd_array inside
+a placed bias_generator is judged by the generator's rule. The cell is copied into its own
+frame with its hierarchy kept, and the parent's shapes over it are added. These are the
+shapes within the cell's footprint (its own shapes merged, with holes filled) and within
+the rest of its bounding box that no other instance covers. A neighbour that stands in the
+bounding box is therefore left out, as the unit mirror and the select drivers are in the
+front end, where they stand inside the bias generator's box. Note that a shape drawn in the
+parent beyond the bounding box of what the cell itself still holds is not counted, so a
+guard ring moved whole out of a flattened npn_array into the parent reads as missing.
+
+The port labels of a placed cell are taken from the parent's nets, traced through Activ,
+poly, Cont and the metal stack up to TopMetal1. A parent label that ends in _<n> (PLUS_0 in
+the pair cells) names the port without its suffix. Inside a bias_generator, MINUS and the
 dummies are tied to VSS and PLUS is the source net of the references, so the VSS net
 carries the names MINUS and VSS there and their join is no short. Every fault of a placed
-array is reported in the parent's result after the array's name and origin (rppd_array at
-36580,-6800 dbu:), with positions in the array's own frame. A placed array that can't be
+cell is reported in the parent's result after the cell's name and origin, with positions in
+the cell's own frame, and a nested cell adds its own name and origin
+(bias_generator at 0,0 dbu: rppd_array at 36580,-6800 dbu:). A placed cell that can't be
 judged, for example one without port labels, is a fault of the parent.
+
+thermal_frontend must place exactly one npn_array_m<m> with the m of the sizing, one
+unit_mirror and one bias_generator. Any other count, and any placed cell of another kind,
+is a fault (thermal_frontend holds 0 unit_mirrors, where its schematic holds 1). The mirror
+is judged for the p + 1 units of the sizing, and the generator for the k references and
+its one rppd_array. The front end labels VDD, VSS, EN, SEL0 to SELp, VBE1 and VBE2 only,
+so the ports of its placed cells are named as the table below gives.
+
+| port of the placed cell                        | parent net                                                                 |
+|------------------------------------------------|----------------------------------------------------------------------------|
+| C1 and B1, C2 and B2, E and VSS of npn_array   | VBE1, VBE2 and VSS, because Q1 and Q2 are diode connected                  |
+| VDD, VSS, EN, SELk, VBE1, VBE2 of other cells  | the label of the same name                                                 |
+| VP                                             | the one unlabelled net on PMOS gates of both the bias generator and the mirror |
+| SELBk                                          | the unlabelled net that an NMOS drives with its gate on SELk and its source on VSS (driver k) |
+
+A device belongs to a placed cell when its channel centre lies in that cell's footprint. A
+VP or SELBk that can't be traced to exactly one net fails the front end with a fault that
+names it (no nets without a label join the PMOS gates of bias_generator and unit_mirror,
+so VP can't be named), and the placed cells then report the terminals on it as unnamed.
 
 Note that the generator's Metal1 that ties its resistor's ring to the VSS rail runs along
 the whole ring side that faces the rail. A Metal1 cut across that side is bridged by it and
@@ -495,7 +525,7 @@ The area of a trial is the bounding box of the front end that the generators dra
 in the smaller of its two arrangements (section 1.1), once every device's PCell has passed
 its check. A drawing takes about 0.1 s. The first two rounds ran before the layout existed
 and used a packing of the devices' PCell boxes, which gave 2172 um2 for the chosen sizing
-against the 2325 um2 that signoff measures on its layout.
+against the 2086.6 um2 that signoff measures on its present layout.
 
 Each worker has its own run folder, and the workers default to the core count. The
 storage is a SQLite file under build/study/NAME/ unless `--storage` gives a PostgreSQL
