@@ -2,19 +2,22 @@
 Design review
 =============
 
-The design review of the thermal front end found 36 faults in its architecture, DR-1 to
-DR-36 (Design review of the architecture, sections 1 to 8). This table gives for each of
-them the failing case, its severity, the fix or the reason for none, and the test or run
-that covers it. Where nothing covers a finding yet, it says not built yet and
-names the part that it waits for.
+The design review of the thermal front end found 60 faults, DR-1 to DR-60 (Design review
+of the architecture, sections 1 to 10). DR-1 to DR-36 concern the architecture and the
+chosen sizing, DR-37 to DR-45 the drawn primitives, and DR-46 to DR-60 the plan of the
+readout tile. This table gives for each of them the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. Where nothing covers a finding
+yet, it says not built yet and names the part that it waits for.
 
 1 Findings
 ==========
 
-Twenty findings are serious (DR-1 to DR-13, DR-19 to DR-21 and DR-29 to DR-32), and each of
-them must be covered by a test or a run. DR-27 was found while the sign-off configuration
-was checked, and DR-28 and DR-36 at the review of the chosen sizing. The findings are
-listed below in the order of their numbers.
+Thirty-five findings are serious (DR-1 to DR-13, DR-19 to DR-21, DR-29 to DR-32, DR-37 to
+DR-42, DR-46 to DR-49 and DR-53 to DR-57), and each of them must be covered by a test or a
+run. DR-27 was found while the sign-off configuration was checked, and DR-28 and DR-36 at
+the review of the chosen sizing. The fifteen findings of the readout-tile plan wait for
+the tile, which signoff/pending lists as not built. The findings are listed below in the
+order of their numbers.
 
 .. list-table::
    :header-rows: 1
@@ -469,6 +472,219 @@ listed below in the order of their numbers.
        drain-current noise simulated alone, turned into the reading through VT/I and k1,
        and checks k1 and k2 against a finite difference of the readout, the band edges,
        damaged noise output and a figure just past 0.1 C as printed.
+   * - DR-37
+     - serious
+     - the matching check does not judge the arrays inside other cells
+     - 14 of 172 must-reject mutants survived, all on the rppd_array inside bias_generator:
+       a dummy segment deleted, a dummy head untied, its ring cut in pSD, Activ or Metal1
+       alone. Deleting the middle bias copy passed as "copies=2" at twice the pitch.
+     - Every rppd_array and cmim_array instance is judged by the rule of the standalone
+       cell wherever it is placed, on the parent's shapes inside its box taken into its own
+       frame, and its faults are named with the place of the array. The check takes the
+       numbers of mirror units (p + 1) and references (k) from design/sizing.toml (option
+       --sizing), and the bias generator must hold three copies and one rppd_array.
+       In thermal_frontend the placed npn_array, unit_mirror and bias_generator with its
+       rppd_array are each judged by their own rule in the same way, and the front end must
+       hold one of each for the m, p and k of the sizing.
+     - tests/test_matching_bias.py: ``test_resistor_dummy_removed_is_named``,
+       ``test_resistor_dummy_head_untied_is_named``,
+       ``test_resistor_ring_cut_in_one_layer_is_named`` (pSD, Activ and Metal1, each in the
+       array and in the generator), ``test_resistor_flattened_into_the_generator_fails``,
+       ``test_middle_copy_removed_fails`` and ``test_reference_count_off_the_sizing_fails``.
+       ``tests/test_matching_mirror.py::test_unit_count_off_the_sizing_fails`` and
+       ``tests/test_matching_arrays.py::test_placed_cmim_dummy_removed_is_named``. A Metal1
+       cut under the generator's rail tie is bridged by the rail and passes
+       (``test_resistor_ring_cut_under_the_rail_tie``).
+       tests/test_matching_frontend.py removes a dummy, cuts a ring or a route in each block
+       of a drawn front end, and ``make check-matching`` judges thermal_frontend in every
+       CI run.
+   * - DR-38
+     - serious
+     - the VP line covers units 1 to 3 only
+     - The Metal2 VP line of the drawn mirror ran over units 1 to 3 but not over unit 0 or
+       the dummies, and DEM cancels the difference only to first order.
+     - The VP line runs over both dummies to the outer edges of their gate pads, so every
+       unit and dummy has the same overlap with its Activ, gate and cell box and the same
+       run across it.
+     - ``tests/test_unit_mirror.py::test_vp_line_crosses_every_unit_and_dummy_alike`` at
+       p = 3, 7 and 15.
+   * - DR-39
+     - serious
+     - driver pins do not meet the mirror's
+     - The drivers gave SEL at the top and SELB at the bottom at 1.02 um pitch, SEL left of
+       SELB, where the mirror takes SELB left of SEL at 1.56 um pitch, so the front end
+       needed a channel with crossings.
+     - select_drivers is drawn at the mirror's pitch and SELB-to-SEL spacing with SELBk and
+       SELk on its bottom edge in the mirror's order, and the front end joins each pair of
+       pins by one straight Metal2 line. A pitch or spacing below the inverter's own least
+       is refused.
+     - tests/test_frontend_layout.py: ``test_driver_pins_line_up_with_the_mirror_pins``
+       and ``test_selection_routes_are_single_metal2_shapes_that_do_not_cross`` at four
+       sizings in both arrangements, and the pin cases of tests/test_select_drivers.py.
+   * - DR-40
+     - serious
+     - the planned floorplan is not the smallest
+     - Two placements of the drawn cells gave 2682 um2 and 2313 um2 against the study's
+       estimate of 2366 um2.
+     - thermal_frontend draws two arrangements and keeps the smaller, and the study
+       measures the same drawn layout.
+     - ``tests/test_frontend_layout.py::test_the_smaller_arrangement_is_kept`` and
+       ``::test_least_area_in_both_orders``, ``::test_study_area_against_signoffs_area``,
+       and the area row in every signoff run. The chosen sizing measures 2086.6 um2 in the
+       beside arrangement (runs/frontend_layout/report.md).
+   * - DR-41
+     - serious
+     - the primitives take Metal3
+     - npn_array joins C and B and combs E on Metal3, and bias_generator runs PMOS lanes on
+       Metal3, where the plan put the front end's supply straps.
+     - The front end routes on Metal3 only where no primitive does, and Metal4 and above
+       stay free for the tile.
+     - ``tests/test_frontend_layout.py::test_top_level_leaves_metal4_and_above_free``, and
+       drc and lvs of thermal_frontend in every signoff run.
+   * - DR-42
+     - serious
+     - reading error at the split corners
+     - ff MOS with bcs R and C and wcs HBT, 1.32 V, 50 C: 3 sigma of 30 samples -0.553 C
+       on the schematic. ff MOS with wcs R, C and HBT: nominal -0.236 C, 3 sigma -0.395 C.
+     - Not mended yet. The levers are a reference whose current and its temperature
+       coefficient follow neither the MOS corner nor the supply, and more HBT instances.
+     - The temp_error row in every signoff run, unmet at ff_hbt_wcs and listed in
+       signoff/pending. runs/crossings/report.md, section 5, gives the crossing of ff MOS
+       with wcs R, C and HBT: 3 sigma of 30 samples -0.395 C on the schematic and -0.348 C
+       after extraction at 50 C, and none of 100 samples past -0.5 C on either view.
+   * - DR-43
+     - smaller
+     - LVS passes a common size error under 1 %
+     - LVS compares sizes within 1 %, so the same small error on every device passes LVS
+       and the matching check.
+     - The generators draw from the sizing table only, and a size test compares the drawn
+       W and L of every device with the table exactly.
+     - tests/test_sizes.py, for every primitive and the whole front end. With the unit's
+       L drawn at 3.985 um in place of 3.965 um, lvs and the matching check pass and six
+       cases of the size test fail.
+   * - DR-44
+     - smaller
+     - no fill-blocking marker, no antenna rule
+     - No primitive carries a fill-blocking marker, and signoff runs no antenna rule. The
+       SEL gates total about 0.21 um2.
+     - Both belong to the tile. A SEL route over about 200 um on one layer needs a diode.
+     - Not built yet. Waits for the readout tile (architecture, section 9.5).
+   * - DR-45
+     - smaller
+     - three messages name the wrong device
+     - A moved reference was called "right dummy of the reference row", a moved switch pair
+       renamed unit 3 as a dummy, and a moved diode stopped the check with an error.
+     - A moved reference is named as that reference, a moved switch pair renames no unit
+       or dummy, and a moved or missing diode is a fault. A GDS with other than one top
+       cell is an error, as the README states.
+     - tests/test_matching_bias.py: ``test_reference_moved_off_its_nets_is_named``,
+       ``test_diode_moved_off_its_nets_is_named`` and
+       ``test_diode_gone_from_the_row_is_a_fault``.
+       ``tests/test_matching_mirror.py::test_switch_pair_moved_along_the_row_leaves_the_units_named``
+       and ``tests/test_matching.py::test_gds_without_exactly_one_top_cell_fails``.
+   * - DR-46
+     - serious, readout-tile plan
+     - glucose full scale clipped at bcs
+     - A 10 um x 10 um cap_cmim is 151.6 fF at typ and 136.6 fF at bcs, so the full scale
+       at ff is 36.1 nA and 36 nA to 40 nA clip.
+     - 40 nA at y = 0.85 or less at bcs, about 52 nA nominal full scale (architecture 9.2).
+     - Not built yet. Waits for the readout tile.
+   * - DR-47
+     - serious, readout-tile plan
+     - transistor-level conversions do not fit CI
+     - 204 conversions of 256 cycles at 0.32 to 0.78 CPU-s per cycle need about 11 CPU-h.
+     - Few-cycle transistor runs per packet, a behavioural loop for the conversions, full
+       transistor conversions at tt and ss outside CI as the second simulation (9.5).
+     - Not built yet. Waits for the readout tile.
+   * - DR-48
+     - serious, readout-tile plan
+     - inverter amplifiers follow the MOS corner
+     - Four unbiased inverter amplifiers draw 2.90 uA at ff against 2.5 uA.
+     - The inverters are biased from a current that does not follow the MOS corner, and
+       their headroom is checked at ss and 1.08 V (9.2).
+     - Not built yet. Waits for the readout tile.
+   * - DR-49
+     - serious, readout-tile plan
+     - potentiostat rows judged at corners only
+     - A single-stage follower over 30 mismatch samples has an offset sigma of 2.55 mV
+       with a 2/2 um pair, against +/-2 mV on the cell potential.
+     - vcell_error and glucose_error run 30 mismatch samples at tt, ss and ff on a DC
+       bench, and A1 is autozeroed or sized for it (9.3, 9.4).
+     - Not built yet. Waits for the readout tile.
+   * - DR-50
+     - smaller, readout-tile plan
+     - N = 256 leaves too much residue
+     - 0.028 C of residue against the 0.02 C temp_resolution limit.
+     - Readings use N = 1024, and no bench runs fewer than 384 cycles (9.2).
+     - Not built yet. Waits for the readout tile.
+   * - DR-51
+     - smaller, readout-tile plan
+     - integrator gain judged by a gain figure
+     - A leak below the residue of N cycles needs over 100 dB of gain, while 80 dB
+       leaves under 0.01 C after the trim.
+     - Finite gain is judged by its effect on the reading (9.2).
+     - Not built yet. Waits for the readout tile.
+   * - DR-52
+     - smaller, readout-tile plan
+     - drift of the glucose reference
+     - VBE1 + 16 dVBE drifts +0.15 mV/K at tt, not -0.2 mV/K.
+     - The readout corrects the drift measured in the bench (9.2).
+     - Not built yet. Waits for the readout tile.
+   * - DR-53
+     - serious, readout-tile plan
+     - no share of the limit left for the modulator at the split corners
+     - The front end alone reads -0.553 C at ff_hbt_wcs and +0.508 C at ss_hbt_bcs, 50 C
+       (3 sigma of 30 samples).
+     - The tile's temperature rows hold at both split corners, adc_error is judged there
+       too, and the tile is built after the mend of DR-42 (9.4).
+     - Not built yet. Waits for the readout tile and the mend of DR-42.
+   * - DR-54
+     - serious, readout-tile plan
+     - glucose reference differs between rotations
+     - VBE1 + 16 dVBE spreads 1.33 % across the four rotations of a die on average, so
+       40 nA calibrated in one rotation reads +/-1.07 nA at 3 sigma in another.
+     - SEL stays at the rotation of the calibration in glucose mode (9.2, 9.4).
+     - Not built yet. Waits for the readout tile.
+   * - DR-55
+     - serious, readout-tile plan
+     - few-cycle runs for every sample still exceed CI
+     - 1050 runs of about 48 cycles for temp_error_tile take 2.8 h to 3.4 h on 2 cores.
+     - Per-sample figures from operating points, packet dynamics from transients of each
+       corner's nominal die only, and a measured CPU cost per row (9.5).
+     - Not built yet. Waits for the readout tile.
+   * - DR-56
+     - serious, readout-tile plan
+     - one drift figure for the reference leaves the glucose row unmet
+     - With the nominal die's drift removed, 3 sigma is +/-0.24 nA at every corner.
+     - The readout removes each die's drift from its own temperature-mode ratio (9.2).
+     - Not built yet. Waits for the readout tile.
+   * - DR-57
+     - serious, readout-tile plan
+     - the alpha that reads each path is not named
+     - A 1-sigma mismatch of the C to 16 C ratio reads about 0.64 C at 3 sigma when the
+       modulator's reading borrows the DC trim.
+     - Each reading is trimmed at 35 C on its own path (9.2, 9.4).
+     - Not built yet. Waits for the readout tile.
+   * - DR-58
+     - smaller, readout-tile plan
+     - glucose_inl names no LSB
+     - Rounding to 10 bits alone uses 0.5 of the 0.6 LSB.
+     - INL of the decimated reading, not rounded, in units of 40 nA / 1024, with the
+       current copy's DC transfer in the behavioural loop (9.4).
+     - Not built yet. Waits for the readout tile.
+   * - DR-59
+     - smaller, readout-tile plan
+     - temp_resolution can't fail
+     - The row depended only on N.
+     - The row is the rms of one reading from quantisation, the front end's reading noise
+       and the decimated kT/C, at most 0.1 C (9.4).
+     - Not built yet. Waits for the readout tile.
+   * - DR-60
+     - smaller, readout-tile plan
+     - no row judges the A1 loop
+     - A DC bench of vcell_error leaves the double layer open.
+     - a1_phase_margin, at least 45 degrees with the electrode at its extremes (9.3, 9.4).
+     - Not built yet. Waits for the readout tile.
 
 2 Sampled load
 ==============
@@ -499,15 +715,74 @@ ADC's own specification is written. The sampled_load row of signoff/thermal_fron
 holds them, and its bench is wimtherm/benches/sampled_load.py.
 
 The shortest simulation that decides the case is kept in runs/sampled_load. It feeds Q1
-with an ideal unit current and Q2 with p = 7 times that current, and it converts the
+with an ideal unit current and Q2 with p = 3 times that current, and it converts the
 VBE1 deficit at the end of each phase into a reading error through the project's readout.
 At 50 nA the sampled VBE1 reaches only 0.251 V against 0.573 V at DC, and the same
-deficit repeats in every cycle. A 5 us phase stays within 0.1 C only from about 160 nA
-upward at tt and 35 C. In the run of its report 155 nA gave 0.178 C and 160 nA gave
-0.074 C. Near the floor a VBE1 deficit costs 3.49 C per mV.
+deficit repeats in every cycle. A 5 us phase stays within 0.1 C only from about 161 nA
+upward at tt and 35 C. In the run of its report 160 nA gave 0.127 C and 165 nA gave
+0.052 C. Near the floor a VBE1 deficit costs 6.00 C per mV (3.49 C per mV at the earlier
+p = 7, where dVBE was larger).
 
 The floor given earlier (about 145 nA) came from converting the deficit at 0.23 C per mV,
 which is the rate for a common shift of both outputs (DR-20). The probe has ideal sources,
 one device per branch and no load on VBE2, at the typical corner and 35 C only. Its floor
 therefore carries no margin for switch charge injection, the output resistance of the
 mirror, mismatch or the other corners.
+
+3 Tests added at the review of the drawn primitives
+===================================================
+
+A reading of the tests of the drawn primitives found product changes that the whole suite
+passed. Each case below was written and shown to fail on its product change in a copy of
+the project, and each passes on the product as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 28 40
+
+   * - case
+     - product change that it catches
+     - test
+   * - reading side of the Monte Carlo stage with samples that spread
+     - plain 3 sigma in place of the guarded sigma, first temperature in place of the worst
+     - ``tests/test_study.py::test_monte_carlo_figures_at_the_guarded_sigma_and_the_worst_temperature``
+       and ``::test_monte_carlo_spread_past_the_limit_only_at_the_guarded_sigma``
+   * - greatest supply current over rotations, in both orders
+     - last rotation taken
+     - ``tests/test_benches.py::test_supply_figure_is_the_greatest_rotation_in_both_orders``,
+       ``tests/test_study.py::test_corner_current_is_the_greatest_rotation_in_both_orders``
+       and ``::test_sample_current_is_the_greatest_rotation_in_both_orders``
+   * - worst reading error over temperatures in the corner stage, in both orders
+     - first temperature taken
+     - ``tests/test_study.py::test_corner_figures_take_the_worst_in_both_orders`` and
+       ``::test_corner_stage_prunes_on_either_temperature``
+   * - switch pairs off VBE1 or VBE2, without the shared middle diffusion, off their unit's
+       drain
+     - each of the three checks switched off
+     - tests/test_matching_roles.py: ``test_pair_off_its_bus_is_named``,
+       ``test_buses_swapped_name_every_pair``, ``test_pair_without_a_shared_middle_is_named``
+       and ``test_pair_off_its_unit_drain_is_named``
+   * - bias copy-row dummy at two pitches and just past
+     - DUMMY_REACH set to 3
+     - tests/test_matching_roles.py: ``test_copy_dummy_at_two_pitches_passes`` and
+       ``test_copy_dummy_just_past_two_pitches_fails``
+   * - two candidates for the diode, the reference set and the nearest dummy
+     - farthest or fewest picked, and the first or the last in the list
+     - tests/test_matching_roles.py: ``test_diode_is_the_candidate_nearest_the_references``,
+       ``test_diode_is_taken_before_a_reference_on_vss``,
+       ``test_larger_set_on_the_resistor_net_is_taken``,
+       ``test_tied_dummy_is_taken_before_a_stray_farther_out`` and
+       ``test_stray_is_taken_before_a_tied_dummy_farther_out``
+   * - noise spectrum of each rotation on a die whose rotations differ, k1 and k2 against
+       hand values at one die
+     - every rotation read from rotation 0's plot, k1 and k2 exchanged
+     - ``tests/test_noise.py::test_each_rotation_is_read_from_its_own_noise_plot`` and
+       ``::test_slopes_against_hand_values_at_one_die``
+   * - rppd resistance against the squares of the sizing table and the kit's sheet figures
+     - one segment fewer, a segment 1 % long
+     - ``tests/test_arrays.py::test_rppd_array_resistance_against_squares`` and
+       ``::test_kit_rppd_figures``
+   * - sampled-load error against the shortfall formula with the sizing's fitted alpha
+     - the bench's alpha doubled, dT/dVBE1 taken with VBE2
+     - ``tests/test_sampled_load.py::test_error_against_the_shortfall_formula`` and
+       ``::test_shortfall_of_one_rotation_is_not_diluted``
