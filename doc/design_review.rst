@@ -536,7 +536,7 @@ order of their numbers.
      - serious
      - the primitives take Metal3
      - npn_array joins C and B and combs E on Metal3, and bias_generator runs PMOS lanes on
-       Metal3, where the plan put the front end's supply straps.
+       Metal3, where the architecture put the front end's supply straps.
      - The front end routes on Metal3 only where no primitive does, and Metal4 and above
        stay free for the tile.
      - ``tests/test_frontend_layout.py::test_top_level_leaves_metal4_and_above_free``, and

@@ -324,7 +324,7 @@ def one_pmos(w, l):
 
 
 def bare_pmos(w, l):
-    """A gate of w by l nm drawn by hand, because the kit's PCell rounds l to its own grid."""
+    """A gate of w by l nm drawn from plain boxes, because the kit's PCell rounds l to its own grid."""
     layout = kit.new_layout()
     cell = layout.create_cell("bare")
     for name, box in (("Activ", db.Box(0, 0, l + 600, w)), ("GatPoly", db.Box(300, -180, 300 + l, w + 180)),

@@ -183,7 +183,7 @@ exceeds +0.5 C at 20 C. One extracted sample (seed 3) stalled once and converged
 bench's retry with gmin at 1e-12. The crossing
 therefore holds temp_error with about 0.1 C to spare. The binding case of DR-42 remains the
 locked split corner ff_hbt_wcs, whose 3 sigma in the sign-off reaches -0.552 C on the
-schematic and -0.514 C after extraction (Front-End Layout, section 2).
+schematic and -0.510 C after extraction (Front-End Layout, section 2).
 
 ## 6 Earlier Runs
 

@@ -4,117 +4,157 @@
 
 `thermal_frontend` is drawn whole by wimtherm/cells/thermal_frontend.py from the layouts of
 bias_generator, unit_mirror, select_drivers and npn_array. The bias generator is placed
-flipped, with its VDD rail at the bottom and its rppd_array at the top right, and the unit
-mirror stands in the generator's free top left corner with its switch row up. The select
-drivers stand over the mirror, each inverter over its switch pair. A routing column left of
-the bias generator carries the Metal3 straps of VSS, VDD and EN and the Metal2 lines of
-VBE1, VBE2 and VP, and Metal2 bars join it to the collector, base and emitter joiners of the
-HBT array. Every port is a Metal3 pin on the top edge, and nothing above Metal3 is used.
+flipped, with its VDD rail at the bottom and its rppd_array at the top right. The unit
+mirror stands 0.15 um above the VSS rail in the generator's free top left corner, with its
+switch row up, and its VP line runs over every unit and both dummies. Where the corner is
+too narrow, the mirror stands on the resistor instead. The select drivers are placed 0.21 um
+over the mirror, drawn at its pitch and in its SELB and SEL order, with every pin on their
+bottom edge exactly over the mirror's pin of the same name. Each SELBk and SELk is then
+joined by one straight Metal2 line, and no two joins cross. SELk also leaves the drivers'
+top through a Via2 and rises on Metal3 to its pin. The two gaps keep each NWell 0.24 um
+from the substrate tap next to it (NW.f).
 
-Two arrangements are drawn for every sizing and the one with the smaller bounding box is
+A routing column left of the bias generator carries the Metal3 straps of VSS, VDD and EN
+and the Metal2 lines of VBE1, VBE2 and VP at a pitch of 0.46 um, and Metal2 bars join it to
+the collector, base and emitter joiners of the HBT array. Every port is a Metal3 pin on the
+top edge, and nothing above Metal3 is used. At the chosen sizing the mirror and the drivers
+stay within the height of the bias generator, and the front end measures 66.965 um by
+31.16 um. The narrower column and the lower mirror and drivers take 1.88 um off the width
+and 2.615 um off the height of the previous layout (68.845 um by 33.775 um at commit
+bbdbaae).
+
+Two arrangements are drawn for every sizing, and the one with the smaller bounding box is
 kept. In the beside arrangement the HBT array stands left of the column on the bias
 generator's bottom line, with the bars above it. In the under arrangement it stands under
 the bias generator, right of the column, with the bars between the two. The table below
 gives both at four sizes, each drawn in a copy of the project and run through signoff's drc
-and lvs by `python runs/frontend_layout/sizes.py` at commit 34b0aec.
+and lvs by `python -m runs.frontend_layout.sizes` on the cells of commit c237732.
 
-| p | m | arrangement | area (um2) | drc | lvs |
-|---:|---:|---|---:|---|---|
-| 3 | 2 | beside | 2325.2 | pass: no violation | pass: 81 devices and 9 ports match |
-| 3 | 2 | under | 2724.5 | pass: no violation | pass: 81 devices and 9 ports match |
-| 3 | 4 | beside | 2717.0 | pass: no violation | pass: 89 devices and 9 ports match |
-| 3 | 4 | under | 2724.5 | pass: no violation | pass: 89 devices and 9 ports match |
-| 7 | 2 | beside | 3173.4 | pass: no violation | pass: 101 devices and 13 ports match |
-| 7 | 2 | under | 3270.2 | pass: no violation | pass: 101 devices and 13 ports match |
-| 15 | 4 | beside | 3708.1 | pass: no violation | pass: 149 devices and 21 ports match |
-| 15 | 4 | under | 3270.2 | pass: no violation | pass: 149 devices and 21 ports match |
+|  p | m | arrangement | area (um2) | drc                | lvs                                  |
+|---:|--:|-------------|-----------:|--------------------|--------------------------------------|
+|  3 | 2 | beside      |     2086.6 | pass: no violation | pass: 81 devices and 9 ports match   |
+|  3 | 2 | under       |     2515.0 | pass: no violation | pass: 81 devices and 9 ports match   |
+|  3 | 4 | beside      |     2448.1 | pass: no violation | pass: 89 devices and 9 ports match   |
+|  3 | 4 | under       |     2515.0 | pass: no violation | pass: 89 devices and 9 ports match   |
+|  7 | 2 | beside      |     2909.6 | pass: no violation | pass: 101 devices and 13 ports match |
+|  7 | 2 | under       |     3039.8 | pass: no violation | pass: 101 devices and 13 ports match |
+| 15 | 4 | beside      |     3413.6 | pass: no violation | pass: 149 devices and 21 ports match |
+| 15 | 4 | under       |     3039.8 | pass: no violation | pass: 149 devices and 21 ports match |
 
-The beside arrangement is kept for the chosen sizing (p = 3, m = 2) and wherever m = 2. With
-four HBT devices per group the array is 35.7 um wide, and from p = 7 on, where the mirror no
-longer fits in the corner and stands on the resistor, the under arrangement is smaller. The
-pictures beside.png and under.png show both at the chosen sizing (written by
-`python runs/frontend_layout/render.py`).
+The beside arrangement is kept for the chosen sizing (p = 3, m = 2) and wherever m = 2.
+With four HBT devices per group the array is 35.7 um wide instead of 24.1 um, and the
+beside arrangement still wins at p = 3, where the mirror (11.82 um wide) fits in the
+corner. From p = 5 on the mirror stands on the resistor and the front end grows to
+43.45 um in height, so at m = 4 the under arrangement is then the smaller (3039.8 um2
+against 3413.6 um2 at p = 5, from thermal_frontend.draw alone). The pictures beside.png
+and under.png show both arrangements at the chosen sizing (written by
+`python -m runs.frontend_layout.render`).
 
 ## 2 Rows after extraction
 
 The sign-off extracts the layout with Magic, with wire resistance (`parasitics = "rc"`), and
 simulates every bench on that netlist at the five locked corners and in the Monte Carlo.
-The figures below come from the signoff run of the CI job at commit bbdbaae and, for the
-schematic, from a signoff run of the same commit with the front end's layout left out
-(`layout = ""` for thermal_frontend, `--only spec`). Both were tabulated by
-`python runs/frontend_layout/summary.py EXTRACTED SCHEMATIC`. Each figure is in its row's
-unit (C, uA, um2, us, C rms, nA or %).
+The extracted figures below come from `signoff run signoff/thermal_frontend.toml --only
+drc,lvs,pex,spec` on the present layout, in a copy of the project whose cells, benches,
+SPICE and design files are those of commit c237732. The schematic figures come from the
+signoff run of commit bbdbaae with the front end's layout left out (`layout = ""` for
+thermal_frontend, `--only spec`). The schematic netlist is the same file as at that commit,
+and the benches differ from it only in deck comments and in how two of their checks are
+written, so the schematic column stands. Both were tabulated by
+`python -m runs.frontend_layout.summary EXTRACTED SCHEMATIC`. In the extracted run drc and
+pex passed on every cell, and lvs on every cell but the two ring cells, which hold no device
+and stand in signoff/pending. Each figure is in its row's unit (C, uA, um2, us, C rms, nA
+or %).
 
-| row | schematic | at | extracted | at | verdict after extraction |
-|---|---:|---|---:|---|---|
-| temp_error | -0.552 | ff_hbt_wcs temp=50, 3sigma of 30 samples | -0.5145 | ff_hbt_wcs temp=50, 3sigma of 30 samples | fail |
-| supply_current | 5.688 | ff temp=50, 3sigma of 30 samples | 5.756 | ff temp=50, 3sigma of 30 samples | pass |
-| area |  |  | 2325 | the bounding box of thermal_frontend | pass |
-| vdd_shift | -0.02523 | tt temp=50 sample 22 | -0.02432 | tt temp=50 sample 4 | pass |
-| settling | 1.351 | tt temp=50 sample 22 | 1.529 | tt temp=20 sample 23 | pass |
-| temp_error_corners | -0.3992 | ff_hbt_wcs temp=50 | -0.3977 | ff_hbt_wcs temp=50 | pass |
-| supply_current_corners | 4.872 | ff temp=50 | 4.863 | ff temp=50 | pass |
-| vdd_shift_corners | -0.02406 | ss_hbt_bcs temp=50 | -0.02422 | ss_hbt_bcs temp=50 | pass |
-| settling_corners | 1.618 | ss temp=20 | 1.817 | ss temp=20 | pass |
-| sampled_load | 3.227e-07 | ff temp=50 sample 17 | 2.238e-06 | tt temp=20 sample 2 | pass |
-| reading_noise | 0.06584 | ss_hbt_bcs | 0.06586 | ss_hbt_bcs | pass |
-| leakage | 2 | ff temp=50 | 1.938 | ff temp=50 | stretch, met |
-| dvbe_error | 2.733 | ff_hbt_wcs temp=50 | 2.733 | ff_hbt_wcs temp=50 | stretch, missed |
+| row                    | schematic | at                                       | extracted | at                                       | verdict after extraction |
+|------------------------|----------:|------------------------------------------|----------:|------------------------------------------|--------------------------|
+| temp_error             |    -0.552 | ff_hbt_wcs temp=50, 3sigma of 30 samples |   -0.5096 | ff_hbt_wcs temp=50, 3sigma of 30 samples | fail                     |
+| supply_current         |     5.688 | ff temp=50, 3sigma of 30 samples         |     5.914 | ff temp=50, 3sigma of 30 samples         | pass                     |
+| area                   |           |                                          |      2087 | the bounding box of thermal_frontend     | pass                     |
+| vdd_shift              |  -0.02523 | tt temp=50 sample 22                     |  -0.02808 | tt temp=50 sample 10                     | pass                     |
+| settling               |     1.351 | tt temp=50 sample 22                     |     1.638 | tt temp=20 sample 10                     | pass                     |
+| temp_error_corners     |   -0.3992 | ff_hbt_wcs temp=50                       |   -0.3976 | ff_hbt_wcs temp=50                       | pass                     |
+| supply_current_corners |     4.872 | ff temp=50                               |     4.863 | ff temp=50                               | pass                     |
+| vdd_shift_corners      |  -0.02406 | ss_hbt_bcs temp=50                       |  -0.02421 | ss_hbt_bcs temp=50                       | pass                     |
+| settling_corners       |     1.618 | ss temp=20                               |     1.817 | ss temp=20                               | pass                     |
+| sampled_load           | 3.227e-07 | ff temp=50 sample 17                     | 2.266e-06 | tt temp=20 sample 8                      | pass                     |
+| reading_noise          |   0.06584 | ss_hbt_bcs                               |   0.06586 | ss_hbt_bcs                               | pass                     |
+| leakage                |         2 | ff temp=50                               |     1.938 | ff temp=50                               | stretch, met             |
+| dvbe_error             |     2.733 | ff_hbt_wcs temp=50                       |     2.733 | ff_hbt_wcs temp=50                       | stretch, missed          |
 
-On the nominal dies of the twin rows the worst figures move by at most 0.002 C in the
+The nominal dies hardly see the new layout. Against the extracted run of the previous
+layout (the CI run at commit bbdbaae), the four twin rows moved by at most 0.0001 in their
+units (C, uA and us). Against the schematic the worst figures move by at most 0.002 C in the
 reading, 0.01 uA in the supply current and 0.2 us in the settling time, and the worst
-sampled-load error stays near 2e-6 C. Every row holds after extraction but temp_error, whose 3 sigma of 30 samples reaches
--0.514 C at ff_hbt_wcs and 50 C. The schematic misses there by more (-0.552 C),
-so the miss is not the layout's. It is the tilt that the one-point trim leaves where the HBT
-corner moves apart from the resistor corner (DR-42), and its mend is left to the work on the
-split corners. No wire width, placement or shielding was changed for it. The Monte Carlo
-samples of the two runs are different dies, because ngspice draws the mismatch of each
-device in netlist order and the extracted netlist orders the devices differently, so the
-two columns differ by sampling as well as by the wiring. The 3 sigma of temp_error at each
-corner is given below.
+sampled-load error stays near 2e-6 C.
 
-| corner | temp_error, worst temperature | mean - 3 sigma (C) | mean + 3 sigma (C) | on the schematic |
-|---|---:|---:|---:|---|
-| ff | 50 C | -0.165 | +0.101 | -0.204 / +0.142 at 50 C |
-| ff_hbt_wcs | 50 C | -0.514 | -0.269 | -0.552 / -0.232 at 50 C |
-| ss | 50 C | -0.205 | +0.089 | -0.073 / +0.235 at 20 C |
-| ss_hbt_bcs | 50 C | +0.172 | +0.477 | +0.142 / +0.508 at 50 C |
-| tt | 50 C | -0.133 | +0.141 | -0.169 / +0.176 at 50 C |
+The rows with samples moved further, because ngspice draws the mismatch of each device in
+netlist order and the extracted netlist of the present layout orders its devices
+differently from the previous one. Their samples are therefore other dies. Note that
+supply_current rose for that reason from 5.756 uA to 5.914 uA (3 sigma of 30 samples at ff
+and 50 C), 0.086 uA below its 6 uA limit, while its nominal figure stayed at 4.863 uA.
+Scored on 100 samples of the same extracted netlist at ff and 50 C (`signoff sim
+signoff/thermal_frontend.toml supply --corner ff --samples 100 --at temp=50 -j 3`, at
+commit a277188, whose cells are those of c237732), the row reads 5.748 uA at mean plus three sigma
+(sigma 0.298 uA), and the highest sample draws 5.576 uA, so the 30-sample figure lies on
+the high side of the spread. For
+the same reason the schematic and extracted columns differ by sampling as well as by the
+wiring.
+
+Every row holds after extraction but temp_error, whose 3 sigma of 30 samples reaches
+-0.510 C at ff_hbt_wcs and 50 C. The schematic misses there by more (-0.552 C), so the miss
+is not the layout's. It is the tilt that the one-point trim leaves where the HBT corner
+moves apart from the resistor corner (DR-42), and its mend is left to the work on the split
+corners. No wire width, placement or shielding was changed for it. The 3 sigma of
+temp_error at each corner is given below, from the same two runs.
+
+| corner     | temp_error, worst temperature | mean - 3 sigma (C) | mean + 3 sigma (C) | on the schematic        |
+|------------|------------------------------:|-------------------:|-------------------:|-------------------------|
+| ff         |                          50 C |             -0.155 |             +0.087 | -0.204 / +0.142 at 50 C |
+| ff_hbt_wcs |                          50 C |             -0.510 |             -0.279 | -0.552 / -0.232 at 50 C |
+| ss         |                          20 C |             -0.038 |             +0.202 | -0.073 / +0.235 at 20 C |
+| ss_hbt_bcs |                          50 C |             +0.176 |             +0.475 | +0.142 / +0.508 at 50 C |
+| tt         |                          50 C |             -0.128 |             +0.135 | -0.169 / +0.176 at 50 C |
 
 ## 3 Wiring
 
 The wiring capacitance of each net was summed from the extracted netlist by
 wimtherm/extract/wiring.py, which adds every capacitor that touches a piece of the net and
-leaves out those between two pieces of one net. The sum over all nets equals signoff's own
-figure thermal_frontend.wiring_fF, which the summary script checks.
+leaves out those between two pieces of one net. The netlist is the one simulated in
+section 2, and a fresh `signoff extract` of the present layout wrote the same file byte for
+byte. The sum over all nets equals signoff's own figure thermal_frontend.wiring_fF
+(187.56 fF), which the summary script checks. The figures of each net are given below.
 
-| net | wiring (fF) |
-|---|---:|
-| VBE1 | 15.44 |
-| VBE2 | 13.91 |
-| VP | 29.79 |
-| VPC | 25.69 |
-| all nets | 186.82 |
+| net      | wiring (fF) |
+|----------|------------:|
+| VBE1     |       15.09 |
+| VBE2     |       13.40 |
+| VP       |       29.63 |
+| VPC      |       25.69 |
+| all nets |      187.56 |
 
-VBE1 couples 5.72 fF to VBE2, where the two bars run side by side over the HBT array and
-the two lines side by side in the column, and 0.050 fF to all SEL and SELB lines together.
-The 1 pF sampling capacitor of the ADC is 65 times VBE1's whole wiring, and both outputs are
-sampled at once, so their coupling moves both alike. A SEL edge of 1.2 V couples about
-0.06 uV onto VBE1 under that load, far below the 20 uV that costs 0.1 C, and the rotations
-change between conversions in any case. VBE1 is therefore not shielded.
+VBE1 couples 5.52 fF to VBE2, where the two bars run side by side over the HBT array and
+the two lines side by side in the column, and 0.045 fF to all SEL and SELB lines together,
+all of it to the four SELB lines. The 1 pF sampling capacitor of the ADC is 66 times VBE1's
+whole wiring, and both outputs are sampled at once, so their coupling moves both alike. A
+select edge of 1.2 V couples about 0.05 uV onto VBE1 under that load, far below the 20 uV
+that costs 0.1 C, and the rotations change between conversions in any case. VBE1 is
+therefore not shielded. On the previous layout the same figures were 15.44 fF of wiring,
+5.72 fF to VBE2 and 0.050 fF to the select lines.
 
 ## 4 Faults
 
-The faults bias_width_doubled and startup_removed patch the bias generator's device table,
-so `make gds` in the faulted copy redraws the front end around the faulted generator, and
-signoff extracts that layout before it runs their rows. Both are caught on the extracted
-netlist, as the table below gives, and the other ten faults, on the primitives, are caught
-as before.
+The figures of this section are from the CI run at commit bbdbaae on the previous layout,
+and they will be replaced from the next CI run. The faults bias_width_doubled and
+startup_removed patch the bias generator's device table, so `make gds` in the faulted copy
+redraws the front end around the faulted generator, and signoff extracts that layout before
+it runs their rows. Both are caught on the extracted netlist, as the table below gives, and
+the other ten faults, on the primitives, are caught as before.
 
-| fault | result |
-|---|---|
+| fault              | result                                                                                                                   |
+|--------------------|--------------------------------------------------------------------------------------------------------------------------|
 | bias_width_doubled | caught by spec:supply_current_corners: 7.775924 uA (at most 6) at ff temp=50; 10 values from 5.4425 to 7.7759, 6 outside |
-| startup_removed | caught by spec:settling_corners: 60 us (at most 50) at ss temp=20; 10 values from 3.8419 to 60, 2 outside |
+| startup_removed    | caught by spec:settling_corners: 60 us (at most 50) at ss temp=20; 10 values from 3.8419 to 60, 2 outside                |
 
 bias_width_doubled draws 7.78 uA at ff and 50 C, 1.78 uA (30 %) past the 6 uA limit, and is
 over the limit at tt and at both ff corners, at 20 C and 50 C. At ss and ss_hbt_bcs it draws
@@ -129,67 +169,87 @@ The study now takes the area of a trial from the layout that the generators draw
 in the smaller of the two arrangements, once every device's PCell has passed its check. A
 drawing takes about 0.1 s. The first two rounds ran before the layout existed and packed
 the devices' PCell boxes into shelves, which gave 2172.1 um2 for the chosen sizing against
-the 2325.2 um2 of the layout, so that estimate read 6.6 % low.
+the 2086.6 um2 of the present layout, so that estimate reads 4.1 % high.
 `tests/test_frontend_layout.py::test_study_area_against_signoffs_area` runs signoff's lvs on
 the committed sizing and holds the study's area within 5 % of thermal_frontend.area_um2.
 The two are the same bounding box and agree exactly.
 
 ## 6 Cost
 
-The CI job of section 7 took 47.7 minutes of wall time and 89.2 minutes of CPU on two
-cores (5203 s user and 148 s system, from /usr/bin/time), against the 60 minutes and 90 CPU
-minutes it may take, so the margin is small. Of that, the tests took 2.6 minutes and the two
-short studies 22 s, and signoff reported 2508 s for the spec check and 133 s for the faults.
-The signoff run on the schematic took 57 CPU minutes for the same spec check, on six cores. The cost of
-each bench is given below, as the median CPU time of nine runs repeated on the header and
-netlist that signoff gave them, times the number of runs (`python
-runs/frontend_layout/cost.py build/signoff/thermal_frontend --runs 9`, on an otherwise idle
-machine). The sum leaves out the 15 runs that stalled once and were repeated with gmin at
-1e-12, signoff's own work for each run and the slowdown of two runs at a time, so it lies
-below the spec check's 84 core-minutes.
+The figures of this section are from the CI run at commit bbdbaae on the previous layout,
+and they will be replaced from the next CI run. That job took 47.7 minutes of wall time and
+89.2 minutes of CPU on two cores (5203 s user and 148 s system, from /usr/bin/time), against
+the 60 minutes and 90 CPU minutes it may take, so the margin is small. Of that, the tests
+took 2.6 minutes and the two short studies 22 s, and signoff reported 2508 s for the spec
+check and 133 s for the faults. The signoff run on the schematic took 57 CPU minutes for the
+same spec check, on six cores.
 
-| bench | runs | CPU s per run (median of repeated) | CPU min |
-|---|---:|---:|---:|
-| accuracy | 1085 | 1.97 | 35.6 |
-| dvbe | 15 | 1.47 | 0.4 |
-| noise | 5 | 3.61 | 0.3 |
-| powerdown | 10 | 0.66 | 0.1 |
-| sampled_load | 180 | 4.46 | 13.4 |
-| settling | 70 | 6.10 | 7.1 |
-| supply | 190 | 1.25 | 3.9 |
-| vdd_shift | 105 | 3.17 | 5.5 |
-| all benches | | | 66.3 |
+The cost of each bench is given below, as the median CPU time of nine runs repeated on the
+header and netlist that signoff gave them, times the number of runs
+(`python -m runs.frontend_layout.cost build/signoff/thermal_frontend --runs 9`, on an
+otherwise idle machine). The sum leaves out the 15 runs that stalled once and were repeated
+with gmin at 1e-12, signoff's own work for each run and the slowdown of two runs at a time,
+so it lies below the spec check's 84 core-minutes.
 
-The extracted netlist holds 683 wire resistors, 522 of them on VDD and VSS, and 729
-capacitors. Its matrix took about twice the time per Newton iteration of the schematic's,
-and the first signoff run on it (commit f13dc77 with the layout added and the benches of
-that commit) took 210 CPU minutes on eight cores, with other work on the machine. Three changes of the benches brought that down,
-each checked against the method it replaced.
+| bench        | runs | CPU s per run (median of repeated) | CPU min |
+|--------------|-----:|-----------------------------------:|--------:|
+| accuracy     | 1085 |                               1.97 |    35.6 |
+| dvbe         |   15 |                               1.47 |     0.4 |
+| noise        |    5 |                               3.61 |     0.3 |
+| powerdown    |   10 |                               0.66 |     0.1 |
+| sampled_load |  180 |                               4.46 |    13.4 |
+| settling     |   70 |                               6.10 |     7.1 |
+| supply       |  190 |                               1.25 |     3.9 |
+| vdd_shift    |  105 |                               3.17 |     5.5 |
+| all benches  |      |                                    |    66.3 |
 
-| change | reason | check |
-|---|---|---|
-| the select lines follow one rotation voltage ROT, and one DC sweep of ROT (of ROT and VDD for vdd_shift) gives every rotation | only the sweep's first point needs gmin stepping | the sweep against one operating point per rotation and per supply, within 10 nV (tests/test_benches.py) |
-| sampled_load stops 1 us after the first phase and ends there where VBE1 and VBE2 are back within 10 nV of their start | the front end is then at its DC point again, so every later phase repeats the first | a die near the floor read through three phases and through one, equal within 0.1 % (tests/test_sampled_load.py) |
-| reltol = 1e-5 in every bench, and ngspice's transient operating point switched off | a sweep point started from its neighbour's solution stopped 23.5 uV short on one extracted die (tt, 50 C, sample 19) at the default 1e-3, and a failed operating point ran the fallback transient for minutes | the same die at 1e-5 within 0.1 nV of separate operating points; 60 other extracted accuracy runs moved by at most 5 nV |
+The extracted netlist of that layout held 683 wire resistors, 522 of them on VDD and VSS,
+and 729 capacitors. Its matrix took about twice the time per Newton iteration of the
+schematic's, and the first signoff run on it (commit f13dc77 with the layout added and the
+benches of that commit) took 210 CPU minutes on eight cores, with other work on the
+machine. Three changes of the benches brought that down, each checked against the method it
+replaced, as listed below.
+
+| change                                                                                                                        | reason                                                                                                                                                                                                        | check                                                                                                                       |
+|-------------------------------------------------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|-----------------------------------------------------------------------------------------------------------------------------|
+| the select lines follow one rotation voltage ROT, and one DC sweep of ROT (of ROT and VDD for vdd_shift) gives every rotation | only the sweep's first point needs gmin stepping                                                                                                                                                              | the sweep against one operating point per rotation and per supply, within 10 nV (tests/test_benches.py)                     |
+| sampled_load stops 1 us after the first phase and ends there where VBE1 and VBE2 are back within 10 nV of their start         | the front end is then at its DC point again, so every later phase repeats the first                                                                                                                           | a die near the floor read through three phases and through one, equal within 0.1 % (tests/test_sampled_load.py)             |
+| reltol = 1e-5 in every bench, and ngspice's transient operating point switched off                                            | a sweep point started from its neighbour's solution stopped 23.5 uV short on one extracted die (tt, 50 C, sample 19) at the default 1e-3, and a failed operating point ran the fallback transient for minutes | the same die at 1e-5 within 0.1 nV of separate operating points, and 60 other extracted accuracy runs moved by at most 5 nV |
 
 KLU, ngspice's other solver, halved a run but stalled in gmin stepping with a singular
 matrix on nodes that the extraction ties to ground only through 1e15 ohm (tt, 35 C,
-sample 27) and, with gshunt added, left one
-sweep without values and without an error, so it is not used.
+sample 27) and, with gshunt added, left one sweep without values and without an error, so
+it is not used.
 
 ## 7 Reproduction
 
-The CI job was run at commit bbdbaae on a clean clone with the shared folder beside it and
-an empty HOME, pinned to two cores. The schematic run used a second clone of the same commit
-whose configuration gives thermal_frontend `layout = ""` and no parasitics. sizes.py and
-render.py ran at commit 34b0aec, whose cells are those of bbdbaae. The commands were run from
-the project's root.
+The CI job of sections 4 and 6 ran at commit bbdbaae, which has the previous layout. It was
+run on a clean clone with the shared folder beside it and an empty HOME, pinned to two
+cores. The schematic run of section 2 used a second clone of the same commit whose
+configuration gives thermal_frontend `layout = ""` and no parasitics. The extracted run of
+section 2 was made in a copy of the project whose cells, benches, SPICE and design files are
+those of commit c237732. sizes.py, render.py and the extraction of section 3 ran on the
+cells of commit c237732. Every command was run from the project's root with
+PDK=ihp-sg13g2.
 
 ```
-taskset -c 0,1 bash .ci/run
-signoff run signoff/thermal_frontend.toml --only spec           # in the schematic clone
-.venv/bin/python runs/frontend_layout/summary.py build/signoff/thermal_frontend SCHEMATIC
-.venv/bin/python runs/frontend_layout/cost.py build/signoff/thermal_frontend --runs 9
-.venv/bin/python runs/frontend_layout/sizes.py
-.venv/bin/python runs/frontend_layout/render.py
+taskset -c 0,1 bash .ci/run                                          # CI job, commit bbdbaae
+signoff run signoff/thermal_frontend.toml --only spec                # schematic clone
+signoff run signoff/thermal_frontend.toml --only drc,lvs,pex,spec    # present layout
+.venv/bin/python -m runs.frontend_layout.summary build/signoff/thermal_frontend SCHEMATIC
+.venv/bin/python -m runs.frontend_layout.cost build/signoff/thermal_frontend --runs 9
+.venv/bin/python -m runs.frontend_layout.sizes
+.venv/bin/python -m runs.frontend_layout.render
+make gds
+signoff extract signoff/thermal_frontend.toml thermal_frontend --to EXTRACT
+.venv/bin/python -c 'import sys
+from wimtherm.extract import wiring
+caps = wiring.capacitors(open(sys.argv[1]).read())
+def to_vbe1(test):
+    found = [v for a, b, v in caps if a != b and "VBE1" in (a, b)
+             and test(b if a == "VBE1" else a)]
+    return 1e15 * sum(found)
+print("%.3f fF to VBE2" % to_vbe1(lambda net: net == "VBE2"))
+print("%.4f fF to SEL and SELB" % to_vbe1(lambda net: net.startswith("SEL")))
+' EXTRACT/thermal_frontend.spice
 ```
