@@ -14,7 +14,7 @@ from .common import (BIAS_NET, MIRROR_LAYERS, MIRROR_TOLERANCE_DBU, SIDES, SUPPL
                      check_row_likeness, mirror_terminal_fault, names, net_text, pitch_fault, sides_text,
                      touched_sides, word_list)
 from .grid import consensus, fit_row
-from .nets import Nets, check_shorts
+from .nets import Nets, check_shorts, ring_nets
 from .reading import region, require, texts
 
 
@@ -317,19 +317,9 @@ def check_tap_ring(layout, top, nets, found, result):
             result.faults.append(f"{device} lies outside the tap ring")
 
     contacts = region(layout, top, "Cont")
-    ring_nets = []
-    for polygon in ring.each():
-        cuts = contacts & db.Region(polygon)
-        if cuts.is_empty():
-            if "tap ring has no contacts" not in result.faults:
-                result.faults.append("tap ring has no contacts")
-            continue
-        centre = next(iter(cuts.each())).bbox().center()
-        net = nets.name_at("Metal1", centre.x, centre.y)
-        if net not in ring_nets:
-            ring_nets.append(net)
-    result.figures["ring_net"] = ",".join(net or "unnamed" for net in ring_nets)
-    for net in ring_nets:
+    found_nets = ring_nets(nets, ring, contacts, "tap ring", result)
+    result.figures["ring_net"] = ",".join(net or "unnamed" for net in found_nets)
+    for net in found_nets:
         if SUPPLY_NET not in names(net):
             result.faults.append(f"tap ring is on {net_text(net)}, not {SUPPLY_NET}")
 

@@ -93,3 +93,20 @@ class StackNets(Nets):
             text = self.l2n.make_text_layer(layout.layer(kit.layer_info(f"{metal}.text")), f"{metal}.text")
             self.l2n.connect(self.layers[metal], text)
         self.l2n.extract_netlist()
+
+
+def ring_nets(nets, ring, contacts, what, result):
+    """Metal1 net of every contacted polygon of a ring, each once, and a fault where one has no contact."""
+    found = []
+    for polygon in ring.each():
+        cuts = contacts & db.Region(polygon)
+        if cuts.is_empty():
+            fault = f"{what} has no contacts"
+            if fault not in result.faults:
+                result.faults.append(fault)
+            continue
+        centre = next(iter(cuts.each())).bbox().center()
+        net = nets.name_at("Metal1", centre.x, centre.y)
+        if net not in found:
+            found.append(net)
+    return found

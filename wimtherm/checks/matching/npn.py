@@ -13,7 +13,7 @@ from .common import (ARRAY_LAYERS, BIAS, CAPACITORS, CENTROID_LIMIT_DBU, DUMMY_N
                      GROUP_NETS, MIRROR, PAIR_RINGS, RESISTORS, SIDES, TERMINAL_SEARCH, TERMINALS,
                      MatchingError, Result, names, net_text, sides_text, touched_sides, word_list)
 from .grid import fit
-from .nets import Nets, check_shorts
+from .nets import Nets, check_shorts, ring_nets
 from .reading import region, require, texts
 
 
@@ -212,19 +212,9 @@ def check_ring(layout, top, nets, found, rings, result):
             result.faults.append(f"{device} lies outside the guard ring")
 
     contacts = ring_layer(layout, top, "Cont", skipped)
-    ring_nets = []
-    for polygon in ring.each():
-        cuts = contacts & db.Region(polygon)
-        if cuts.is_empty():
-            if "guard ring has no contacts" not in result.faults:
-                result.faults.append("guard ring has no contacts")
-            continue
-        centre = next(iter(cuts.each())).bbox().center()
-        net = nets.name_at("Metal1", centre.x, centre.y)
-        if net not in ring_nets:
-            ring_nets.append(net)
-    result.figures["ring_net"] = ",".join(net or "unnamed" for net in ring_nets)
-    for net in ring_nets:
+    found_nets = ring_nets(nets, ring, contacts, "guard ring", result)
+    result.figures["ring_net"] = ",".join(net or "unnamed" for net in found_nets)
+    for net in found_nets:
         if DUMMY_NET not in names(net):
             result.faults.append(f"guard ring is on {net_text(net)}, not {DUMMY_NET}")
 
