@@ -144,24 +144,24 @@ therefore not shielded. On the previous layout the same figures were 15.44 fF of
 
 ## 4 Faults
 
-The figures of this section are from the CI run at commit bbdbaae on the previous layout,
-and they will be replaced from the next CI run. The faults bias_width_doubled and
-startup_removed patch the bias generator's device table, so `make gds` in the faulted copy
-redraws the front end around the faulted generator, and signoff extracts that layout before
-it runs their rows. Both are caught on the extracted netlist, as the table below gives, and
-the other ten faults, on the primitives, are caught as before.
+The faults bias_width_doubled and startup_removed patch the bias generator's device table,
+so `make gds` in the faulted copy redraws the front end around the faulted generator, and
+signoff extracts that layout before it runs their rows. The figures below are from the CI
+job at commit 44afb98 (section 7). Both faults are caught on the extracted netlist, as the
+table below gives, and the other ten faults, on the primitives, are caught as before.
 
 | fault              | result                                                                                                                   |
 |--------------------|--------------------------------------------------------------------------------------------------------------------------|
-| bias_width_doubled | caught by spec:supply_current_corners: 7.775924 uA (at most 6) at ff temp=50; 10 values from 5.4425 to 7.7759, 6 outside |
-| startup_removed    | caught by spec:settling_corners: 60 us (at most 50) at ss temp=20; 10 values from 3.8419 to 60, 2 outside                |
+| bias_width_doubled | caught by spec:supply_current_corners: 7.775901 uA (at most 6) at ff temp=50; 10 values from 5.4424 to 7.7759, 6 outside |
+| startup_removed    | caught by spec:settling_corners: 60 us (at most 50) at ss temp=20; 10 values from 3.8025 to 60, 2 outside                |
 
 bias_width_doubled draws 7.78 uA at ff and 50 C, 1.78 uA (30 %) past the 6 uA limit, and is
 over the limit at tt and at both ff corners, at 20 C and 50 C. At ss and ss_hbt_bcs it draws
 5.44 uA to 5.86 uA, which would pass. startup_removed leaves the reference to start through
 leakage. At ss and ss_hbt_bcs and 20 C it has not started by the end of the 60 us window, so
 the bench prints the window as the figure, 10 us past the 50 us limit. Elsewhere it settles
-in 3.8 us (ff, 50 C) to 37.9 us (ss, 50 C), and in 28.3 us at tt and 20 C.
+in 3.8 us (ff, 50 C) to 37.6 us (ss, 50 C), and in 28.1 us at tt and 20 C. The figures
+differ from those of the previous layout by at most 0.3 us and 0.0001 uA.
 
 ## 5 Area of the study
 
@@ -176,35 +176,40 @@ The two are the same bounding box and agree exactly.
 
 ## 6 Cost
 
-The figures of this section are from the CI run at commit bbdbaae on the previous layout,
-and they will be replaced from the next CI run. That job took 47.7 minutes of wall time and
-89.2 minutes of CPU on two cores (5203 s user and 148 s system, from /usr/bin/time), against
-the 60 minutes and 90 CPU minutes it may take, so the margin is small. Of that, the tests
-took 2.6 minutes and the two short studies 22 s, and signoff reported 2508 s for the spec
-check and 133 s for the faults. The signoff run on the schematic took 57 CPU minutes for the
+The CI job of section 7 took 45.5 minutes of wall time and 84.2 minutes of CPU on two cores
+(4904 s user and 145 s system, from /usr/bin/time), against the 60 minutes and 90 CPU
+minutes it may take. Of that, the tests took 3.5 minutes (1204 tests) and the two short
+studies 20 s, and signoff reported 2327 s for the spec check and 133 s for the faults. The
+previous layout's job, at commit bbdbaae, took 47.7 minutes and 89.2 CPU minutes, with
+2508 s for the spec check. The signoff run on the schematic took 57 CPU minutes for the
 same spec check, on six cores.
 
 The cost of each bench is given below, as the median CPU time of nine runs repeated on the
-header and netlist that signoff gave them, times the number of runs
-(`python -m runs.frontend_layout.cost build/signoff/thermal_frontend --runs 9`, on an
-otherwise idle machine). The sum leaves out the 15 runs that stalled once and were repeated
-with gmin at 1e-12, signoff's own work for each run and the slowdown of two runs at a time,
-so it lies below the spec check's 84 core-minutes.
+header and netlist that signoff gave them in that job, times the number of runs
+(`python -m runs.frontend_layout.cost build/signoff/thermal_frontend --runs 9`, run once
+after the job on a machine with no other work, 239 s of CPU). The sum leaves out the 34 runs
+that stalled once and were repeated with gmin at 1e-12, signoff's own work for each run and
+the slowdown of two runs at a time.
 
 | bench        | runs | CPU s per run (median of repeated) | CPU min |
 |--------------|-----:|-----------------------------------:|--------:|
-| accuracy     | 1085 |                               1.97 |    35.6 |
-| dvbe         |   15 |                               1.47 |     0.4 |
-| noise        |    5 |                               3.61 |     0.3 |
-| powerdown    |   10 |                               0.66 |     0.1 |
-| sampled_load |  180 |                               4.46 |    13.4 |
-| settling     |   70 |                               6.10 |     7.1 |
-| supply       |  190 |                               1.25 |     3.9 |
-| vdd_shift    |  105 |                               3.17 |     5.5 |
-| all benches  |      |                                    |    66.3 |
+| accuracy     | 1085 |                               2.02 |    36.5 |
+| dvbe         |   15 |                               1.23 |     0.3 |
+| noise        |    5 |                               4.03 |     0.3 |
+| powerdown    |   10 |                               0.99 |     0.2 |
+| sampled_load |  180 |                               5.21 |    15.6 |
+| settling     |   70 |                               7.16 |     8.3 |
+| supply       |  190 |                               1.37 |     4.3 |
+| vdd_shift    |  105 |                               3.29 |     5.8 |
+| all benches  |      |                                    |    71.4 |
 
-The extracted netlist of that layout held 683 wire resistors, 522 of them on VDD and VSS,
-and 729 capacitors. Its matrix took about twice the time per Newton iteration of the
+The per-run figures lie 3 % to 17 % above those that the same script gave for the previous
+layout's job (66.3 CPU minutes in all), although the spec check of the present job took
+181 s less. The two measurements were made in separate sessions, and the difference was not
+traced further. The extracted netlist of the present layout holds 629
+wire resistors, 468 of them on VDD and VSS, and 730 capacitors.
+
+The extracted netlist of the previous layout held 683 wire resistors. Its matrix took about twice the time per Newton iteration of the
 schematic's, and the first signoff run on it (commit f13dc77 with the layout added and the
 benches of that commit) took 210 CPU minutes on eight cores, with other work on the
 machine. Three changes of the benches brought that down, each checked against the method it
@@ -223,17 +228,17 @@ it is not used.
 
 ## 7 Reproduction
 
-The CI job of sections 4 and 6 ran at commit bbdbaae, which has the previous layout. It was
-run on a clean clone with the shared folder beside it and an empty HOME, pinned to two
-cores. The schematic run of section 2 used a second clone of the same commit whose
-configuration gives thermal_frontend `layout = ""` and no parasitics. The extracted run of
+The CI job of sections 4 and 6 ran at commit 44afb98, whose cells, benches and design files
+are those of commit c237732. It was run on a clean clone with the shared folder beside it
+and an empty HOME, pinned to two cores. The schematic run of section 2 used a clone of
+commit bbdbaae whose configuration gives thermal_frontend `layout = ""` and no parasitics. The extracted run of
 section 2 was made in a copy of the project whose cells, benches, SPICE and design files are
-those of commit c237732. sizes.py, render.py and the extraction of section 3 ran on the
+those of commit c237732, and the CI job gave the same row figures to every digit. sizes.py, render.py and the extraction of section 3 ran on the
 cells of commit c237732. Every command was run from the project's root with
 PDK=ihp-sg13g2.
 
 ```
-taskset -c 0,1 bash .ci/run                                          # CI job, commit bbdbaae
+taskset -c 6,7 bash .ci/run                                          # CI job, commit 44afb98
 signoff run signoff/thermal_frontend.toml --only spec                # schematic clone
 signoff run signoff/thermal_frontend.toml --only drc,lvs,pex,spec    # present layout
 .venv/bin/python -m runs.frontend_layout.summary build/signoff/thermal_frontend SCHEMATIC
