@@ -312,7 +312,8 @@ outside the NWell and PMOS on P+ Activ inside it, with the port labels naming th
 The PMOS copies are the PMOS with the gate on VP and one diffusion on VDD. The references
 are the largest set of NMOS that share a gate net, a drain net and a diffusion net that
 reaches an rppd head. The diode is the NMOS on the references' gate net with one diffusion
-on VSS, in their row or of their size. A diode that has lost those nets is taken by its
+on VSS, in their row or of their size. Of several candidates, one of the references' size
+comes first, then one in their row, then the one nearest the middle of the references. A diode that has lost those nets is taken by its
 place, as the untied NMOS of the references' size between the dummies of the reference row.
 Where the row holds fewer connected devices than the k + 1 of the sizing, the span is
 widened to k + 1 positions, and an untied device on it is named as a reference and counted.
@@ -327,7 +328,8 @@ The check fails unless the conditions below hold.
   on its right (R R D R R at k = 4).
 - A dummy of the row's size with gate, source and drain on the supply (VSS for the
   reference row, VDD for the copies) stands at each end, on the pitch in the reference row
-  and in line beside the end copy in the copy row.
+  and in line beside the end copy in the copy row, where the nearest device within two
+  copy pitches of the end copy is taken as its dummy.
 - The generator places exactly one rppd_array, and that array passes its own rule as
   placed (see below).
 
