@@ -6,8 +6,6 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from wimtherm import kit
-
 from . import counts
 from .common import (BIAS_LAYERS, BIAS_NET, DUMMY_NET, DUMMY_REACH, GRID_TOLERANCE_DBU, MINUS_NET,
                      MIRROR_TOLERANCE_DBU, PLUS_NET, RESISTORS, SUPPLY_NET, MatchingError, Result,
@@ -28,14 +26,8 @@ class BiasNets(MirrorNets):
     """NMOS and PMOS devices and their nets, with the port labels as net names, on a flat layout."""
 
     def __init__(self, layout, top, stack=BIAS_STACK):
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        self.dbu = layout.dbu
-
-        def polygons(name):
-            return self.l2n.make_polygon_layer(layout.layer(kit.layer_info(name)), name)
-
-        def labels(name):
-            return self.l2n.make_text_layer(layout.layer(kit.layer_info(name)), name)
+        self.start(layout, top)
+        polygons, labels = self.polygons, self.labels
 
         # PolyRes is cut out of the poly, so that an rppd body does not join its two heads.
         activ, select, well, body = (polygons(name) for name in ("Activ", "pSD", "NWell", "PolyRes"))

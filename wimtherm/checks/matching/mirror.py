@@ -7,8 +7,6 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from wimtherm import kit
-
 from . import counts
 from .common import (BIAS_NET, MIRROR_LAYERS, MIRROR_TOLERANCE_DBU, SIDES, SUPPLY_NET, MatchingError, Result,
                      check_row_likeness, mirror_terminal_fault, names, net_text, pitch_fault, sides_text,
@@ -68,14 +66,8 @@ class MirrorNets(Nets):
     """PMOS devices and their nets, with the port labels as net names, on a flat layout."""
 
     def __init__(self, layout, top):
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        self.dbu = layout.dbu
-
-        def polygons(name):
-            return self.l2n.make_polygon_layer(layout.layer(kit.layer_info(name)), name)
-
-        def labels(name):
-            return self.l2n.make_text_layer(layout.layer(kit.layer_info(name)), name)
+        self.start(layout, top)
+        polygons, labels = self.polygons, self.labels
 
         activ, poly, select, well = (polygons(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
         contact, via = polygons("Cont"), polygons("Via1")

@@ -31,6 +31,18 @@ class Nets:
         self.l2n.extract_netlist()
         self.dbu = layout.dbu
 
+    def start(self, layout, top):
+        """An empty extraction of the flat layout, for a subclass that picks its own layers."""
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.dbu = layout.dbu
+        self.source = layout
+
+    def polygons(self, name):
+        return self.l2n.make_polygon_layer(self.source.layer(kit.layer_info(name)), name)
+
+    def labels(self, name):
+        return self.l2n.make_text_layer(self.source.layer(kit.layer_info(name)), name)
+
     def name_at(self, metal, x, y):
         net = self.l2n.probe_net(self.layers[metal], db.DPoint(x * self.dbu, y * self.dbu))
         if net is None:
@@ -71,11 +83,8 @@ class StackNets(Nets):
     LABELLED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
     def __init__(self, layout, top):
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        self.dbu = layout.dbu
-
-        def polygons(name):
-            return self.l2n.make_polygon_layer(layout.layer(kit.layer_info(name)), name)
+        self.start(layout, top)
+        polygons = self.polygons
 
         # PolyRes is cut out of the poly, so that an rppd body does not join its two heads.
         heads = polygons("GatPoly") - polygons("PolyRes")
@@ -90,7 +99,7 @@ class StackNets(Nets):
         self.l2n.connect(self.layers["MIM"], self.layers["Vmim"])
         self.l2n.connect(self.layers["Vmim"], self.layers["TopMetal1"])
         for metal in self.LABELLED:
-            text = self.l2n.make_text_layer(layout.layer(kit.layer_info(f"{metal}.text")), f"{metal}.text")
+            text = self.labels(f"{metal}.text")
             self.l2n.connect(self.layers[metal], text)
         self.l2n.extract_netlist()
 

@@ -6,8 +6,6 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from wimtherm import kit
-
 from .common import (ARRAY_TOLERANCE_DBU, BOTTOM_NET, CAPACITOR_LAYERS, DUMMY_NET, HEAD_ENDS, MINUS_NET,
                      PLUS_NET, RESISTOR_LAYERS, TOP_NET, Result, check_nets, check_row_likeness,
                      mirror_terminal_fault, names, pitch_fault, word_list)
@@ -50,17 +48,14 @@ class ResistorNets(Nets):
     """Poly heads, contacts and Metal1 with the port labels as net names, on a flat layout."""
 
     def __init__(self, layout, top):
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        self.dbu = layout.dbu
-
-        def polygons(name):
-            return self.l2n.make_polygon_layer(layout.layer(kit.layer_info(name)), name)
+        self.start(layout, top)
+        polygons = self.polygons
 
         # PolyRes is cut out of the poly, so that the two heads of a segment stay apart.
         heads = polygons("GatPoly") - polygons("PolyRes")
         self.l2n.register(heads, "heads")
         contact, metal = polygons("Cont"), polygons("Metal1")
-        labels = self.l2n.make_text_layer(layout.layer(kit.layer_info("Metal1.text")), "Metal1.text")
+        labels = self.labels("Metal1.text")
         self.layers = {"GatPoly": heads, "Metal1": metal}
         for layer in (heads, contact, metal):
             self.l2n.connect(layer)
@@ -73,14 +68,8 @@ class CapacitorNets(Nets):
     """MIM, Vmim, TopMetal1, TopVia1 and Metal5 with the port labels as net names, on a flat layout."""
 
     def __init__(self, layout, top):
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        self.dbu = layout.dbu
-
-        def polygons(name):
-            return self.l2n.make_polygon_layer(layout.layer(kit.layer_info(name)), name)
-
-        def labels(name):
-            return self.l2n.make_text_layer(layout.layer(kit.layer_info(name)), name)
+        self.start(layout, top)
+        polygons, labels = self.polygons, self.labels
 
         # The top plate (MIM) reaches TopMetal1 through Vmim only, and is not joined to the Metal5 under it.
         self.layers = {name: polygons(name) for name in ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5")}
