@@ -85,12 +85,16 @@ whole from their layouts (section 1.1).
 
 The ports of `thermal_frontend` are listed below. The number of SEL lines follows p.
 
-| port            | description                                                          |
-|-----------------|----------------------------------------------------------------------|
-| VDD, VSS        | supply (1.08 V to 1.32 V) and ground with substrate                  |
-| EN              | high enables the front end, low powers it down                        |
-| SEL0 .. SELp    | one-hot rotation, SELk high sends unit k to VBE1 and the rest to VBE2 |
-| VBE1, VBE2      | base-emitter voltages of Q1 (one unit) and Q2 (p units)               |
+| port            | kind                                 | description                                                           |
+|-----------------|--------------------------------------|-----------------------------------------------------------------------|
+| VDD, VSS        | supply                               | supply (1.08 V to 1.32 V) and ground with substrate                   |
+| EN              | CMOS input, high at VDD, low at VSS  | high enables the front end, low powers it down                        |
+| SEL0 .. SELp    | CMOS input, high at VDD, low at VSS  | one-hot rotation, SELk high sends unit k to VBE1 and the rest to VBE2 |
+| VBE1, VBE2      | analog output                        | base-emitter voltages of Q1 (one unit) and Q2 (p units)               |
+
+Logic on a lower supply, such as a 1.0 V digital supply, must drive EN and SEL0 .. SELp
+through level shifters to VDD, because a lower high level leaves the power-down switches
+of the bias generator partly on and moves the reading far outside the specification.
 
 The bias reference transistor is the degenerated NMOS, instance `Xreference` of
 bias_generator. Its width ratio k to the diode `Xdiode` sets the current with the
