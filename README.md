@@ -93,8 +93,9 @@ The ports of `thermal_frontend` are listed below. The number of SEL lines follow
 | VBE1, VBE2      | analog output                        | base-emitter voltages of Q1 (one unit) and Q2 (p units)               |
 
 Logic on a lower supply, such as a 1.0 V digital supply, must drive EN and SEL0 .. SELp
-through level shifters to VDD, because a lower high level leaves the power-down switches
-of the bias generator partly on and moves the reading far outside the specification.
+through level shifters to VDD, because a lower high level on EN leaves the power-down
+switches of the bias generator partly on and moves the reading far outside the
+specification.
 
 The bias reference transistor is the degenerated NMOS, instance `Xreference` of
 bias_generator. Its width ratio k to the diode `Xdiode` sets the current with the
